@@ -1,0 +1,58 @@
+PDK_ROOT ?= /opt/pdk
+PDK = ihp-sg13g2
+PYTHON ?= python3
+XSCHEM ?= xschem
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+SRC_DIR = xschem/src
+SCH_DIR = xschem
+SPICE_DIR = build/spice
+SCHEMATIC_TOOL = tools/schematic.py
+
+SOURCES = $(wildcard $(SRC_DIR)/*.spice)
+SCHEMATICS = $(wildcard $(SCH_DIR)/*.sch)
+NETLISTS = $(SCHEMATICS:$(SCH_DIR)/%.sch=$(SPICE_DIR)/%.spice)
+CHECKED_CELLS = $(SOURCES:$(SRC_DIR)/%.spice=%)
+
+# xschem runs started in the same second can exit 1 or cut their netlist
+# short unless undo is kept in memory
+XSCHEM_TCL = set top_is_subckt 1; set undo_type memory
+NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { closed++ } \
+	END { exit !(opened > 0 && opened == closed && last == ".ends") }
+XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
+	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
+
+.PHONY: all schematics netlists check-netlists clean
+.DELETE_ON_ERROR:
+
+all: netlists check-netlists
+
+schematics:
+	$(PYTHON) $(SCHEMATIC_TOOL) --all --src $(SRC_DIR) --out $(SCH_DIR)
+
+netlists: $(NETLISTS)
+
+# xschem can exit 1 without a netlist when HOME has no .xschem folder,
+# so the folder is created before every run
+$(SPICE_DIR)/%.spice: $(SCH_DIR)/%.sch
+	@echo "netlist $< -> $@"
+	@mkdir -p "$$HOME/.xschem" $(@D)
+	@rm -f $@ $@.part $(@:.spice=.log) $(@:.spice=.out)
+	@$(XSCHEM_NETLIST) -o $(abspath $(@D)) -N $(notdir $@).part \
+		-l $(abspath $(@:.spice=.log)) $(abspath $<) > $(@:.spice=.out) 2>&1 \
+		|| { cat $(@:.spice=.out) $(@:.spice=.log) >&2; rm -f $@.part; \
+			echo "$<: xschem failed" >&2; exit 1; }
+	@grep -Eq '^\.subckt $*( |$$)' $@.part && awk '$(NETLIST_COMPLETE)' $@.part \
+		|| { rm -f $@.part; echo "$@: netlist is empty or cut short" >&2; exit 1; }
+	@mv $@.part $@
+
+check-netlists: netlists
+	@status=0; \
+	for cell in $(CHECKED_CELLS); do \
+		$(PYTHON) $(SCHEMATIC_TOOL) --check $(SPICE_DIR)/$$cell.spice $(SRC_DIR)/$$cell.spice \
+			|| status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf $(SPICE_DIR)

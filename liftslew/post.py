@@ -1,0 +1,231 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from liftslew.errors import MeasurementError
+from liftslew.measure import (
+    first_crossing,
+    full_scale_error_pct,
+    mean_power,
+    parse_number,
+    phase_margin,
+    ready_time,
+    settling_time,
+    slew_rate,
+    step_across,
+    worst,
+)
+from liftslew.waveform import read_table, sample, window
+
+CYCLE = 1e-6
+
+# cycle bench, times within a cycle
+RESET_END = 250e-9
+SETTLE_REFERENCE = 940e-9
+BL_CHECK = 950e-9
+HOLD_READ = 990e-9
+SETTLE_BAND = 0.25e-3
+CHARGE = 200e-15
+
+# slew and baseline benches, times within a cycle
+PULSE_BEFORE = 259e-9
+PULSE_RESPONSE = (260e-9, 400e-9)
+SLEW_FULL_SCALE = 0.25
+
+LOOP_STATES = ("int_track", "int_hold", "reset_track", "reset_hold")
+
+
+def load(directory, name, columns):
+    path = directory / name
+    table = read_table(path)
+    missing = [column for column in columns if column not in table]
+    if missing:
+        raise MeasurementError(
+            f"{path}: no vector {', '.join(missing)} (the header names {', '.join(table)})"
+        )
+    return table
+
+
+def supply_voltage(args):
+    text = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasurementError("supply voltage unknown, set SIGNOFF_VDD or pass --vdd")
+    vdd = parse_number(text)
+    if not vdd > 0:
+        raise MeasurementError(f"supply voltage {text!r} must be positive")
+    return vdd
+
+
+def read_capacitance(path):
+    try:
+        fields = path.read_text().split()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    if len(fields) != 1:
+        raise MeasurementError(f"{path}: one number is expected, found {len(fields)} fields")
+    capacitance = parse_number(fields[0])
+
+    # a value written in pF instead of F would pass every later check
+    if not 0 < capacitance < 1e-9:
+        raise MeasurementError(f"{path}: {fields[0]} is not a feedback capacitance in farads")
+    return capacitance
+
+
+# benches
+
+def cycle(args):
+    table = load(
+        args.dir, "cycle.dat",
+        ("time", "v(out)", "v(hold)", "v(bl)", "v(vref)", "i(vdd)"),
+    )
+    capacitance = read_capacitance(args.dir / "cycle.cf")
+    vdd = supply_voltage(args)
+    t = table["time"]
+    out = table["v(out)"]
+    hold = table["v(hold)"]
+    bl = table["v(bl)"]
+    vref = table["v(vref)"]
+
+    # cycle 1 integrates +4 uA (OUT falls), cycle 2 integrates -4 uA (OUT rises)
+    falling, rising = CYCLE, 2 * CYCLE
+    hold_plus = sample(t, hold, falling + HOLD_READ)
+    hold_minus = sample(t, hold, rising + HOLD_READ)
+    bl_errors = [
+        sample(t, bl, offset + BL_CHECK) - sample(t, vref, offset + BL_CHECK)
+        for offset in (falling, rising)
+    ]
+    reset_steps = [step_across(t, out, offset + RESET_END) for offset in (falling, rising)]
+    hold_center = (hold_plus + hold_minus) / 2 - sample(t, vref, rising + HOLD_READ)
+
+    return [
+        ("power_uw", mean_power(t, table["i(vdd)"], vdd, falling, rising + CYCLE) * 1e6),
+        ("settle_down_ns", _settling(t, out, falling) * 1e9),
+        ("settle_up_ns", _settling(t, out, rising) * 1e9),
+        ("fs_error_pct", full_scale_error_pct(hold_minus, hold_plus, CHARGE, capacitance)),
+        ("bl_err_mv", worst(bl_errors) * 1e3),
+        ("reset_step_mv", worst(reset_steps) * 1e3),
+        ("hold_center_mv", hold_center * 1e3),
+    ]
+
+
+def slew(args):
+    table = load(args.dir, "slew.dat", ("time", "v(out)"))
+    t = table["time"]
+    rise, fall = _slew_rates(t, table["v(out)"])
+    figures = [("sr_down_vus", fall), ("sr_up_vus", rise)]
+
+    present = [name for name in ("v(bl)", "v(vref)") if name in table]
+    if len(present) == 1:
+        raise MeasurementError(f"slew.dat: {present[0]} needs its partner, v(bl) and v(vref) go together")
+    if present:
+        peaks = []
+        for offset in (0.0, CYCLE):
+            start, stop = (offset + edge for edge in PULSE_RESPONSE)
+            _, bl = window(t, table["v(bl)"], start, stop)
+            _, vref = window(t, table["v(vref)"], start, stop)
+            peaks.append(np.max(np.abs(bl - vref)))
+        figures.append(("bl_peak_mv", max(peaks) * 1e3))
+    return figures
+
+
+def baseline(args):
+    table = load(args.dir, "baseline.dat", ("time", "v(out)", "v(out_rfc)"))
+    t = table["time"]
+    rise, fall = _slew_rates(t, table["v(out)"])
+    rise_rfc, fall_rfc = _slew_rates(t, table["v(out_rfc)"])
+    return [
+        ("sr_up_vus", rise),
+        ("sr_down_vus", fall),
+        ("sr_up_rfc_vus", rise_rfc),
+        ("sr_down_rfc_vus", fall_rfc),
+        ("ratio_up", rise / rise_rfc),
+        ("ratio_down", fall / fall_rfc),
+    ]
+
+
+def loop(args):
+    margins = []
+    crossovers = []
+    for state in LOOP_STATES:
+        table = load(args.dir, f"loop_{state}.dat", ("frequency", "tre", "tim"))
+        crossover, margin = phase_margin(
+            table["frequency"], table["tre"] + 1j * table["tim"], inverted=False
+        )
+        suffix = "" if state == "int_track" else f"_{state}"
+        margins.append((f"pm{suffix}_deg", margin))
+        crossovers.append((f"fc{suffix}_mhz", crossover / 1e6))
+    return margins + crossovers
+
+
+def startup(args):
+    table = load(args.dir, "startup.dat", ("time", "v(out)", "v(vdd)"))
+    t = table["time"]
+    supply = table["v(vdd)"]
+    if not supply[-1] > 0:
+        raise MeasurementError("startup.dat: v(vdd) does not end above 0 V")
+    t_supply_90 = first_crossing(t, supply, 0.9 * supply[-1], t[0], direction=1)
+    return [("ready_ns", ready_time(t, table["v(out)"], t_supply_90) * 1e9)]
+
+
+BENCHES = {
+    "cycle": cycle,
+    "slew": slew,
+    "baseline": baseline,
+    "loop": loop,
+    "startup": startup,
+}
+
+
+def _settling(t, out, offset):
+    return settling_time(
+        t, out, offset + RESET_END, offset + SETTLE_REFERENCE, SETTLE_BAND
+    )
+
+
+def _slew_rates(t, out):
+    # cycle 0 pulls OUT down, cycle 1 pushes it up
+    fall = slew_rate(t, out, PULSE_BEFORE, -SLEW_FULL_SCALE, t_stop=CYCLE)
+    rise = slew_rate(t, out, CYCLE + PULSE_BEFORE, SLEW_FULL_SCALE, t_stop=2 * CYCLE)
+    return rise / 1e6, fall / 1e6
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m liftslew.post",
+        description="Print the figures of one liftslew testbench from its ngspice data.",
+    )
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument(
+        "--dir", type=Path, default=None,
+        help="folder of the data files (default SIGNOFF_DIR, else the current folder)",
+    )
+    parser.add_argument(
+        "--vdd", default=None,
+        help="supply voltage in volts for the power figure (overrides SIGNOFF_VDD)",
+    )
+    args = parser.parse_args(argv)
+    if args.dir is None:
+        args.dir = Path(os.environ.get("SIGNOFF_DIR") or ".")
+
+    try:
+        figures = BENCHES[args.bench](args)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+    except MeasurementError as error:
+        print(f"liftslew.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,267 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from synthetic import two_pole_loop, write_table
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+RESET_LEVEL = 0.6
+BAND = 0.25e-3
+
+
+def run_post(*arguments, **environment):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(environment)
+    return subprocess.run(
+        [sys.executable, "-m", "liftslew.post", *map(str, arguments)],
+        cwd=ROOT, env=env, capture_output=True, text=True, timeout=60,
+    )
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def assert_fails(result, fragment):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert fragment in result.stderr
+
+
+# cycle bench
+
+FINALS = (0.352, 0.352, 0.849)
+TAUS = (20e-9, 20e-9, 30e-9)
+CURRENTS = (-500e-6, -40e-6, -60e-6)
+
+
+def cycle_out(cycle, local, pedestal):
+    start = RESET_LEVEL + pedestal
+    settling = FINALS[cycle] + (start - FINALS[cycle]) * np.exp(-np.clip(local - 260e-9, 0, None) / TAUS[cycle])
+    ramp = RESET_LEVEL + pedestal * np.clip((local - 250e-9) / 2e-9, 0, 1)
+    return np.where(local < 260e-9, ramp, settling)
+
+
+def write_cycle(directory, bl_errors, pedestals, capacitance="8.0e-13"):
+    index = np.arange(6001)
+    cycle = np.minimum(index // 2000, 2)
+    local = (index - cycle * 2000) * 0.5e-9
+    steps = np.array((0.0, *pedestals))[cycle]
+    out = np.empty(index.size)
+    hold = np.empty(index.size)
+    for number in range(3):
+        here = cycle == number
+        out[here] = cycle_out(number, local[here], steps[here])
+        hold[here] = cycle_out(number, np.minimum(local[here], 950e-9), steps[here])
+    vref = np.full(index.size, RESET_LEVEL)
+    write_table(directory / "cycle.dat", {
+        "time": index * 0.5e-9,
+        "v(out)": out,
+        "v(hold)": hold,
+        "v(bl)": vref + np.array((0.0, *bl_errors))[cycle],
+        "v(vref)": vref,
+        "i(vdd)": np.array(CURRENTS)[cycle],
+    })
+    (directory / "cycle.cf").write_text(capacitance + "\n")
+
+    hold_plus = float(cycle_out(1, 950e-9, pedestals[0]))
+    hold_minus = float(cycle_out(2, 950e-9, pedestals[1]))
+    ideal = 2 * 200e-15 / 0.8e-12
+    settle = [
+        10 + TAUS[number] * 1e9 * math.log(abs(RESET_LEVEL + pedestal - FINALS[number]) / BAND)
+        for number, pedestal in ((1, pedestals[0]), (2, pedestals[1]))
+    ]
+    return {
+        "power_uw": 60.0,
+        "settle_down_ns": settle[0],
+        "settle_up_ns": settle[1],
+        "fs_error_pct": ((hold_minus - hold_plus) - ideal) / ideal * 100,
+        "hold_center_mv": ((hold_plus + hold_minus) / 2 - RESET_LEVEL) * 1e3,
+    }
+
+
+@pytest.mark.parametrize(
+    "bl_errors, pedestals, bl_worst, step_worst, vdd_option",
+    [
+        ((0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3), -0.5, -2.0, False),
+        ((0.7e-3, -0.4e-3), (1.0e-3, -3.0e-3), 0.7, -3.0, True),
+    ],
+)
+def test_cycle_figures(tmp_path, bl_errors, pedestals, bl_worst, step_worst, vdd_option):
+    expected = write_cycle(tmp_path, bl_errors, pedestals)
+    if vdd_option:
+        result = run_post("cycle", "--dir", tmp_path, "--vdd", "1.2")
+    else:
+        result = run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2")
+    measured = figures(result)
+    assert list(measured) == [
+        "power_uw", "settle_down_ns", "settle_up_ns", "fs_error_pct",
+        "bl_err_mv", "reset_step_mv", "hold_center_mv",
+    ]
+    assert measured["power_uw"] == pytest.approx(60.0, rel=1e-3)
+    assert measured["settle_down_ns"] == pytest.approx(expected["settle_down_ns"], rel=5e-3)
+    assert measured["settle_up_ns"] == pytest.approx(expected["settle_up_ns"], rel=5e-3)
+    assert measured["fs_error_pct"] == pytest.approx(expected["fs_error_pct"], abs=1e-3)
+    assert measured["bl_err_mv"] == pytest.approx(bl_worst, rel=1e-4)
+    assert measured["reset_step_mv"] == pytest.approx(step_worst, rel=1e-4)
+    assert measured["hold_center_mv"] == pytest.approx(expected["hold_center_mv"], abs=1e-4)
+
+
+def test_cycle_needs_supply_voltage(tmp_path):
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3))
+    assert_fails(run_post("cycle", "--dir", tmp_path), "SIGNOFF_VDD")
+
+
+@pytest.mark.parametrize("capacitance, fragment", [(None, "cycle.cf"), ("0.8", "farads"), ("0.8p 1", "one number")])
+def test_cycle_bad_capacitance_fails(tmp_path, capacitance, fragment):
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3))
+    if capacitance is None:
+        (tmp_path / "cycle.cf").unlink()
+    else:
+        (tmp_path / "cycle.cf").write_text(capacitance)
+    assert_fails(run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2"), fragment)
+
+
+def test_cycle_garbled_data_fails(tmp_path):
+    shutil.copy(CASES / "truncated.dat", tmp_path / "cycle.dat")
+    (tmp_path / "cycle.cf").write_text("8e-13\n")
+    assert_fails(run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2"), "fields")
+
+
+# slew and baseline benches
+
+def edges(t, fall, rise, swing=0.3):
+    first = np.clip(-fall * (t - 260e-9), -swing, 0) * (t > 260e-9)
+    second = np.clip(rise * (t - 1.26e-6), 0, swing) * (t > 1.26e-6)
+    return RESET_LEVEL + np.where(t < 1e-6, first, second)
+
+
+def bump(t, center, height):
+    return height * np.clip(1 - np.abs(t - center) / 5e-9, 0, None)
+
+
+SLEW_TIME = np.arange(4001) * 0.5e-9
+
+
+@pytest.mark.parametrize("first, second, peak", [(3.0e-3, -4.5e-3, 4.5), (-5.0e-3, 2.0e-3, 5.0)])
+def test_slew_figures(tmp_path, first, second, peak):
+    t = SLEW_TIME
+    bl = RESET_LEVEL + bump(t, 265e-9, first) + bump(t, 1.265e-6, second) + bump(t, 600e-9, 9e-3)
+    write_table(tmp_path / "slew.dat", {
+        "time": t,
+        "v(out)": edges(t, 23e6, 37e6),
+        "v(bl)": bl,
+        "v(vref)": np.full(t.size, RESET_LEVEL),
+    })
+    measured = figures(run_post("slew", "--dir", tmp_path))
+    assert measured["sr_down_vus"] == pytest.approx(23.0, rel=1e-6)
+    assert measured["sr_up_vus"] == pytest.approx(37.0, rel=1e-6)
+    assert measured["bl_peak_mv"] == pytest.approx(peak, rel=1e-6)
+
+
+def test_slew_without_bitline(tmp_path):
+    write_table(tmp_path / "slew.dat", {"time": SLEW_TIME, "v(out)": edges(SLEW_TIME, 23e6, 37e6)})
+    measured = figures(run_post("slew", "--dir", tmp_path))
+    assert sorted(measured) == ["sr_down_vus", "sr_up_vus"]
+
+
+def test_slew_swapped_edges_fail(tmp_path):
+    out = 2 * RESET_LEVEL - edges(SLEW_TIME, 23e6, 37e6)
+    write_table(tmp_path / "slew.dat", {"time": SLEW_TIME, "v(out)": out})
+    assert_fails(run_post("slew", "--dir", tmp_path), "fall through")
+
+
+def test_baseline_figures(tmp_path):
+    t = SLEW_TIME
+    write_table(tmp_path / "baseline.dat", {
+        "time": t,
+        "v(out)": edges(t, 30e6, 36e6),
+        "v(out_rfc)": edges(t, 10e6, 9e6),
+    })
+    measured = figures(run_post("baseline", "--dir", tmp_path))
+    assert measured == pytest.approx({
+        "sr_up_vus": 36.0, "sr_down_vus": 30.0,
+        "sr_up_rfc_vus": 9.0, "sr_down_rfc_vus": 10.0,
+        "ratio_up": 4.0, "ratio_down": 3.0,
+    }, rel=1e-6)
+
+
+def test_baseline_missing_vector_fails(tmp_path):
+    write_table(tmp_path / "baseline.dat", {"time": SLEW_TIME, "v(out)": edges(SLEW_TIME, 30e6, 36e6)})
+    assert_fails(run_post("baseline", "--dir", tmp_path), "v(out_rfc)")
+
+
+# loop bench
+
+LOOPS = {
+    "int_track": (1000, (1e4, 50e6)),
+    "int_hold": (2000, (1e4, 30e6)),
+    "reset_track": (500, (2e4, 80e6)),
+    "reset_hold": (3000, (5e3, 10e6)),
+}
+
+
+def write_loops(directory):
+    freq = np.logspace(2, 10, 8 * 40 + 1)
+    expected = {}
+    for state, (dc_gain, poles) in LOOPS.items():
+        gain = two_pole_loop(freq, dc_gain, poles)
+        write_table(directory / f"loop_{state}.dat", {"frequency": freq, "tre": gain.real, "tim": gain.imag})
+        crossover = brentq(lambda f: abs(two_pole_loop(f, dc_gain, poles)) - 1, 1e2, 1e10, rtol=1e-12)
+        margin = 180 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles)
+        expected[state] = (crossover / 1e6, margin)
+    return expected
+
+
+def test_loop_figures(tmp_path):
+    expected = write_loops(tmp_path)
+    measured = figures(run_post("loop", "--dir", tmp_path))
+    assert list(measured) == [
+        "pm_deg", "pm_int_hold_deg", "pm_reset_track_deg", "pm_reset_hold_deg",
+        "fc_mhz", "fc_int_hold_mhz", "fc_reset_track_mhz", "fc_reset_hold_mhz",
+    ]
+    for state, (crossover, margin) in expected.items():
+        suffix = "" if state == "int_track" else f"_{state}"
+        assert measured[f"pm{suffix}_deg"] == pytest.approx(margin, abs=0.5)
+        assert measured[f"fc{suffix}_mhz"] == pytest.approx(crossover, rel=0.01)
+
+
+def test_loop_missing_state_fails(tmp_path):
+    write_loops(tmp_path)
+    (tmp_path / "loop_reset_hold.dat").unlink()
+    assert_fails(run_post("loop", "--dir", tmp_path), "loop_reset_hold.dat")
+
+
+# startup bench
+
+def write_startup(directory):
+    t = np.arange(3001) * 1e-9
+    vdd = 1.2 * np.clip(t / 1e-6, 0, 1)
+    out = RESET_LEVEL * (1 - np.exp(-np.clip(t - 0.95e-6, 0, None) / 50e-9))
+    write_table(directory / "startup.dat", {"time": t, "v(out)": out, "v(vdd)": vdd})
+    return 50 + 50 * math.log(RESET_LEVEL / 2e-3)
+
+
+def test_startup_figure_from_signoff_dir(tmp_path):
+    expected = write_startup(tmp_path)
+    measured = figures(run_post("startup", SIGNOFF_DIR=str(tmp_path)))
+    assert measured["ready_ns"] == pytest.approx(expected, rel=0.01)
+
+
+def test_unknown_bench_fails(tmp_path):
+    result = run_post("nokit", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
