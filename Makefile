@@ -8,6 +8,8 @@ SRC_DIR = xschem/src
 SCH_DIR = xschem
 SPICE_DIR = build/spice
 SCHEMATIC_TOOL = tools/schematic.py
+SIGNOFF ?= signoff
+CONFIG = signoff/liftslew.toml
 
 SOURCES = $(wildcard $(SRC_DIR)/*.spice)
 SCHEMATICS = $(wildcard $(SCH_DIR)/*.sch)
@@ -22,7 +24,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all schematics netlists check-netlists clean
+.PHONY: all schematics netlists check-netlists test cycle signoff tolerance offset-cycles clean
 .DELETE_ON_ERROR:
 
 all: netlists check-netlists
@@ -54,5 +56,22 @@ check-netlists: netlists
 	done; \
 	exit $$status
 
+test: all
+	$(PYTHON) -m pytest -q tests
+
+cycle: all
+	$(SIGNOFF) sim $(CONFIG) cycle --corner typ
+	PYTHONPATH=. $(PYTHON) tools/plot_cycle.py build/signoff/liftslew.sim.cycle/spec/cycle/typ/cycle.dat doc/cycle_typ.png
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# runs too long for ci, with their results recorded in doc/
+tolerance: all
+	$(PYTHON) tools/tolerance_check.py
+
+offset-cycles: all
+	$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples 40
+
 clean:
-	rm -rf $(SPICE_DIR)
+	rm -rf build

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from liftslew.errors import MeasurementError
+from liftslew import review
 from liftslew.measure import (
     first_crossing,
     full_scale_error_pct,
@@ -180,6 +181,7 @@ BENCHES = {
     "loop": loop,
     "startup": startup,
 }
+BENCHES.update(review.BENCHES)
 
 
 def _settling(t, out, offset):

@@ -6,6 +6,6 @@ XMP3B VCP VCP XP VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ replica of the p cascodes
 XMP3T XP VCP VDD VDD sg13_lv_pmos w=0.5u l=0.65u ng=1 $ sets vsd of the p mirrors
 XMP4T XQ VCP VDD VDD sg13_lv_pmos w=0.5u l=0.65u ng=1 $ copy of the vcp stack, 1 uA
 XMP4B VCN VCP XQ VDD sg13_lv_pmos w=4u l=0.5u ng=1 $ copy of the vcp stack
-XMN3B VCN VCN XN VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ replica of the n cascodes
+XMN3B VCN VCN XN VSS sg13_lv_nmos w=8u l=2u ng=2 $ replica of the n cascodes
 XMN3T XN VCN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ sets vds of the n mirror
 .ends

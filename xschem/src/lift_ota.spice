@@ -1,21 +1,21 @@
 .subckt lift_ota VDD VSS INP INN OUT VBN VCN VCP
 XM0 tail VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2 $ tail 8 uA, 4x the bias diode
-XM1a DA INP tail VSS sg13_lv_nmos w=2u l=2u ng=1 $ 2 uA half, 4 um2 for offset
-XM1b FA INP tail VSS sg13_lv_nmos w=2u l=2u ng=1 $ 2 uA half, 4 um2 for offset
-XM2a DB INN tail VSS sg13_lv_nmos w=2u l=2u ng=1 $ 2 uA half, 4 um2 for offset
-XM2b FB INN tail VSS sg13_lv_nmos w=2u l=2u ng=1 $ 2 uA half, 4 um2 for offset
+XM1a DA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offset
+XM1b FA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offset
+XM2a DB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offset
+XM2b FB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offset
 XM3B SA CM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ follower input, 2 uA
-XM3C DA VCP SA VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ follower cascode
+XM3C DA VCP SA VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ follower cascode
 XM4B SB CM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ follower input, 2 uA
-XM4C DB VCP SB VDD sg13_lv_pmos w=16u l=0.5u ng=4 $ follower cascode
+XM4C DB VCP SB VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ follower cascode
 XR1 DA CM VSS rppd w=0.5u l=80u b=0 $ lcmfb resistor
 XR2 DB CM VSS rppd w=0.5u l=80u b=0 $ lcmfb resistor
 XM3A FB DA VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6 $ K = 3, 6 uA at rest
 XM4A FA DB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6 $ K = 3, 6 uA at rest
-XM5 NA VCP FA VDD sg13_lv_pmos w=32u l=0.25u ng=8 $ folded cascode, 50 uA peak
-XM6 OUT VCP FB VDD sg13_lv_pmos w=32u l=0.25u ng=8 $ folded cascode, 50 uA peak
-XM9 NA VCN SC VSS sg13_lv_nmos w=16u l=0.5u ng=4 $ mirror cascode, 50 uA peak
+XM5 NA VCP FA VDD sg13_lv_pmos w=32u l=0.5u ng=8 $ folded cascode, 50 uA peak
+XM6 OUT VCP FB VDD sg13_lv_pmos w=32u l=0.5u ng=8 $ folded cascode, 50 uA peak
+XM9 NA VCN SC VSS sg13_lv_nmos w=32u l=2u ng=8 $ mirror cascode, 50 uA peak
 XM7 SC NA VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ mirror input, 4 uA at rest
-XM10 OUT VCN SD VSS sg13_lv_nmos w=16u l=0.5u ng=4 $ mirror cascode, 50 uA peak
+XM10 OUT VCN SD VSS sg13_lv_nmos w=32u l=2u ng=8 $ mirror cascode, 50 uA peak
 XM8 SD NA VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ mirror output
 .ends
