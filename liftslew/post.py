@@ -9,6 +9,7 @@ import numpy as np
 from liftslew.errors import MeasurementError
 from liftslew import review
 from liftslew.measure import (
+    dc_gain_db,
     first_crossing,
     full_scale_error_pct,
     mean_power,
@@ -18,6 +19,7 @@ from liftslew.measure import (
     settling_time,
     slew_rate,
     step_across,
+    unity_gain_frequency,
     worst,
 )
 from liftslew.waveform import read_table, sample, window
@@ -30,6 +32,7 @@ SETTLE_REFERENCE = 940e-9
 BL_CHECK = 950e-9
 HOLD_READ = 990e-9
 SETTLE_BAND = 0.25e-3
+OFFSET_REFERENCE = 779e-9
 CHARGE = 200e-15
 
 # slew and baseline benches, times within a cycle
@@ -37,6 +40,8 @@ PULSE_BEFORE = 259e-9
 PULSE_RESPONSE = (260e-9, 400e-9)
 SLEW_FULL_SCALE = 0.25
 
+NOISE_FREQUENCY = 1e6
+OPENLOOP_LEVELS = ("mid", "lo", "hi")
 LOOP_STATES = ("int_track", "int_hold", "reset_track", "reset_hold")
 
 
@@ -115,6 +120,22 @@ def cycle(args):
     ]
 
 
+def cycle_offset(args):
+    table = load(args.dir, "cycle_offset.dat", ("time", "v(out_pos)", "v(out_neg)"))
+    t = table["time"]
+    falling, rising = CYCLE, 2 * CYCLE
+    figures = []
+    for name, offset in (("settle_down_offset_ns", falling), ("settle_up_offset_ns", rising)):
+        times = [
+            settling_time(
+                t, table[column], offset + RESET_END, offset + OFFSET_REFERENCE, SETTLE_BAND
+            )
+            for column in ("v(out_pos)", "v(out_neg)")
+        ]
+        figures.append((name, max(times) * 1e9))
+    return figures
+
+
 def slew(args):
     table = load(args.dir, "slew.dat", ("time", "v(out)"))
     t = table["time"]
@@ -164,6 +185,36 @@ def loop(args):
     return margins + crossovers
 
 
+def openloop(args):
+    columns = ("frequency",) + tuple(f"{level}_{part}" for level in OPENLOOP_LEVELS for part in ("re", "im"))
+    table = load(args.dir, "openloop.dat", columns)
+    freq = table["frequency"]
+    gains = {
+        level: table[f"{level}_re"] + 1j * table[f"{level}_im"] for level in OPENLOOP_LEVELS
+    }
+    return [
+        ("gain_db", dc_gain_db(freq, gains["mid"])),
+        ("gain_lo_db", dc_gain_db(freq, gains["lo"])),
+        ("gain_hi_db", dc_gain_db(freq, gains["hi"])),
+        ("gbw_mhz", unity_gain_frequency(freq, gains["mid"]) / 1e6),
+    ]
+
+
+def noise(args):
+    table = load(args.dir, "noise.dat", ("frequency", "vn"))
+    freq, density = table["frequency"], table["vn"]
+    if not (freq[0] <= NOISE_FREQUENCY <= freq[-1]):
+        raise MeasurementError(
+            f"noise.dat: {NOISE_FREQUENCY:.3g} Hz lies outside {freq[0]:.3g} to {freq[-1]:.3g} Hz"
+        )
+    if np.any(np.diff(freq) <= 0) or np.any(density <= 0):
+        raise MeasurementError("noise.dat: frequency must rise and the density must be positive")
+
+    # log-log interpolation between the two nearest points
+    value = np.exp(np.interp(np.log(NOISE_FREQUENCY), np.log(freq), np.log(density)))
+    return [("vn_1mhz_nv", float(value) * 1e9)]
+
+
 def startup(args):
     table = load(args.dir, "startup.dat", ("time", "v(out)", "v(vdd)"))
     t = table["time"]
@@ -176,9 +227,12 @@ def startup(args):
 
 BENCHES = {
     "cycle": cycle,
+    "cycle_offset": cycle_offset,
     "slew": slew,
     "baseline": baseline,
     "loop": loop,
+    "openloop": openloop,
+    "noise": noise,
     "startup": startup,
 }
 BENCHES.update(review.BENCHES)
