@@ -1,4 +1,4 @@
-* liftslew cycle: one settling cycle, then +4 uA and -4 uA cycles
+* liftslew cycle: a settling cycle, +4 uA and -4 uA cycles, then a quiet one
 .include $ROOT/spice/lift_integrator.spice
 
 * supply and references
@@ -26,7 +26,7 @@ xdut vdd 0 iref vref bl rst smp out hold lift_integrator
 
 .options reltol=1e-5 chgtol=1e-17 method=gear
 .control
-tran 0.1n 3u 0 0.5n
+tran 0.1n 4u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata cycle.dat v(out) v(hold) v(bl) v(vref) i(vdd)

@@ -58,9 +58,9 @@ xdut vdd 0 inp inn out vbn vcn vcp lift_ota_probed
 vout out target 0
 
 * dc servo
-* INN is steered until the holding source carries no current, so the
-* amplifier sits at its balanced point; 1 GOhm and 1 F keep the servo out
-* of the ac run.
+* INN is steered until the holding source carries no current, which puts the
+* amplifier at its balanced point. The 1 GOhm and 1 F filter keeps the servo
+* out of the ac run.
 bservo drive 0 v = v(inp) + 0.1 * tanh(1e7 * i(vout))
 rservo drive servo 1g
 cservo servo 0 1

@@ -88,6 +88,21 @@ def step_across(t, out, t_edge, before=1e-9, after=9e-9):
     return sample(t, out, t_edge + after) - sample(t, out, t_edge - before)
 
 
+def overshoot_pct(t, out, t_before, t_final):
+    """Largest excursion of OUT past its level at t_final, between t_before
+    and t_final, in percent of the step from its level at t_before."""
+    if not t_final > t_before:
+        raise MeasurementError("overshoot window must be positive")
+    initial = sample(t, out, t_before)
+    final = sample(t, out, t_final)
+    step = final - initial
+    if step == 0:
+        raise MeasurementError("no step to judge an overshoot against")
+    _, values = window(t, out, t_before, t_final)
+    beyond = np.max((values - final) * np.sign(step))
+    return float(max(beyond, 0.0) / abs(step) * 100)
+
+
 def ready_time(t, out, t_supply_90, band=2e-3, hold=200e-9):
     """Time from t_supply_90 until OUT stays within band of its last sample.
     The record must continue for hold after that instant."""

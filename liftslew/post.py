@@ -13,6 +13,7 @@ from liftslew.measure import (
     first_crossing,
     full_scale_error_pct,
     mean_power,
+    overshoot_pct,
     parse_number,
     phase_margin,
     ready_time,
@@ -29,9 +30,11 @@ CYCLE = 1e-6
 # cycle bench, times within a cycle
 RESET_END = 250e-9
 SETTLE_REFERENCE = 940e-9
-BL_CHECK = 950e-9
+BL_CHECK = 949e-9
 HOLD_READ = 990e-9
 SETTLE_BAND = 0.25e-3
+PEDESTAL_SETTLED = 700e-9
+RESET_LEVEL_READ = 240e-9
 OFFSET_REFERENCE = 779e-9
 CHARGE = 200e-15
 
@@ -98,16 +101,25 @@ def cycle(args):
     bl = table["v(bl)"]
     vref = table["v(vref)"]
 
-    # cycle 1 integrates +4 uA (OUT falls), cycle 2 integrates -4 uA (OUT rises)
-    falling, rising = CYCLE, 2 * CYCLE
+    # cycle 1 integrates +4 uA (OUT falls), cycle 2 -4 uA (OUT rises), cycle 3 nothing
+    falling, rising, quiet = CYCLE, 2 * CYCLE, 3 * CYCLE
     hold_plus = sample(t, hold, falling + HOLD_READ)
     hold_minus = sample(t, hold, rising + HOLD_READ)
     bl_errors = [
         sample(t, bl, offset + BL_CHECK) - sample(t, vref, offset + BL_CHECK)
         for offset in (falling, rising)
     ]
-    reset_steps = [step_across(t, out, offset + RESET_END) for offset in (falling, rising)]
     hold_center = (hold_plus + hold_minus) / 2 - sample(t, vref, rising + HOLD_READ)
+
+    # the loop takes tens of ns to turn the reset switch's charge into an
+    # output step, so the quiet cycle judges it long after the edge
+    reset_step = sample(t, out, quiet + PEDESTAL_SETTLED) - sample(t, out, quiet + RESET_END - 1e-9)
+
+    # reset transients from the low output (cycle 2) and the high one (cycle 3)
+    overshoots = [
+        overshoot_pct(t, out, offset - 1e-9, offset + RESET_LEVEL_READ)
+        for offset in (rising, quiet)
+    ]
 
     return [
         ("power_uw", mean_power(t, table["i(vdd)"], vdd, falling, rising + CYCLE) * 1e6),
@@ -115,8 +127,9 @@ def cycle(args):
         ("settle_up_ns", _settling(t, out, rising) * 1e9),
         ("fs_error_pct", full_scale_error_pct(hold_minus, hold_plus, CHARGE, capacitance)),
         ("bl_err_mv", worst(bl_errors) * 1e3),
-        ("reset_step_mv", worst(reset_steps) * 1e3),
+        ("reset_step_mv", reset_step * 1e3),
         ("hold_center_mv", hold_center * 1e3),
+        ("reset_overshoot_pct", max(overshoots)),
     ]
 
 

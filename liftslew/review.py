@@ -13,6 +13,7 @@ PEDESTAL_READ = 320e-9
 SAMPLE_CURRENT = 1e-6
 
 
+# post imports this module, so its own load cannot be imported here
 def load(directory, name, columns):
     path = directory / name
     table = read_table(path)

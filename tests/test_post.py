@@ -43,35 +43,48 @@ def assert_fails(result, fragment):
 
 # cycle bench
 
-FINALS = (0.352, 0.352, 0.849)
-TAUS = (20e-9, 20e-9, 30e-9)
-CURRENTS = (-500e-6, -40e-6, -60e-6)
+FINALS = (0.352, 0.352, 0.849, RESET_LEVEL)
+TAUS = (20e-9, 20e-9, 30e-9, 30e-9)
+CURRENTS = (-500e-6, -40e-6, -60e-6, -700e-6)
 
 
-def cycle_out(cycle, local, pedestal):
+def reset_transient(local, previous, overshoot):
+    # linear from the previous level past the reset level by overshoot in 10 ns, back in 10 ns
+    direction = np.sign(RESET_LEVEL - previous)
+    far = RESET_LEVEL + direction * overshoot
+    first = previous + (far - previous) * local / 10e-9
+    second = far + (RESET_LEVEL - far) * (local - 10e-9) / 10e-9
+    return np.where(local < 10e-9, first, np.where(local < 20e-9, second, RESET_LEVEL))
+
+
+def cycle_out(cycle, local, pedestal, overshoot=0.0):
     start = RESET_LEVEL + pedestal
-    settling = FINALS[cycle] + (start - FINALS[cycle]) * np.exp(-np.clip(local - 260e-9, 0, None) / TAUS[cycle])
+    final = FINALS[cycle] + pedestal if cycle == 3 else FINALS[cycle]
+    settling = final + (start - final) * np.exp(-np.clip(local - 260e-9, 0, None) / TAUS[cycle])
     ramp = RESET_LEVEL + pedestal * np.clip((local - 250e-9) / 2e-9, 0, 1)
-    return np.where(local < 260e-9, ramp, settling)
+    previous = FINALS[cycle - 1] if cycle else RESET_LEVEL
+    early = np.where(local < 20e-9, reset_transient(local, previous, overshoot), ramp)
+    return np.where(local < 260e-9, early, settling)
 
 
-def write_cycle(directory, bl_errors, pedestals, capacitance="8.0e-13"):
-    index = np.arange(6001)
-    cycle = np.minimum(index // 2000, 2)
+def write_cycle(directory, bl_errors, pedestals, overshoots=(0.0, 0.0), capacitance="8.0e-13"):
+    index = np.arange(8001)
+    cycle = np.minimum(index // 2000, 3)
     local = (index - cycle * 2000) * 0.5e-9
     steps = np.array((0.0, *pedestals))[cycle]
+    swings = np.array((0.0, 0.0, *overshoots))[cycle]
     out = np.empty(index.size)
     hold = np.empty(index.size)
-    for number in range(3):
+    for number in range(4):
         here = cycle == number
-        out[here] = cycle_out(number, local[here], steps[here])
-        hold[here] = cycle_out(number, np.minimum(local[here], 950e-9), steps[here])
+        out[here] = cycle_out(number, local[here], steps[here], swings[here])
+        hold[here] = cycle_out(number, np.minimum(local[here], 950e-9), steps[here], swings[here])
     vref = np.full(index.size, RESET_LEVEL)
     write_table(directory / "cycle.dat", {
         "time": index * 0.5e-9,
         "v(out)": out,
         "v(hold)": hold,
-        "v(bl)": vref + np.array((0.0, *bl_errors))[cycle],
+        "v(bl)": vref + np.array((0.0, *bl_errors, 0.0))[cycle],
         "v(vref)": vref,
         "i(vdd)": np.array(CURRENTS)[cycle],
     })
@@ -84,24 +97,29 @@ def write_cycle(directory, bl_errors, pedestals, capacitance="8.0e-13"):
         10 + TAUS[number] * 1e9 * math.log(abs(RESET_LEVEL + pedestal - FINALS[number]) / BAND)
         for number, pedestal in ((1, pedestals[0]), (2, pedestals[1]))
     ]
+    steps_into_reset = (RESET_LEVEL - FINALS[1], FINALS[2] - RESET_LEVEL)
     return {
         "power_uw": 60.0,
         "settle_down_ns": settle[0],
         "settle_up_ns": settle[1],
         "fs_error_pct": ((hold_minus - hold_plus) - ideal) / ideal * 100,
         "hold_center_mv": ((hold_plus + hold_minus) / 2 - RESET_LEVEL) * 1e3,
+        "reset_step_mv": pedestals[2] * 1e3,
+        "reset_overshoot_pct": max(
+            overshoot / step * 100 for overshoot, step in zip(overshoots, steps_into_reset)
+        ),
     }
 
 
 @pytest.mark.parametrize(
-    "bl_errors, pedestals, bl_worst, step_worst, vdd_option",
+    "bl_errors, pedestals, overshoots, bl_worst, vdd_option",
     [
-        ((0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3), -0.5, -2.0, False),
-        ((0.7e-3, -0.4e-3), (1.0e-3, -3.0e-3), 0.7, -3.0, True),
+        ((0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3, 4.0e-3), (5e-3, 20e-3), -0.5, False),
+        ((0.7e-3, -0.4e-3), (1.0e-3, -3.0e-3, -6.0e-3), (30e-3, 2e-3), 0.7, True),
     ],
 )
-def test_cycle_figures(tmp_path, bl_errors, pedestals, bl_worst, step_worst, vdd_option):
-    expected = write_cycle(tmp_path, bl_errors, pedestals)
+def test_cycle_figures(tmp_path, bl_errors, pedestals, overshoots, bl_worst, vdd_option):
+    expected = write_cycle(tmp_path, bl_errors, pedestals, overshoots)
     if vdd_option:
         result = run_post("cycle", "--dir", tmp_path, "--vdd", "1.2")
     else:
@@ -109,25 +127,27 @@ def test_cycle_figures(tmp_path, bl_errors, pedestals, bl_worst, step_worst, vdd
     measured = figures(result)
     assert list(measured) == [
         "power_uw", "settle_down_ns", "settle_up_ns", "fs_error_pct",
-        "bl_err_mv", "reset_step_mv", "hold_center_mv",
+        "bl_err_mv", "reset_step_mv", "hold_center_mv", "reset_overshoot_pct",
     ]
-    assert measured["power_uw"] == pytest.approx(60.0, rel=1e-3)
+    # the sampled current edge into the quiet cycle at 3 us adds 0.1 uW
+    assert measured["power_uw"] == pytest.approx(60.0, rel=2e-3)
     assert measured["settle_down_ns"] == pytest.approx(expected["settle_down_ns"], rel=5e-3)
     assert measured["settle_up_ns"] == pytest.approx(expected["settle_up_ns"], rel=5e-3)
     assert measured["fs_error_pct"] == pytest.approx(expected["fs_error_pct"], abs=1e-3)
     assert measured["bl_err_mv"] == pytest.approx(bl_worst, rel=1e-4)
-    assert measured["reset_step_mv"] == pytest.approx(step_worst, rel=1e-4)
+    assert measured["reset_step_mv"] == pytest.approx(expected["reset_step_mv"], rel=1e-3)
     assert measured["hold_center_mv"] == pytest.approx(expected["hold_center_mv"], abs=1e-4)
+    assert measured["reset_overshoot_pct"] == pytest.approx(expected["reset_overshoot_pct"], rel=1e-3)
 
 
 def test_cycle_needs_supply_voltage(tmp_path):
-    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3))
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3, 4.0e-3))
     assert_fails(run_post("cycle", "--dir", tmp_path), "SIGNOFF_VDD")
 
 
 @pytest.mark.parametrize("capacitance, fragment", [(None, "cycle.cf"), ("0.8", "farads"), ("0.8p 1", "one number")])
 def test_cycle_bad_capacitance_fails(tmp_path, capacitance, fragment):
-    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3))
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3, 4.0e-3))
     if capacitance is None:
         (tmp_path / "cycle.cf").unlink()
     else:
