@@ -308,18 +308,18 @@ def test_parse_pwl_refusals(name, message):
 
 def test_pulse_charge_from_deck():
     points = parse_pwl((CASES / "deck.cir").read_text(), "ipulse")
-    assert pwl_charge(points) == pytest.approx(200e-15, rel=1e-9)
+    assert pwl_charge(points) == pytest.approx(200e-15, rel=1e-9, abs=0)
 
 
 def test_pwl_charge_windows():
     points = [(10e-9, 0), (11e-9, 4e-6), (60e-9, 4e-6), (61e-9, 0)]
-    assert pwl_charge(points) == pytest.approx(200e-15, rel=1e-9)
-    assert pwl_charge(points, 0, 35.5e-9) == pytest.approx(100e-15, rel=1e-9)
-    assert pwl_charge(points, 10.5e-9, 11e-9) == pytest.approx(1.5e-15, rel=1e-9)
+    assert pwl_charge(points) == pytest.approx(200e-15, rel=1e-9, abs=0)
+    assert pwl_charge(points, 0, 35.5e-9) == pytest.approx(100e-15, rel=1e-9, abs=0)
+    assert pwl_charge(points, 10.5e-9, 11e-9) == pytest.approx(1.5e-15, rel=1e-9, abs=0)
     assert pwl_charge([(10e-9, 1e-6), (20e-9, 4e-6)], 0, 30e-9) == pytest.approx(
-        10e-15 + 25e-15 + 40e-15, rel=1e-9
+        10e-15 + 25e-15 + 40e-15, rel=1e-9, abs=0
     )
-    assert pwl_charge([(0, 0), (1e-9, 4e-6), (1e-9, -4e-6), (2e-9, -4e-6)]) == pytest.approx(-2e-15)
+    assert pwl_charge([(0, 0), (1e-9, 4e-6), (1e-9, -4e-6), (2e-9, -4e-6)]) == pytest.approx(-2e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize(

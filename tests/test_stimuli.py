@@ -1,0 +1,59 @@
+from pathlib import Path
+
+import pytest
+
+from liftslew.measure import parse_pwl, pwl_charge
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CHARGE = 200e-15
+
+# (deck, source, window start, window end, charge pushed into BL)
+COLUMN_STEPS = [
+    ("cycle.sp", "icol", 0, 1e-6, CHARGE),
+    ("cycle.sp", "icol", 1e-6, 2e-6, CHARGE),
+    ("cycle.sp", "icol", 2e-6, 3e-6, -CHARGE),
+    ("cycle_offset.sp", "icol_pos", 1e-6, 2e-6, CHARGE),
+    ("cycle_offset.sp", "icol_pos", 2e-6, 3e-6, -CHARGE),
+    ("cycle_offset.sp", "icol_neg", 1e-6, 2e-6, CHARGE),
+    ("cycle_offset.sp", "icol_neg", 2e-6, 3e-6, -CHARGE),
+    ("slew.sp", "icol", 0, 1e-6, CHARGE),
+    ("slew.sp", "icol", 1e-6, 2e-6, -CHARGE),
+    ("baseline.sp", "icol", 0, 1e-6, CHARGE),
+    ("baseline.sp", "icol", 1e-6, 2e-6, -CHARGE),
+    ("baseline.sp", "icol_rfc", 0, 1e-6, CHARGE),
+    ("baseline.sp", "icol_rfc", 1e-6, 2e-6, -CHARGE),
+]
+
+
+def points(deck, source):
+    return parse_pwl((BENCHES / deck).read_text(), source)
+
+
+@pytest.mark.parametrize("deck, source, start, stop, charge", COLUMN_STEPS)
+def test_column_step_carries_200_fc(deck, source, start, stop, charge):
+    assert pwl_charge(points(deck, source), start, stop) == pytest.approx(charge, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("deck, source, start, stop, charge", COLUMN_STEPS)
+def test_column_step_sign_is_checked(deck, source, start, stop, charge):
+    # the same comparison must reject a step of the other sign
+    assert pwl_charge(points(deck, source), start, stop) != pytest.approx(-charge, rel=1e-3, abs=0)
+
+
+@pytest.mark.parametrize("deck, source", [("slew.sp", "icol"), ("baseline.sp", "icol")])
+def test_slew_pulse_is_20_ua_for_10_ns(deck, source):
+    steps = points(deck, source)
+    assert max(value for _, value in steps) == pytest.approx(20e-6)
+    assert min(value for _, value in steps) == pytest.approx(-20e-6)
+
+    # half-amplitude points at 260 and 270 ns of each cycle
+    rising = [time for (time, value), (_, after) in zip(steps, steps[1:]) if value == 0 and after > 0]
+    assert rising == pytest.approx([259.5e-9])
+
+
+@pytest.mark.parametrize("deck, source", [("cycle.sp", "icol"), ("cycle_offset.sp", "icol_pos")])
+def test_cycle_step_is_4_ua_for_50_ns(deck, source):
+    steps = points(deck, source)
+    assert max(abs(value) for _, value in steps) == pytest.approx(4e-6)
+    # 1 ns ramp to 4 uA at 259.5 ns, then 0.5 ns flat
+    assert pwl_charge(steps, 259e-9, 261e-9) == pytest.approx(4e-15, rel=1e-6, abs=0)
