@@ -9,14 +9,14 @@ XM1a DA_M1a INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM1b FA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM2a DB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM2b FB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
-XM3B SA CM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+XM3B SA CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 m=1
 XM3C DA VCP SA VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
-XM4B SB CM VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+XM4B SB CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 m=1
 XM4C DB VCP SB VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
-XR1 DA CM VSS rppd w=0.5u l=80u m=1 b=0
-XR2 DB CM VSS rppd w=0.5u l=80u m=1 b=0
-XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6 m=1
-XM4A FA DB VDD VDD sg13_lv_pmos w=24u l=0.5u ng=6 m=1
+XR1 DA CM VSS rppd w=0.5u l=130u m=1 b=0
+XR2 DB CM VSS rppd w=0.5u l=130u m=1 b=0
+XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 m=1
+XM4A FA DB VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 m=1
 XM5 NA VCP FA VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1
 XM6 OUT VCP FB VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1
 XM9 NA VCN SC VSS sg13_lv_nmos w=32u l=2u ng=8 m=1

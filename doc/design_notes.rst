@@ -91,6 +91,15 @@ to its transient operating point. The first cycle of each testbench is a
 settling cycle, so the judged cycles do not depend on that start, and the
 startup testbench shows the integrator starting from zero supply.
 
+Tight tolerances on every testbench
+-----------------------------------
+
+Setting reltol=1e-5 and chgtol=1e-17 for all testbenches in the sign-off
+configuration stopped the loop testbench at slow_cold, where neither the
+operating point nor its transient fallback converged. The tight tolerances
+are now set only in the decks whose 0.25 mV band needs them (cycle and the
+offset-settling cycle), and in the slew decks around their pulse.
+
 Reset pedestal above 10 mV
 --------------------------
 
