@@ -24,7 +24,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all schematics netlists check-netlists test cycle signoff tolerance offset-cycles clean
+.PHONY: all schematics netlists check-netlists test cycle signoff tolerance offset-cycles review clean
 .DELETE_ON_ERROR:
 
 all: netlists check-netlists
@@ -59,9 +59,15 @@ check-netlists: netlists
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# signoff sim exits 1 while any row of the bench is missed, so the run's own
+# data decide: the folder is emptied first, and the post and the plot must
+# both read what this run wrote
+CYCLE_RUN = build/signoff/liftslew.sim.cycle/spec/cycle/typ
 cycle: all
-	$(SIGNOFF) sim $(CONFIG) cycle --corner typ
-	PYTHONPATH=. $(PYTHON) tools/plot_cycle.py build/signoff/liftslew.sim.cycle/spec/cycle/typ/cycle.dat doc/cycle_typ.png
+	rm -rf build/signoff/liftslew.sim.cycle
+	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ
+	$(PYTHON) -m liftslew.post cycle --dir $(CYCLE_RUN) --vdd 1.2
+	PYTHONPATH=. $(PYTHON) tools/plot_cycle.py $(CYCLE_RUN)/cycle.dat doc/cycle_typ.png
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
@@ -72,6 +78,14 @@ tolerance: all
 
 offset-cycles: all
 	$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples 40
+
+# review benches that no locked row reads
+review: all
+	$(SIGNOFF) sim $(CONFIG) currentlimit --corner typ
+	$(SIGNOFF) sim $(CONFIG) currentlimit --corner slow
+	$(SIGNOFF) sim $(CONFIG) follower --corner typ
+	$(SIGNOFF) sim $(CONFIG) follower --corner slow_cold
+	$(SIGNOFF) sim $(CONFIG) follower --corner fast
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 compare its settling figures with the normal run (design review R7)."""
 
 import csv
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -47,13 +48,19 @@ def tight_deck():
 
 
 def run(config):
+    # both configurations are named liftslew and share one run folder, so it
+    # is removed first to keep a failed run from leaving the last one's figures
+    shutil.rmtree(RESULTS.parent.parent, ignore_errors=True)
+
+    # signoff sim exits 1 for any missed row, and the reset step is one, so
+    # only the figures decide
     command = ["signoff", "sim", str(config), "cycle", "--corner", "typ"]
     print("$", " ".join(command), flush=True)
-    if subprocess.run(command, cwd=ROOT).returncode != 0:
-        sys.exit("the cycle bench failed")
+    subprocess.run(command, cwd=ROOT)
 
-    # both configurations are named liftslew, so each run replaces the last one's folder
     figures = {}
+    if not RESULTS.exists():
+        sys.exit(f"{RESULTS}: the cycle bench left no figures")
     with RESULTS.open() as table:
         for row in csv.DictReader(table):
             if row["where"] == "typ" and row["row"] in ROWS:

@@ -4,14 +4,14 @@ XM1a DA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offse
 XM1b FA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offset
 XM2a DB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offset
 XM2b FB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 $ 2 uA half, 4 um2 for offset
-XM3B SA CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 $ shrunk with m3a, k = 3
+XM3B SA CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 $ follower input 2 uA, l as m3a
 XM3C DA VCP SA VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ follower cascode
-XM4B SB CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 $ shrunk with m4a, k = 3
+XM4B SB CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 $ follower input 2 uA, l as m4a
 XM4C DB VCP SB VDD sg13_lv_pmos w=8u l=0.5u ng=2 $ follower cascode
-XR1 DA CM VSS rppd w=0.5u l=130u b=0 $ raised to restore gm3a r
-XR2 DB CM VSS rppd w=0.5u l=130u b=0 $ raised to restore gm4a r
-XM3A FB DA VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 $ small gate for da pole
-XM4A FA DB VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 $ small gate for db pole
+XR1 DA CM VSS rppd w=0.5u l=130u b=0 $ 66 kOhm, gm3a r near 6.7
+XR2 DB CM VSS rppd w=0.5u l=130u b=0 $ 66 kOhm, matched to r1
+XM3A FB DA VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 $ k = 3, small gate keeps da pole high
+XM4A FA DB VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 $ k = 3, small gate keeps db pole high
 XM5 NA VCP FA VDD sg13_lv_pmos w=32u l=0.5u ng=8 $ folded cascode, 50 uA peak
 XM6 OUT VCP FB VDD sg13_lv_pmos w=32u l=0.5u ng=8 $ folded cascode, 50 uA peak
 XM9 NA VCN SC VSS sg13_lv_nmos w=32u l=2u ng=8 $ mirror cascode, 50 uA peak

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below names its failing case, its
+severity, the fix and the test or run that covers it. A second round on the
+plan added cases S1 to S3, which were checked by simulation on the first
+transistor-level circuit. Figures are from the schematic at typ unless a
+corner is named, from the run that the last column names (records of runs
+outside CI are in the records document).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - The baseline was assumed to slew on its quiescent current, but it can
+       steer its whole tail into one follower (K x 8 = 24 uA).
+     - high
+     - Baseline peak budgeted at K times the tail. Measured, neither
+       amplifier reaches its budgeted peak inside the slew window (11.8 and
+       13.0 uA for the baseline, 19.3 and 20.6 uA for lift_ota), see S1.
+     - baseline testbench, which prints each amplifier's peak output current
+       and V(FB)
+   * - R2
+     - A 20 uA step held for 50 ns carries OUT at 25 V/us whatever the
+       amplifier does.
+     - high
+     - The slew stimulus is 20 uA for 10 ns, 200 fC, and BL's excursion is
+       printed (bl_peak_mv).
+     - slew and baseline testbenches; tests/test_stimuli.py integrates each
+       pulse to 200 fC
+   * - R3
+     - With VCP fixed, VSG(M6) grows with current and pushes M3A into triode
+       near the peak.
+     - high
+     - Output stacks sized for the peak. The peak at OUT 0.8 V is 39.0 uA
+       (typ) and 33.4 uA (slow) with about 60 mV left across M3A, so the
+       stack does limit it, but the slew testbench draws only about 20 uA.
+     - currentlimit testbench at typ and slow (make review)
+   * - R4
+     - Gm includes the follower gain gm3A R, so the crossover approaches the
+       R C_DA pole.
+     - high
+     - Follower devices at 0.35 um to cut C_DA, R1 and R2 of 130 um rppd
+       (66 kOhm). gm3A R is 6.5 to 7.4, and the follower pole sits 3.1 to 3.9
+       times above the crossover.
+     - follower testbench at typ, slow_cold and fast (make review); loop
+       testbench at every corner
+   * - R5
+     - With the hold open or in reset the crossover rises, and in reset with
+       the hold tracking the switch adds a pole at 1 / (R_on C_OUT).
+     - high
+     - Three rows at 45 degrees, reset switch under 5 kOhm. The worst
+       margins are 51.3 (integrating, hold open), 60.9 (reset, tracking) and
+       48.9 degrees (reset, hold open), all at slow_cold or fast.
+     - loop testbench in four states at every corner; cycle testbench prints
+       the overshoot of the reset transient (9.2% at slow_cold)
+   * - R6
+     - Minimum-length switches are off at slow_cold.
+     - high
+     - Reset switch 5/1 um, transmission gate at 0.5 um. R_on is 4.89 kOhm
+       (reset) and at most 7.31 kOhm (gate) at slow_cold.
+     - switches testbench at slow_cold (rows reset_switch_resistance and
+       sample_switch_resistance); cycle and startup testbenches at slow_cold
+   * - R7
+     - The 0.25 mV band is finer than the default tolerances.
+     - high
+     - reltol=1e-5, chgtol=1e-17 and a 0.5 ns step in the cycle decks. With
+       ten times tighter options the settling figures move by 0.16 ns or
+       less.
+     - make tolerance, recorded
+   * - R8
+     - BL minus VREF ramps OUT through the 2 MOhm column.
+     - medium
+     - BL minus VREF is a row at 1.5 mV (worst -0.68 mV at slow) and the gain
+       at 0.35 and 0.83 V rows at 50 dB. The gain at 0.83 V is 48.3 dB at
+       slow, listed as open. On the 40 offset seeds 26 parts read settling
+       above 500 ns, see S2.
+     - cycle and openloop testbenches; make offset-cycles, recorded
+   * - R9
+     - cap_bcs alone moves the result by 11%, and the sample switch's charge
+       adds about 2% at fast.
+     - high
+     - The ideal follows the corner's MIM density, and the gate has
+       half-size dummies. fs_error_pct is -0.36 to -0.63% over the corners,
+       and the pedestal difference is 0.87 mV at fast and 1.03 mV at typ.
+     - cycle testbench at every corner; pedestal testbench (row
+       sample_pedestal)
+   * - R10
+     - A step "260 to 310 ns with 1 ns edges" holds 196 to 204 fC.
+     - medium
+     - Half-amplitude points at 260 and 310 ns, so exactly 200 fC.
+     - tests/test_stimuli.py, within 0.1% and failing on a swapped sign
+   * - R11
+     - The locked corners hide the resistor and transistor crossings.
+     - medium
+     - rppd for R1 and R2. The crossing runs come with the corner work and
+       are not run yet.
+     - listed in signoff/pending (crossings)
+   * - R12
+     - A one-pole model misses the follower's pole-zero pair.
+     - medium
+     - The model will carry the pole-zero pair and separate current limits.
+       It is not built yet.
+     - listed in signoff/pending (model rows)
+   * - S1
+     - After the 10 ns pulse the input error is only tens of millivolts, so
+       the pair is never fully steered and slewing is set by Gm, not by the
+       50 uA stacks.
+     - high
+     - Held. The slew is Gm-limited (peaks near 20 uA), so Gm was raised by
+       the follower gain instead: R1 and R2 of 130 um with smaller followers
+       give ratios of 1.88 (rising) and 2.62 (falling) at typ and 9.2 V/us at
+       slow. The case's estimate of a 1.25 ratio did not hold, because the
+       class-AB boost still acts at these input errors.
+     - baseline and slew testbenches
+   * - S2
+     - An untrimmed offset makes most parts miss settling through the column
+       drift, and no row sees it.
+     - high
+     - Held (26 of 40 samples above 500 ns with SMP at 950 ns). A cycle with
+       +12 and -12 mV at INP and SMP falling at 780 ns is now a row, worst
+       499.7 ns at fast, and the README gives the 780 ns sample edge.
+     - cycle_offset testbench (rows settle_up_offset and
+       settle_down_offset); make offset-cycles, recorded
+   * - S3
+     - No figure measured the reset pedestal, so the held output could sit
+       off centre and every row would still pass.
+     - high
+     - Held. The reset step and the mean held level less VREF are rows at
+       10 mV. They read 12.7 mV at typ and 21.4 mV at fast and are listed
+       open. No switch width meets both the pedestal and the 5 kOhm budget,
+       and the cure (a dummy driven by the complement of RST) needs a port
+       that lift_feedback lacks.
+     - cycle testbench (rows reset_step and hold_center)
