@@ -71,6 +71,14 @@ A figure outside its limit is marked with an asterisk, and a stretch row with (s
 
 <!-- end of results -->
 
+Three rows of the project's own are not met yet and stand in `signoff/pending`
+with their reasons: the reset step and the held output's centre (the reset
+switch's charge), and the gain at OUT 0.83 V at slow. The model rows are not
+measured because the Verilog-A model is not built yet. The typical cycle
+looks as follows (`make cycle`, schematic).
+
+![OUT, HOLD and BL - VREF over the four cycles of the cycle testbench at typ](doc/cycle_typ.png)
+
 ## Use
 
 Two commands do all the set-up once the tools below are on PATH:
@@ -132,6 +140,12 @@ hand-written and add 5 to 10 fF on each top-level net.
 | column step, half-amplitude points | 260 to 310 ns |
 | SMP high (track) | 150 to 950 ns |
 | HOLD read | 990 ns |
+
+The settling rows are judged with SMP falling at 950 ns and no mismatch. With
+an untrimmed offset, the column's 2 MOhm turns BL minus VREF into a drift of
+OUT, and 26 of 40 mismatch samples then read settling above 500 ns. SMP must
+therefore fall by 780 ns in use, where parts with 12 mV of offset still settle
+(offset-settling testbench).
 
 ## Documents
 
