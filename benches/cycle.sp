@@ -16,10 +16,11 @@ icol column bl pwl(0 0 259.5n 0 260.5n 4u 309.5n 4u 310.5n 0
 rcol bl column 2meg
 cbl bl 0 1p
 
-* phases from the timing generator
+* Phases from the timing generator. SMP starts high, so that HOLD is driven
+* at the operating point, which does not converge with it floating.
 vrst rst_source 0 pulse({vdd} 0 249.5n 1n 1n 749n 1u)
 rrst rst_source rst 500
-vsmp smp_source 0 pulse(0 {vdd} 149.5n 1n 1n 799n 1u)
+vsmp smp_source 0 pulse({vdd} 0 949.5n 1n 1n 199n 1u)
 rsmp smp_source smp 500
 
 xdut vdd 0 iref vref bl rst smp out hold lift_integrator

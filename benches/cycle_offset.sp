@@ -30,10 +30,11 @@ rcol_neg bl_neg column 2meg
 cbl_neg bl_neg 0 1p
 xneg vdd 0 iref_neg vref_neg bl_neg rst smp out_neg hold_neg lift_integrator
 
-* phases, sample edge at 780 ns
+* Phases, sample edge at 780 ns. SMP starts high, so that HOLD is driven at
+* the operating point, which does not converge with it floating.
 vrst rst_source 0 pulse({vdd} 0 249.5n 1n 1n 749n 1u)
 rrst rst_source rst 250
-vsmp smp_source 0 pulse(0 {vdd} 149.5n 1n 1n 629n 1u)
+vsmp smp_source 0 pulse({vdd} 0 779.5n 1n 1n 369n 1u)
 rsmp smp_source smp 250
 
 .options reltol=1e-5 chgtol=1e-17 method=gear

@@ -83,14 +83,15 @@ BL minus VREF was first read at 950 ns, in the middle of the SMP falling edge,
 and showed the edge's 2.5 mV kick instead of the integrator's error. It is now
 read at 949 ns, just before the edge (-0.40 mV at typ).
 
-Operating point at slow_cold
-----------------------------
+Operating point with a floating hold capacitor
+----------------------------------------------
 
-With reltol=1e-5 the cycle, slew and offset-settling testbenches find no
-operating point at slow_cold by gmin or source stepping, and ngspice falls back
-to its transient operating point. The first cycle of each testbench is a
-settling cycle, so the judged cycles do not depend on that start, and the
-startup testbench shows the integrator starting from zero supply.
+With SMP low at the start, HOLD floats at the operating point, and with
+reltol=1e-5 the cycle, slew, baseline and offset-settling testbenches found
+no operating point by gmin or source stepping at some corners. ngspice then
+fell back to its transient operating point. SMP now starts high and falls at
+the usual edge, so HOLD is driven from the start, and every operating point
+converges by gmin stepping. The judged figures moved by 0.02 V/us or less.
 
 Tight tolerances on every testbench
 -----------------------------------

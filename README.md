@@ -38,28 +38,28 @@ A figure outside its limit is marked with an asterisk, and a stretch row with (s
 |---|---|---|---|---|---|---|
 | power | ≤ 36 | uW | 26.5 |  |  |  |
 | slew_up | ≥ 8 | V/us | 15.67 | 9.153 | 12.04 | 20.41 |
-| slew_down | ≥ 8 | V/us | 16.89 | 9.308 | 13.76 | 22.16 |
-| settle_up | ≤ 500 | ns | 90.95 | 101.2 | 89.19 | 81.76 |
-| settle_down | ≤ 500 | ns | 86.37 | 110.5 | 82.05 | 78.81 |
+| slew_down | ≥ 8 | V/us | 16.89 | 9.312 | 13.74 | 22.16 |
+| settle_up | ≤ 500 | ns | 90.95 | 101.2 | 89.16 | 81.76 |
+| settle_down | ≤ 500 | ns | 86.37 | 110.5 | 82.07 | 78.81 |
 | phase_margin | ≥ 55 | deg | 75.95 | 80.67 | 81.06 | 73.36 |
 | dc_gain | ≥ 58 | dB | 64.01 | 60.83 | 64.92 | 65.68 |
 | offset_sigma | ≤ 4 | mV | 3.24 (sigma) |  |  |  |
 | slew_ratio_up | ≥ 1.8 |  | 1.876 |  |  |  |
-| slew_ratio_down | ≥ 1.8 |  | 2.623 |  |  |  |
+| slew_ratio_down | ≥ 1.8 |  | 2.621 |  |  |  |
 | baseline_current | ≥ 0.98 and ≤ 1.02 |  | 1 |  |  |  |
 | phase_margin_int_hold | ≥ 45 | deg | 54.86 | 56.22 | 51.25 | 54.08 |
 | phase_margin_reset_track | ≥ 45 | deg | 62.27 | 65.67 | 65.58 | 60.86 |
 | phase_margin_reset_hold | ≥ 45 | deg | 52.21 | 53.4 | 48.85 | 51.77 |
-| function_typ | ≥ -2 and ≤ 2 | % | -0.4583 |  |  |  |
-| function | ≥ -3 and ≤ 3 | % | -0.4583 | -0.6328 | -0.3629 | -0.4581 |
+| function_typ | ≥ -2 and ≤ 2 | % | -0.458 |  |  |  |
+| function | ≥ -3 and ≤ 3 | % | -0.458 | -0.6287 | -0.3651 | -0.4581 |
 | startup | ≤ 2000 | ns | 100.6 | 99.23 | 108.4 | 100.7 |
 | model_settle_up | ≥ -15 and ≤ 15 | % | not measured |  |  |  |
 | model_settle_down | ≥ -15 and ≤ 15 | % | not measured |  |  |  |
 | noise_1mhz (stretch) | ≤ 40 | nV/rtHz | 48.54 * |  |  |  |
 | slew_up_stretch (stretch) | ≥ 12 | V/us | 15.67 | 9.153 * | 12.04 | 20.41 |
-| slew_down_stretch (stretch) | ≥ 12 | V/us | 16.89 | 9.308 * | 13.76 | 22.16 |
-| reset_step | ≥ -10 and ≤ 10 | mV | 12.75 * | 7.237 | 6.084 | 21.45 * |
-| hold_center | ≥ -10 and ≤ 10 | mV | 12.75 * | 6.874 | 6.085 | 21.71 * |
+| slew_down_stretch (stretch) | ≥ 12 | V/us | 16.89 | 9.312 * | 13.74 | 22.16 |
+| reset_step | ≥ -10 and ≤ 10 | mV | 12.75 * | 7.237 | 6.083 | 21.45 * |
+| hold_center | ≥ -10 and ≤ 10 | mV | 12.75 * | 6.872 | 6.077 | 21.71 * |
 | bitline_error | ≥ -1.5 and ≤ 1.5 | mV | -0.3959 | -0.682 | -0.3042 | -0.3594 |
 | settle_up_offset | ≤ 500 | ns | 496.5 | 493.8 | 493 | 499.7 |
 | settle_down_offset | ≤ 500 | ns | 495.6 | 492.5 | 492.2 | 498.9 |
