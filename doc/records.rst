@@ -18,7 +18,7 @@ figure          normal     tight      difference
 =============== ========== ========== ===========
 settle_up_ns    90.95      91.02      0.07
 settle_down_ns  86.37      86.53      0.16
-fs_error_pct    -0.4583    -0.4575    0.0008
+fs_error_pct    -0.4580    -0.4575    0.0005
 =============== ========== ========== ===========
 
 The figures agree, so the decks' tolerances do not limit the settling figures.
