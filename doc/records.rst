@@ -79,3 +79,10 @@ fast      6.52       6.21      74.8           3.8
 The crossover is that of the integrating loop with the hold tracking (loop
 testbench). The light-load crossovers of 33 to 38 MHz sit at about half the
 follower pole, which is why those margins are the tightest rows.
+
+CI time
+-------
+
+``bash .ci/run`` in a fresh clone, with the Python packages already installed,
+took 39 s on the 8 cores of this machine (2026-12-25): netlisting, the pytest
+suite and the whole sign-off run of every testbench at every corner.

@@ -285,3 +285,126 @@ def test_unknown_bench_fails(tmp_path):
     result = run_post("nokit", "--dir", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# openloop bench
+
+OPENLOOP = {"mid": (1500.0, 20e3), "lo": (800.0, 35e3), "hi": (1200.0, 25e3)}
+
+
+def write_openloop(directory):
+    freq = np.logspace(1, 9, 8 * 20 + 1)
+    columns = {"frequency": freq}
+    for level, (dc_gain, pole) in OPENLOOP.items():
+        gain = two_pole_loop(freq, dc_gain, (pole, 400e6))
+        columns[f"{level}_re"] = gain.real
+        columns[f"{level}_im"] = gain.imag
+    write_table(directory / "openloop.dat", columns)
+    dc_gain, pole = OPENLOOP["mid"]
+    return brentq(lambda f: abs(two_pole_loop(f, dc_gain, (pole, 400e6))) - 1, 1e3, 1e9, rtol=1e-12)
+
+
+def test_openloop_figures(tmp_path):
+    unity = write_openloop(tmp_path)
+    measured = figures(run_post("openloop", "--dir", tmp_path))
+    assert list(measured) == ["gain_db", "gain_lo_db", "gain_hi_db", "gbw_mhz"]
+
+    # the sweep starts at 10 Hz, where the 20 kHz pole has not yet acted
+    assert measured["gain_db"] == pytest.approx(20 * math.log10(1500), abs=0.01)
+    assert measured["gain_lo_db"] == pytest.approx(20 * math.log10(800), abs=0.01)
+    assert measured["gain_hi_db"] == pytest.approx(20 * math.log10(1200), abs=0.01)
+    assert measured["gbw_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+
+
+def test_openloop_missing_level_fails(tmp_path):
+    write_openloop(tmp_path)
+    text = (tmp_path / "openloop.dat").read_text().replace("hi_im", "hi_xx")
+    (tmp_path / "openloop.dat").write_text(text)
+    assert_fails(run_post("openloop", "--dir", tmp_path), "hi_im")
+
+
+# noise bench
+
+def white_and_flicker(freq):
+    return 30e-9 * np.sqrt(1 + 1e5 / freq)
+
+
+def test_noise_at_1_mhz(tmp_path):
+    freq = np.logspace(3, 8, 5 * 20 + 1)
+    write_table(tmp_path / "noise.dat", {"frequency": freq, "vn": white_and_flicker(freq)})
+    measured = figures(run_post("noise", "--dir", tmp_path))
+    assert measured["vn_1mhz_nv"] == pytest.approx(30 * math.sqrt(1.1), rel=1e-3)
+
+
+def test_noise_between_grid_points(tmp_path):
+    freq = np.logspace(3, 8, 5 * 7 + 1)
+    write_table(tmp_path / "noise.dat", {"frequency": freq, "vn": white_and_flicker(freq)})
+    measured = figures(run_post("noise", "--dir", tmp_path))
+    assert measured["vn_1mhz_nv"] == pytest.approx(30 * math.sqrt(1.1), rel=2e-3)
+
+
+@pytest.mark.parametrize(
+    "start, stop, scale, fragment",
+    [(3, 5, 1.0, "outside"), (3, 8, -1.0, "positive")],
+)
+def test_noise_bad_spectrum_fails(tmp_path, start, stop, scale, fragment):
+    freq = np.logspace(start, stop, 41)
+    write_table(tmp_path / "noise.dat", {"frequency": freq, "vn": scale * white_and_flicker(freq)})
+    assert_fails(run_post("noise", "--dir", tmp_path), fragment)
+
+
+def test_noise_garbled_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "noise.dat")
+    result = run_post("noise", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# offset-settling bench
+
+def offset_out(t, taus):
+    # cycle 1 falls to 0.35 V, cycle 2 rises to 0.85 V, each an exponential from 260 ns
+    out = np.full(t.size, RESET_LEVEL)
+    for cycle, (final, tau) in enumerate(zip((0.35, 0.85), taus), start=1):
+        local = t - cycle * 1e-6
+        inside = (local >= 0) & (local < 1e-6)
+        settling = final + (RESET_LEVEL - final) * np.exp(-np.clip(local - 260e-9, 0, None) / tau)
+        out[inside] = settling[inside]
+    return out
+
+
+def offset_settle_ns(final, tau):
+    return 10 + tau * 1e9 * math.log(abs(RESET_LEVEL - final) / BAND)
+
+
+@pytest.mark.parametrize(
+    "taus_pos, taus_neg",
+    [((20e-9, 40e-9), (30e-9, 25e-9)), ((30e-9, 25e-9), (20e-9, 40e-9))],
+)
+def test_cycle_offset_takes_the_worse_part(tmp_path, taus_pos, taus_neg):
+    t = np.arange(6001) * 0.5e-9
+    write_table(tmp_path / "cycle_offset.dat", {
+        "time": t, "v(out_pos)": offset_out(t, taus_pos), "v(out_neg)": offset_out(t, taus_neg),
+    })
+    measured = figures(run_post("cycle_offset", "--dir", tmp_path))
+    assert list(measured) == ["settle_down_offset_ns", "settle_up_offset_ns"]
+    assert measured["settle_down_offset_ns"] == pytest.approx(offset_settle_ns(0.35, 30e-9), rel=5e-3)
+    assert measured["settle_up_offset_ns"] == pytest.approx(offset_settle_ns(0.85, 40e-9), rel=5e-3)
+
+
+def test_cycle_offset_judges_before_the_780_ns_edge(tmp_path):
+    t = np.arange(6001) * 0.5e-9
+    out = offset_out(t, (20e-9, 20e-9))
+
+    # a 2 mV step at 790 ns of each cycle lies after the reference and must not count
+    local = t % 1e-6
+    out = out + 2e-3 * ((local > 790e-9) & (t > 1e-6))
+    write_table(tmp_path / "cycle_offset.dat", {"time": t, "v(out_pos)": out, "v(out_neg)": out})
+    measured = figures(run_post("cycle_offset", "--dir", tmp_path))
+    assert measured["settle_down_offset_ns"] == pytest.approx(offset_settle_ns(0.35, 20e-9), rel=5e-3)
+
+
+def test_cycle_offset_missing_part_fails(tmp_path):
+    t = np.arange(6001) * 0.5e-9
+    write_table(tmp_path / "cycle_offset.dat", {"time": t, "v(out_pos)": offset_out(t, (20e-9, 20e-9))})
+    assert_fails(run_post("cycle_offset", "--dir", tmp_path), "v(out_neg)")
