@@ -23,7 +23,7 @@ from liftslew.measure import (
     unity_gain_frequency,
     worst,
 )
-from liftslew.waveform import read_table, sample, window
+from liftslew.waveform import load, sample, window
 
 CYCLE = 1e-6
 
@@ -46,17 +46,6 @@ SLEW_FULL_SCALE = 0.25
 NOISE_FREQUENCY = 1e6
 OPENLOOP_LEVELS = ("mid", "lo", "hi")
 LOOP_STATES = ("int_track", "int_hold", "reset_track", "reset_hold")
-
-
-def load(directory, name, columns):
-    path = directory / name
-    table = read_table(path)
-    missing = [column for column in columns if column not in table]
-    if missing:
-        raise MeasurementError(
-            f"{path}: no vector {', '.join(missing)} (the header names {', '.join(table)})"
-        )
-    return table
 
 
 def supply_voltage(args):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from liftslew.errors import MeasurementError
-from liftslew.waveform import read_table, sample
+from liftslew.waveform import load, sample
 
 # pedestal bench, SMP falls at 300 ns
 PEDESTAL_TRACK = 290e-9
@@ -11,18 +11,6 @@ PEDESTAL_READ = 320e-9
 
 # currents forced through the switches
 SAMPLE_CURRENT = 1e-6
-
-
-# post imports this module, so its own load cannot be imported here
-def load(directory, name, columns):
-    path = directory / name
-    table = read_table(path)
-    missing = [column for column in columns if column not in table]
-    if missing:
-        raise MeasurementError(
-            f"{path}: no vector {', '.join(missing)} (the header names {', '.join(table)})"
-        )
-    return table
 
 
 # figures

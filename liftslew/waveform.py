@@ -82,6 +82,18 @@ def read_table(path):
     return {name: data[:, index].copy() for index, name in enumerate(names)}
 
 
+def load(directory, name, columns):
+    """read_table of directory/name, which must hold every named column."""
+    path = directory / name
+    table = read_table(path)
+    missing = [column for column in columns if column not in table]
+    if missing:
+        raise MeasurementError(
+            f"{path}: no vector {', '.join(missing)} (the header names {', '.join(table)})"
+        )
+    return table
+
+
 def as_waveform(t, y):
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
