@@ -98,9 +98,11 @@ Tight tolerances on every testbench
 
 Setting reltol=1e-5 and chgtol=1e-17 for all testbenches in the sign-off
 configuration stopped the loop testbench at slow_cold, where neither the
-operating point nor its transient fallback converged. The tight tolerances
-are now set only in the decks whose 0.25 mV band needs them (cycle and the
-offset-settling cycle), and in the slew decks around their pulse.
+operating point nor its transient fallback converged. Its hold-open states
+leave HOLD floating by design, as the transient testbenches did before SMP
+started high. The tight tolerances are now set only in the decks that resolve
+sub-millivolt figures (cycle, offset-settling cycle, slew, baseline and
+pedestal).
 
 Light-load margins and the slew ratio
 -------------------------------------
