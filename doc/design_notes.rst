@@ -100,7 +100,8 @@ Setting reltol=1e-5 and chgtol=1e-17 for all testbenches in the sign-off
 configuration stopped the loop testbench at slow_cold, where neither the
 operating point nor its transient fallback converged. Its hold-open states
 leave HOLD floating by design, as the transient testbenches did before SMP
-started high. The tight tolerances are now set only in the decks that resolve
+started high, and with every state tracking the same operating point
+converges. The tight tolerances are now set only in the decks that resolve
 sub-millivolt figures (cycle, offset-settling cycle, slew, baseline and
 pedestal).
 
