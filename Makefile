@@ -24,7 +24,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all schematics netlists check-netlists test cycle signoff tolerance offset-cycles review clean
+.PHONY: all python-packages schematics netlists check-netlists test cycle signoff tolerance offset-cycles review clean
 .DELETE_ON_ERROR:
 
 all: netlists check-netlists
@@ -56,14 +56,20 @@ check-netlists: netlists
 	done; \
 	exit $$status
 
-test: all
+# the measurement and plotting packages, installed only when one is missing
+PYTHON_PACKAGES = numpy scipy pytest matplotlib
+python-packages:
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null \
+		|| $(PYTHON) -m pip install -q --no-cache-dir $(PYTHON_PACKAGES)
+
+test: all python-packages
 	$(PYTHON) -m pytest -q tests
 
 # signoff sim exits 1 while any row of the bench is missed, so the run's own
 # data decide: the folder is emptied first, and the post and the plot must
 # both read what this run wrote
 CYCLE_RUN = build/signoff/liftslew.sim.cycle/spec/cycle/typ
-cycle: all
+cycle: all python-packages
 	rm -rf build/signoff/liftslew.sim.cycle
 	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ
 	$(PYTHON) -m liftslew.post cycle --dir $(CYCLE_RUN) --vdd 1.2

@@ -81,7 +81,8 @@ looks as follows (`make cycle`, schematic).
 
 ## Use
 
-Two commands do all the set-up once the tools below are on PATH:
+Two commands do all the set-up once the tools below are on PATH, and install
+the Python packages where one is missing:
 
 | command | what it does |
 |---|---|
