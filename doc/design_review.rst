@@ -117,8 +117,9 @@ outside CI are in the records document).
      - Held. The slew is Gm-limited (peaks near 20 uA), so Gm was raised by
        the follower gain instead: R1 and R2 of 130 um with smaller followers
        give ratios of 1.88 (rising) and 2.62 (falling) at typ and 9.2 V/us at
-       slow. The case's estimate of a 1.25 ratio did not hold, because the
-       class-AB boost still acts at these input errors.
+       slow. The case's ratio of 1.25 assumed gm3A R of 4. With the
+       measured 6.7, the small-signal ratio (1 + gm3A R) / (1 + K) is
+       already 1.9.
      - baseline and slew testbenches
    * - S2
      - An untrimmed offset makes most parts miss settling through the column
