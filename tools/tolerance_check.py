@@ -21,21 +21,17 @@ TIGHT_OPTIONS = ".options reltol=1e-6 chgtol=1e-18 method=gear"
 NORMAL_TRAN = "tran 0.1n 4u 0 0.5n"
 TIGHT_TRAN = "tran 0.01n 4u 0 0.05n"
 
-TIGHT_CONFIG = """name = "liftslew"
-include = "signoff/liftslew.limits.toml"
+CYCLE_DECK_LINE = 'deck = "benches/cycle.sp"'
+TIGHT_DECK_LINE = 'deck = "build/tolerance/cycle.sp"'
 
-[library]
-cells = ["lift_ota", "lift_ota_rfc", "lift_bias", "lift_feedback", "lift_sample"]
-schematic = "build/spice/{cell}.spice"
 
-[spice]
-init = ["set num_threads=1"]
-
-[[bench]]
-name = "cycle"
-deck = "build/tolerance/cycle.sp"
-post = "python3 -m liftslew.post cycle"
-"""
+def tight_config():
+    # the project's configuration with only the cycle deck swapped, named as
+    # the project so that it includes the same limits
+    text = CONFIG.read_text()
+    if text.count(CYCLE_DECK_LINE) != 1:
+        sys.exit(f"{CONFIG}: expected the line '{CYCLE_DECK_LINE}' once")
+    return 'name = "liftslew"\n' + text.replace(CYCLE_DECK_LINE, TIGHT_DECK_LINE)
 
 
 def tight_deck():
@@ -74,7 +70,7 @@ def run(config):
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "cycle.sp").write_text(tight_deck())
-    (WORK / "tight.toml").write_text(TIGHT_CONFIG)
+    (WORK / "tight.toml").write_text(tight_config())
 
     normal = run(CONFIG)
     tight = run(WORK / "tight.toml")
