@@ -10,7 +10,7 @@ rsmp smp_source smp 500
 * reset switch, OUT held at 0.6 V and a small current forced into INN
 vreset_out reset_out 0 {0.6 + 0}
 ireset 0 reset_inn 0
-xreset reset_inn reset_out rst 0 lift_feedback
+xreset reset_inn reset_out rst vdd 0 lift_feedback
 
 * transmission gate, 1 uA in opposite directions through two copies
 vin in 0 {0.6 + 0}
