@@ -3,40 +3,38 @@
 * ngspice gives no small-signal device currents, so this copy of lift_ota
 * carries 0 V probes in the drains of M1a and M3A and must be kept equal to
 * the cell apart from them
-.subckt lift_ota_probed VDD VSS INP INN OUT VBN VCN VCP
-XM0 tail VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=2 m=1
+.subckt lift_ota_probed VDD VSS INP INN OUT VBN VCN VCP RST
+XM0 tail VBN VSS VSS sg13_lv_nmos w=9u l=2u ng=2 m=1
 XM1a DA_M1a INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM1b FA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM2a DB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM2b FB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
-XM3B SA CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 m=1
-XM3C DA VCP SA VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
-XM4B SB CM VDD VDD sg13_lv_pmos w=2u l=0.35u ng=2 m=1
-XM4C DB VCP SB VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+XM3B DA CM VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 m=1
+XM4B DB CM VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 m=1
 XR1 DA CM VSS rppd w=0.5u l=130u m=1 b=0
 XR2 DB CM VSS rppd w=0.5u l=130u m=1 b=0
-XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 m=1
-XM4A FA DB VDD VDD sg13_lv_pmos w=6u l=0.35u ng=6 m=1
-XM5 NA VCP FA VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1
-XM6 OUT VCP FB VDD sg13_lv_pmos w=32u l=0.5u ng=8 m=1
-XM9 NA VCN SC VSS sg13_lv_nmos w=32u l=2u ng=8 m=1
-XM7 SC NA VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1
-XM10 OUT VCN SD VSS sg13_lv_nmos w=32u l=2u ng=8 m=1
-XM8 SD NA VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 m=1
+XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
+XM4A FA DB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
+XMS DA RST DB VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM5 NA VCP FA VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
+XM6 OUT VCP FB VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
+XM9 NA VCN SC VSS sg13_lv_nmos w=8u l=1u ng=2 m=1
+XM7 SC NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
+XM10 OUT VCN SD VSS sg13_lv_nmos w=8u l=1u ng=2 m=1
+XM8 SD NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
 CW_INP INP VSS 2f m=1
 CW_INN INN VSS 2f m=1
 CW_OUT OUT VSS 2f m=1
 CW_VBN VBN VSS 2f m=1
 CW_VCN VCN VSS 2f m=1
-CW_VCP VCP VSS 4f m=1
+CW_VCP VCP VSS 2f m=1
+CW_RST RST VSS 2f m=1
 CW_tail tail VSS 5f m=1
-CW_DA DA VSS 4f m=1
+CW_DA DA VSS 5f m=1
 CW_FA FA VSS 3f m=1
-CW_DB DB VSS 4f m=1
+CW_DB DB VSS 5f m=1
 CW_FB FB VSS 3f m=1
-CW_SA SA VSS 2f m=1
 CW_CM CM VSS 4f m=1
-CW_SB SB VSS 2f m=1
 CW_NA NA VSS 4f m=1
 CW_SC SC VSS 2f m=1
 CW_SD SD VSS 2f m=1
@@ -54,7 +52,7 @@ rinp inp_source inp 1k
 vtarget target 0 {0.6 + 0}
 
 * amplifier, OUT held at 0.6 V
-xdut vdd 0 inp inn out vbn vcn vcp lift_ota_probed
+xdut vdd 0 inp inn out vbn vcn vcp 0 lift_ota_probed
 vout out target 0
 
 * dc servo
