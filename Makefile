@@ -24,7 +24,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages schematics netlists check-netlists test cycle signoff tolerance offset-cycles review clean
+.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance offset-cycles review clean
 .DELETE_ON_ERROR:
 
 all: netlists check-netlists
@@ -74,6 +74,14 @@ cycle: all python-packages
 	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ
 	$(PYTHON) -m liftslew.post cycle --dir $(CYCLE_RUN) --vdd 1.2
 	PYTHONPATH=. $(PYTHON) tools/plot_cycle.py $(CYCLE_RUN)/cycle.dat doc/cycle_typ.png
+
+# operating points of the OTA and its bias at every corner, device probes
+# need the schematic's own device names
+CORNERS = typ,slow,slow_cold,fast,fast_hot
+OP_RUN = build/op
+op: all python-packages
+	$(SIGNOFF) sim $(CONFIG) op --corner $(CORNERS) --schematic -j 2 --out $(OP_RUN)
+	$(PYTHON) tools/op_table.py $(OP_RUN)/spec/op --out doc/operating_point.rst
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

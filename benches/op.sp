@@ -1,0 +1,66 @@
+* liftslew op: operating point of the OTA and its bias at rest in integration
+.include $ROOT/spice/lift_integrator.spice
+
+* supply and references
+vdd vdd 0 {vdd}
+iref vdd iref 2u
+riref vdd iref 10meg
+vref vref_source 0 {0.6 + 0}
+rvref vref_source vref 1k
+vcolumn column 0 {0.6 + 0}
+
+* quiet column
+rcol bl column 2meg
+cbl bl 0 1p
+
+* integrating, hold tracking
+vrst rst_source 0 0
+rrst rst_source rst 500
+vsmp smp_source 0 {vdd}
+rsmp smp_source smp 500
+
+xdut vdd 0 iref vref bl rst smp out hold lift_integrator
+
+* With the reset switch open nothing sets OUT at dc, so the 1 GH inductor
+* closes the loop at dc alone and OUT rests at VREF plus the offset.
+lservo out bl 1g
+
+.control
+op
+echo "out_v = $&v(out)"
+
+echo "cell device ids gm vds vdss vth" > op.dat
+foreach device xm0 xm1a xm1b xm2a xm2b xm7 xm8 xm9 xm10
+  let ids = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[ids]
+  let gm = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[gm]
+  let vds = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[vds]
+  let vdss = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[vdss]
+  let vth = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[vth]
+  echo "lift_ota $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
+end
+foreach device xm3b xm3c xm4b xm4c xm3a xm4a xm5 xm6
+  let ids = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[ids]
+  let gm = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[gm]
+  let vds = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[vds]
+  let vdss = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[vdss]
+  let vth = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[vth]
+  echo "lift_ota $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
+end
+foreach device xmn1 xmn2 xmn3b xmn3t
+  let ids = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[ids]
+  let gm = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[gm]
+  let vds = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vds]
+  let vdss = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vdss]
+  let vth = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vth]
+  echo "lift_bias $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
+end
+foreach device xmp3b xmp3t xmp4t xmp4b
+  let ids = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[ids]
+  let gm = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[gm]
+  let vds = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vds]
+  let vdss = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vdss]
+  let vth = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vth]
+  echo "lift_bias $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
+end
+.endc
+.end

@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+"""Write doc/operating_point.rst from the op testbench's runs at every corner."""
+
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "liftslew.limits.toml"
+OUTPUT = ROOT / "doc" / "operating_point.rst"
+
+CELLS = ("lift_ota", "lift_bias")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+COLUMNS = ("cell", "device", "ids", "gm", "vds", "vdss", "vth")
+MARGIN_BUDGET = 30e-3
+
+OTA_ROLES = {
+    "xm0": "tail",
+    "xm1a": "input half",
+    "xm1b": "input half",
+    "xm2a": "input half",
+    "xm2b": "input half",
+    "xm3b": "follower input",
+    "xm4b": "follower input",
+    "xm3c": "follower cascode",
+    "xm4c": "follower cascode",
+    "xm3a": "follower output",
+    "xm4a": "follower output",
+    "xm5": "output cascode",
+    "xm6": "output cascode",
+    "xm7": "mirror",
+    "xm8": "mirror",
+    "xm9": "mirror cascode",
+    "xm10": "mirror cascode",
+}
+
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
+class TableError(Exception):
+    pass
+
+
+# inputs
+
+def corners(limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{limits}: cannot be read ({error})") from None
+    found = data.get("corner", [])
+    if not found:
+        raise TableError(f"{limits}: no corners")
+    return found
+
+
+def length(text, where):
+    value = text.strip().lower()
+    unit = value[-1] if value[-1:] in SCALE else ""
+    try:
+        number = float(value[:-1] if unit else value)
+    except ValueError:
+        raise TableError(f"{where}: {text!r} is not a length") from None
+    if not number > 0:
+        raise TableError(f"{where}: {text!r} is not a positive length")
+    return number * SCALE[unit]
+
+
+def read_devices(path):
+    """MOS instances of each cell in the simulated netlist, in netlist order,
+    as {(cell, device): (name, w, l, ng)} with the device in lower case."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: cannot be read ({error})") from None
+
+    devices = {}
+    cell = None
+    seen = set()
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            cell = fields[1].lower() if len(fields) > 1 and fields[1].lower() in CELLS else None
+            if cell:
+                seen.add(cell)
+            continue
+        if keyword == ".ends":
+            cell = None
+            continue
+        if cell is None or not keyword.startswith("x") or len(fields) < 6:
+            continue
+        if fields[5].lower() not in MOS_MODELS:
+            continue
+        where = f"{path}: line {number}"
+        parameters = dict(
+            field.lower().split("=", 1) for field in fields[6:] if "=" in field
+        )
+        missing = [name for name in ("w", "l") if name not in parameters]
+        if missing:
+            raise TableError(f"{where}: {fields[0]} has no {' or '.join(missing)}")
+        try:
+            fingers = int(parameters.get("ng", "1"))
+        except ValueError:
+            raise TableError(f"{where}: {fields[0]} has ng={parameters['ng']!r}") from None
+        devices[(cell, keyword)] = (
+            fields[0][1:], length(parameters["w"], where), length(parameters["l"], where), fingers,
+        )
+
+    absent = [name for name in CELLS if name not in seen]
+    if absent:
+        raise TableError(f"{path}: no subcircuit {', '.join(absent)}")
+    return devices
+
+
+def read_points(path):
+    """Operating points written by the op testbench, as {(cell, device): {name: value}}."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: cannot be read ({error})") from None
+    if not lines or tuple(lines[0]) != COLUMNS:
+        raise TableError(f"{path}: the first line must name {' '.join(COLUMNS)}")
+
+    points = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(COLUMNS):
+            raise TableError(f"{path}: line {number} has {len(fields)} fields, {len(COLUMNS)} expected")
+        key = (fields[0].lower(), fields[1].lower())
+        if key in points:
+            raise TableError(f"{path}: line {number}: {key[1]} of {key[0]} appears twice")
+        values = {}
+        for name, field in zip(COLUMNS[2:], fields[2:]):
+            try:
+                value = float(field)
+            except ValueError:
+                raise TableError(f"{path}: line {number}: {name} is not a number ({field!r})") from None
+            if not math.isfinite(value):
+                raise TableError(f"{path}: line {number}: {name} is not finite")
+            values[name] = value
+        if not values["ids"] != 0:
+            raise TableError(f"{path}: line {number}: {key[1]} carries no current")
+        points[key] = values
+    return points
+
+
+# figures
+
+def role(cell, device):
+    if cell == "lift_bias":
+        return "bias"
+    if device in OTA_ROLES:
+        return OTA_ROLES[device]
+    raise TableError(f"{device} of {cell} has no role, add it to the op table's roles")
+
+
+def saturation_margin(point):
+    # PSP gives vds and vdss with the device's polarity taken out, so for a
+    # PMOS this is already VSD - VSDsat
+    return point["vds"] - point["vdss"]
+
+
+def corner_rows(devices, points, where):
+    missing = [f"{device} of {cell}" for cell, device in devices if (cell, device) not in points]
+    if missing:
+        raise TableError(f"{where}: no operating point for {', '.join(missing)}")
+    unknown = [f"{device} of {cell}" for cell, device in points if (cell, device) not in devices]
+    if unknown:
+        raise TableError(f"{where}: {', '.join(unknown)} is not in the simulated netlist")
+
+    rows = []
+    ordered = sorted(devices.items(), key=lambda item: CELLS.index(item[0][0]))
+    for (cell, device), (name, width, channel, fingers) in ordered:
+        point = points[(cell, device)]
+        rows.append({
+            "device": name,
+            "role": role(cell, device),
+            "size": f"{width * 1e6:g}/{channel * 1e6:g}",
+            "ng": fingers,
+            "id_ua": point["ids"] * 1e6,
+            "gm_id": point["gm"] / point["ids"],
+            "margin_mv": saturation_margin(point) * 1e3,
+        })
+    return rows
+
+
+# document
+
+HEADER = """\
+.. generated by tools/op_table.py from the op testbench (make op), do not edit by hand
+
+Operating points
+================
+
+The tables give the operating point of every transistor of lift_ota and
+lift_bias with the integrator at rest in integration: RST low, SMP high, no
+column current, and OUT held at VREF plus the offset at dc by a 1 GH inductor
+from OUT to BL (op testbench, schematic). The saturation margin is VDS minus
+the model's own VDSAT, and VSD minus VSDsat for PMOS, so a negative margin
+means triode. A margin below the 30 mV budget is marked with an asterisk.
+"""
+
+TABLE_COLUMNS = (
+    ("device", "device"),
+    ("role", "role"),
+    ("W/L (um)", "size"),
+    ("ng", "ng"),
+    ("ID (uA)", "id_ua"),
+    ("gm/ID (1/V)", "gm_id"),
+    ("VDS - VDSAT (mV)", "margin_mv"),
+)
+
+
+def corner_title(corner):
+    parts = [corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    parts += [f"{key} {corner[key]}" for key in ("res", "cap") if key in corner]
+    return f"{corner['name']} ({', '.join(parts)})"
+
+
+def cell_text(row, key):
+    value = row[key]
+    if key == "id_ua":
+        return f"{value:#.3g}"
+    if key == "gm_id":
+        return f"{value:.1f}"
+    if key == "margin_mv":
+        return f"{round(value):d}" + (" *" if value < MARGIN_BUDGET * 1e3 else "")
+    return str(value)
+
+
+def simple_table(rows):
+    header = [title for title, _ in TABLE_COLUMNS]
+    body = [[cell_text(row, key) for _, key in TABLE_COLUMNS] for row in rows]
+    widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
+    lines.append(rule)
+    return lines
+
+
+def section(corner, rows):
+    title = corner_title(corner)
+    lines = ["", title, "-" * len(title), ""]
+    lines += simple_table(rows)
+    short = [row["device"] for row in rows if row["margin_mv"] < MARGIN_BUDGET * 1e3]
+    lines.append("")
+    if short:
+        lines.append(f"Below 30 mV: {', '.join(short)}.")
+    else:
+        lines.append("Every device is saturated by 30 mV or more.")
+    return lines
+
+
+def document(runs, limits=LIMITS):
+    runs = Path(runs)
+    lines = HEADER.rstrip("\n").split("\n")
+    for corner in corners(limits):
+        folder = runs / corner["name"]
+        if not folder.is_dir():
+            raise TableError(f"{folder}: no run at corner {corner['name']}")
+        devices = read_devices(folder / "cells.spice")
+        points = read_points(folder / "op.dat")
+        lines += section(corner, corner_rows(devices, points, folder))
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="the op testbench's run folder, one subfolder per corner")
+    parser.add_argument("--out", type=Path, default=OUTPUT)
+    parser.add_argument("--limits", type=Path, default=LIMITS, help="the file that names the corners")
+    args = parser.parse_args(argv)
+    try:
+        text = document(args.runs, args.limits)
+    except TableError as error:
+        print(f"op_table: {error}", file=sys.stderr)
+        return 1
+    args.out.write_text(text)
+    print(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
