@@ -43,6 +43,10 @@ PULSE_BEFORE = 259e-9
 PULSE_RESPONSE = (260e-9, 400e-9)
 SLEW_FULL_SCALE = 0.25
 
+# largesignal bench, input edges at 200 and 1200 ns, record to 2200 ns
+FOLLOWER_BEFORE = (199e-9, 1199e-9)
+FOLLOWER_FINAL = (1199e-9, 2199e-9)
+
 NOISE_FREQUENCY = 1e6
 OPENLOOP_LEVELS = ("mid", "lo", "hi")
 LOOP_STATES = ("int_track", "int_hold", "reset_track", "reset_hold")
@@ -173,6 +177,30 @@ def baseline(args):
     ]
 
 
+def largesignal(args):
+    table = load(
+        args.dir, "largesignal.dat",
+        ("time", "v(out)", "v(out_rfc)", "i(vload)", "i(vload_rfc)"),
+    )
+    t = table["time"]
+    lcmfb = _follower_edges(t, table["v(out)"], table["i(vload)"], "v(out)")
+    rfc = _follower_edges(t, table["v(out_rfc)"], table["i(vload_rfc)"], "v(out_rfc)")
+    return [
+        ("sr_up_vus", lcmfb["sr_up"]),
+        ("sr_down_vus", lcmfb["sr_down"]),
+        ("sr_up_rfc_vus", rfc["sr_up"]),
+        ("sr_down_rfc_vus", rfc["sr_down"]),
+        ("ipeak_up_ua", lcmfb["ipeak_up"]),
+        ("ipeak_down_ua", lcmfb["ipeak_down"]),
+        ("ipeak_up_rfc_ua", rfc["ipeak_up"]),
+        ("ipeak_down_rfc_ua", rfc["ipeak_down"]),
+        ("slew_ratio_up", lcmfb["sr_up"] / rfc["sr_up"]),
+        ("slew_ratio_down", lcmfb["sr_down"] / rfc["sr_down"]),
+        ("current_ratio_up", lcmfb["ipeak_up"] / rfc["ipeak_up"]),
+        ("current_ratio_down", lcmfb["ipeak_down"] / rfc["ipeak_down"]),
+    ]
+
+
 def loop(args):
     margins = []
     crossovers = []
@@ -232,6 +260,7 @@ BENCHES = {
     "cycle_offset": cycle_offset,
     "slew": slew,
     "baseline": baseline,
+    "largesignal": largesignal,
     "loop": loop,
     "openloop": openloop,
     "noise": noise,
@@ -251,6 +280,20 @@ def _slew_rates(t, out):
     fall = slew_rate(t, out, PULSE_BEFORE, -SLEW_FULL_SCALE, t_stop=CYCLE)
     rise = slew_rate(t, out, CYCLE + PULSE_BEFORE, SLEW_FULL_SCALE, t_stop=2 * CYCLE)
     return rise / 1e6, fall / 1e6
+
+
+def _follower_edges(t, out, load_current, what):
+    # slew between 20 and 80% of the swing that OUT really makes, each edge
+    # ending where OUT stands just before the next one
+    figures = {}
+    for edge, direction, before, final in zip(("up", "down"), (1, -1), FOLLOWER_BEFORE, FOLLOWER_FINAL):
+        swing = sample(t, out, final) - sample(t, out, before)
+        if not direction * swing > 0:
+            raise MeasurementError(f"largesignal.dat: {what} does not go {edge} after {before:.6g} s")
+        figures[f"sr_{edge}"] = slew_rate(t, out, before, swing, t_stop=final) / 1e6
+        _, current = window(t, direction * load_current, before, final)
+        figures[f"ipeak_{edge}"] = current[review.peak_point(current, f"{what} load current")] * 1e6
+    return figures
 
 
 def main(argv=None):

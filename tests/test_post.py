@@ -224,6 +224,76 @@ def test_baseline_missing_vector_fails(tmp_path):
     assert_fails(run_post("baseline", "--dir", tmp_path), "v(out_rfc)")
 
 
+# largesignal bench
+
+FOLLOWER_TIME = np.arange(4401) * 0.5e-9
+
+
+def follower_out(t, rise, fall):
+    up = np.clip(0.35 + rise * (t - 200e-9), 0.35, 0.85)
+    down = np.clip(0.85 - fall * (t - 1.2e-6), 0.35, 0.85)
+    return np.where(t < 1.2e-6, up, down)
+
+
+def load_current(t, peak_up, peak_down):
+    return bump(t, 230e-9, peak_up) - bump(t, 1.23e-6, peak_down) + bump(t, 1.5e-6, 0.5 * peak_down)
+
+
+def write_largesignal(directory, lcmfb, rfc, columns=None):
+    t = FOLLOWER_TIME
+    table = {
+        "time": t,
+        "v(out)": follower_out(t, *lcmfb[:2]),
+        "v(out_rfc)": follower_out(t, *rfc[:2]),
+        "i(vload)": load_current(t, *lcmfb[2:]),
+        "i(vload_rfc)": load_current(t, *rfc[2:]),
+    }
+    write_table(directory / "largesignal.dat", {name: table[name] for name in columns or table})
+
+
+def test_largesignal_figures(tmp_path):
+    write_largesignal(tmp_path, (10e6, 8e6, 60e-6, 50e-6), (5e6, 2e6, 20e-6, 40e-6))
+    measured = figures(run_post("largesignal", "--dir", tmp_path))
+    assert measured == pytest.approx({
+        "sr_up_vus": 10.0, "sr_down_vus": 8.0,
+        "sr_up_rfc_vus": 5.0, "sr_down_rfc_vus": 2.0,
+        "ipeak_up_ua": 60.0, "ipeak_down_ua": 50.0,
+        "ipeak_up_rfc_ua": 20.0, "ipeak_down_rfc_ua": 40.0,
+        "slew_ratio_up": 2.0, "slew_ratio_down": 4.0,
+        "current_ratio_up": 3.0, "current_ratio_down": 1.25,
+    }, rel=1e-6)
+
+
+def test_largesignal_inverted_output_fails(tmp_path):
+    t = FOLLOWER_TIME
+    write_table(tmp_path / "largesignal.dat", {
+        "time": t,
+        "v(out)": 1.2 - follower_out(t, 10e6, 8e6),
+        "v(out_rfc)": follower_out(t, 5e6, 2e6),
+        "i(vload)": load_current(t, 60e-6, 50e-6),
+        "i(vload_rfc)": load_current(t, 20e-6, 40e-6),
+    })
+    assert_fails(run_post("largesignal", "--dir", tmp_path), "v(out) does not go up")
+
+
+def test_largesignal_reversed_current_fails(tmp_path):
+    write_largesignal(tmp_path, (10e6, 8e6, -60e-6, -50e-6), (5e6, 2e6, 20e-6, 40e-6))
+    assert_fails(run_post("largesignal", "--dir", tmp_path), "load current never flows")
+
+
+def test_largesignal_missing_vector_fails(tmp_path):
+    lcmfb, rfc = (10e6, 8e6, 60e-6, 50e-6), (5e6, 2e6, 20e-6, 40e-6)
+    write_largesignal(tmp_path, lcmfb, rfc, ("time", "v(out)", "v(out_rfc)", "i(vload)"))
+    assert_fails(run_post("largesignal", "--dir", tmp_path), "i(vload_rfc)")
+
+
+def test_largesignal_garbled_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "largesignal.dat")
+    result = run_post("largesignal", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
 # loop bench
 
 LOOPS = {
