@@ -1,5 +1,6 @@
-* liftslew cycle with +-12 mV at the ota input and the sample edge at 780 ns
+* liftslew cycle with +-12 mV at the ota input and the in-use sample edge
 .include $ROOT/spice/lift_integrator.spice
+.include $ROOT/benches/sample_edge.inc
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -30,11 +31,12 @@ rcol_neg bl_neg column 2meg
 cbl_neg bl_neg 0 1p
 xneg vdd 0 iref_neg vref_neg bl_neg rst smp out_neg hold_neg lift_integrator
 
-* Phases, sample edge at 780 ns. SMP starts high, so that HOLD is driven at
-* the operating point, which does not converge with it floating.
+* Phases, SMP falling at the in-use sample edge and rising at 150 ns. SMP
+* starts high, so that HOLD is driven at the operating point, which does not
+* converge with it floating.
 vrst rst_source 0 pulse({vdd} 0 249.5n 1n 1n 749n 1u)
 rrst rst_source rst 250
-vsmp smp_source 0 pulse({vdd} 0 779.5n 1n 1n 369n 1u)
+vsmp smp_source 0 pulse({vdd} 0 {in_use_edge - 0.5n} 1n 1n {1149.5n - in_use_edge} 1u)
 rsmp smp_source smp 250
 
 .options reltol=1e-5 chgtol=1e-17 method=gear
@@ -42,6 +44,6 @@ rsmp smp_source smp 250
 tran 0.1n 3u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata cycle_offset.dat v(out_pos) v(out_neg)
+wrdata cycle_offset.dat v(out_pos) v(out_neg) v(smp)
 .endc
 .end

@@ -126,8 +126,9 @@ outside CI are in the records document).
        drift, and no row sees it.
      - high
      - Held (26 of 40 samples above 500 ns with SMP at 950 ns). A cycle with
-       +12 and -12 mV at INP and SMP falling at 780 ns is now a row, worst
-       499.7 ns at fast, and the README gives the 780 ns sample edge.
+       +12 and -12 mV at INP and SMP falling at the in-use edge of 700 ns is
+       now a row, and the README gives that edge. With the earlier 780 ns
+       edge the worst figure was 499.7 ns at fast.
      - cycle_offset testbench (rows settle_up_offset and
        settle_down_offset); make offset-cycles, recorded
    * - S3

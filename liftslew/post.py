@@ -35,7 +35,8 @@ HOLD_READ = 990e-9
 SETTLE_BAND = 0.25e-3
 PEDESTAL_SETTLED = 700e-9
 RESET_LEVEL_READ = 240e-9
-OFFSET_REFERENCE = 779e-9
+SAMPLE_EDGE_FILE = Path(__file__).resolve().parent.parent / "benches" / "sample_edge.inc"
+EDGE_LEAD = 1e-9
 CHARGE = 200e-15
 
 # slew and baseline benches, times within a cycle
@@ -79,6 +80,30 @@ def read_capacitance(path):
     return capacitance
 
 
+def in_use_edge(path=SAMPLE_EDGE_FILE):
+    # the decks that sample at the in-use edge include this file, so the edge
+    # is set there alone
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    values = []
+    for line in lines:
+        fields = line.replace("=", " = ").split()
+        if fields[:2] == [".param", "in_use_edge"]:
+            if len(fields) != 4 or fields[2] != "=":
+                raise MeasurementError(f"{path}: cannot read {line.strip()!r}")
+            values.append(parse_number(fields[3]))
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: in_use_edge is set {len(values)} times, once is expected")
+    edge = values[0]
+    if not RESET_END < edge < CYCLE:
+        raise MeasurementError(f"{path}: in_use_edge {edge:.6g} s lies outside the integration phase")
+    return edge
+
+
 # benches
 
 def cycle(args):
@@ -88,6 +113,7 @@ def cycle(args):
     )
     capacitance = read_capacitance(args.dir / "cycle.cf")
     vdd = supply_voltage(args)
+    edge = in_use_edge()
     t = table["time"]
     out = table["v(out)"]
     hold = table["v(hold)"]
@@ -118,6 +144,8 @@ def cycle(args):
         ("power_uw", mean_power(t, table["i(vdd)"], vdd, falling, rising + CYCLE) * 1e6),
         ("settle_down_ns", _settling(t, out, falling) * 1e9),
         ("settle_up_ns", _settling(t, out, rising) * 1e9),
+        ("settle_down_use_ns", _settling(t, out, falling, edge - EDGE_LEAD) * 1e9),
+        ("settle_up_use_ns", _settling(t, out, rising, edge - EDGE_LEAD) * 1e9),
         ("fs_error_pct", full_scale_error_pct(hold_minus, hold_plus, CHARGE, capacitance)),
         ("bl_err_mv", worst(bl_errors) * 1e3),
         ("reset_step_mv", reset_step * 1e3),
@@ -127,15 +155,17 @@ def cycle(args):
 
 
 def cycle_offset(args):
-    table = load(args.dir, "cycle_offset.dat", ("time", "v(out_pos)", "v(out_neg)"))
+    table = load(args.dir, "cycle_offset.dat", ("time", "v(out_pos)", "v(out_neg)", "v(smp)"))
     t = table["time"]
+    edge = in_use_edge()
     falling, rising = CYCLE, 2 * CYCLE
+    for offset in (falling, rising):
+        _check_sample_edge(t, table["v(smp)"], offset + edge, "cycle_offset.dat")
+
     figures = []
     for name, offset in (("settle_down_offset_ns", falling), ("settle_up_offset_ns", rising)):
         times = [
-            settling_time(
-                t, table[column], offset + RESET_END, offset + OFFSET_REFERENCE, SETTLE_BAND
-            )
+            _settling(t, table[column], offset, edge - EDGE_LEAD)
             for column in ("v(out_pos)", "v(out_neg)")
         ]
         figures.append((name, max(times) * 1e9))
@@ -269,10 +299,18 @@ BENCHES = {
 BENCHES.update(review.BENCHES)
 
 
-def _settling(t, out, offset):
-    return settling_time(
-        t, out, offset + RESET_END, offset + SETTLE_REFERENCE, SETTLE_BAND
-    )
+def _settling(t, out, offset, reference=SETTLE_REFERENCE):
+    return settling_time(t, out, offset + RESET_END, offset + reference, SETTLE_BAND)
+
+
+def _check_sample_edge(t, smp, edge, what):
+    tracking = sample(t, smp, edge - EDGE_LEAD)
+    holding = sample(t, smp, edge + 5e-9)
+    if not (tracking > 0.5 and holding < 0.1 * tracking):
+        raise MeasurementError(
+            f"{what}: SMP is {tracking:.4g} V before and {holding:.4g} V after the in-use edge "
+            f"at {edge:.6g} s, it must fall between them"
+        )
 
 
 def _slew_rates(t, out):

@@ -9,6 +9,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from liftslew import post
+from liftslew.errors import MeasurementError
+from liftslew.waveform import read_table
 from synthetic import two_pole_loop, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -126,18 +129,37 @@ def test_cycle_figures(tmp_path, bl_errors, pedestals, overshoots, bl_worst, vdd
         result = run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2")
     measured = figures(result)
     assert list(measured) == [
-        "power_uw", "settle_down_ns", "settle_up_ns", "fs_error_pct",
-        "bl_err_mv", "reset_step_mv", "hold_center_mv", "reset_overshoot_pct",
+        "power_uw", "settle_down_ns", "settle_up_ns", "settle_down_use_ns", "settle_up_use_ns",
+        "fs_error_pct", "bl_err_mv", "reset_step_mv", "hold_center_mv", "reset_overshoot_pct",
     ]
     # the sampled current edge into the quiet cycle at 3 us adds 0.1 uW
     assert measured["power_uw"] == pytest.approx(60.0, rel=2e-3)
     assert measured["settle_down_ns"] == pytest.approx(expected["settle_down_ns"], rel=5e-3)
     assert measured["settle_up_ns"] == pytest.approx(expected["settle_up_ns"], rel=5e-3)
+    assert measured["settle_down_use_ns"] == pytest.approx(expected["settle_down_ns"], rel=5e-3)
+    assert measured["settle_up_use_ns"] == pytest.approx(expected["settle_up_ns"], rel=5e-3)
     assert measured["fs_error_pct"] == pytest.approx(expected["fs_error_pct"], abs=1e-3)
     assert measured["bl_err_mv"] == pytest.approx(bl_worst, rel=1e-4)
     assert measured["reset_step_mv"] == pytest.approx(expected["reset_step_mv"], rel=1e-3)
     assert measured["hold_center_mv"] == pytest.approx(expected["hold_center_mv"], abs=1e-4)
     assert measured["reset_overshoot_pct"] == pytest.approx(expected["reset_overshoot_pct"], rel=1e-3)
+
+
+def test_cycle_use_settling_is_judged_before_the_in_use_edge(tmp_path):
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3, 4.0e-3))
+    table = read_table(tmp_path / "cycle.dat")
+
+    # a drift of 10 mV/us leaves the band 25 ns before whichever reference is taken
+    local = table["time"] % 1e-6
+    drifting = (table["time"] >= 1e-6) & (table["time"] < 3e-6) & (local > 260e-9)
+    table["v(out)"] = table["v(out)"] + np.where(drifting, 1e4 * (local - 260e-9), 0.0)
+    write_table(tmp_path / "cycle.dat", table)
+
+    measured = figures(run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2"))
+    assert measured["settle_down_ns"] == pytest.approx(940 - 25 - 250, rel=5e-3)
+    assert measured["settle_up_ns"] == pytest.approx(940 - 25 - 250, rel=5e-3)
+    assert measured["settle_down_use_ns"] == pytest.approx(699 - 25 - 250, rel=5e-3)
+    assert measured["settle_up_use_ns"] == pytest.approx(699 - 25 - 250, rel=5e-3)
 
 
 def test_cycle_needs_supply_voltage(tmp_path):
@@ -447,6 +469,11 @@ def offset_settle_ns(final, tau):
     return 10 + tau * 1e9 * math.log(abs(RESET_LEVEL - final) / BAND)
 
 
+def sample_phase(t, edge=700e-9):
+    local = t % 1e-6
+    return np.where((local > 150e-9) & (local < edge), 1.2, 0.0)
+
+
 @pytest.mark.parametrize(
     "taus_pos, taus_neg",
     [((20e-9, 40e-9), (30e-9, 25e-9)), ((30e-9, 25e-9), (20e-9, 40e-9))],
@@ -455,6 +482,7 @@ def test_cycle_offset_takes_the_worse_part(tmp_path, taus_pos, taus_neg):
     t = np.arange(6001) * 0.5e-9
     write_table(tmp_path / "cycle_offset.dat", {
         "time": t, "v(out_pos)": offset_out(t, taus_pos), "v(out_neg)": offset_out(t, taus_neg),
+        "v(smp)": sample_phase(t),
     })
     measured = figures(run_post("cycle_offset", "--dir", tmp_path))
     assert list(measured) == ["settle_down_offset_ns", "settle_up_offset_ns"]
@@ -462,19 +490,71 @@ def test_cycle_offset_takes_the_worse_part(tmp_path, taus_pos, taus_neg):
     assert measured["settle_up_offset_ns"] == pytest.approx(offset_settle_ns(0.85, 40e-9), rel=5e-3)
 
 
-def test_cycle_offset_judges_before_the_780_ns_edge(tmp_path):
+def test_cycle_offset_judges_before_the_in_use_edge(tmp_path):
     t = np.arange(6001) * 0.5e-9
     out = offset_out(t, (20e-9, 20e-9))
 
-    # a 2 mV step at 790 ns of each cycle lies after the reference and must not count
+    # a 2 mV step at 710 ns of each cycle lies after the reference and must not count
     local = t % 1e-6
-    out = out + 2e-3 * ((local > 790e-9) & (t > 1e-6))
-    write_table(tmp_path / "cycle_offset.dat", {"time": t, "v(out_pos)": out, "v(out_neg)": out})
+    out = out + 2e-3 * ((local > 710e-9) & (t > 1e-6))
+    write_table(tmp_path / "cycle_offset.dat", {
+        "time": t, "v(out_pos)": out, "v(out_neg)": out, "v(smp)": sample_phase(t),
+    })
     measured = figures(run_post("cycle_offset", "--dir", tmp_path))
     assert measured["settle_down_offset_ns"] == pytest.approx(offset_settle_ns(0.35, 20e-9), rel=5e-3)
+
+    # and one at 690 ns must
+    out = offset_out(t, (20e-9, 20e-9)) + 2e-3 * ((local > 690e-9) & (t > 1e-6))
+    write_table(tmp_path / "cycle_offset.dat", {
+        "time": t, "v(out_pos)": out, "v(out_neg)": out, "v(smp)": sample_phase(t),
+    })
+    measured = figures(run_post("cycle_offset", "--dir", tmp_path))
+    assert measured["settle_down_offset_ns"] == pytest.approx(690 - 250, rel=5e-3)
+
+
+def test_cycle_offset_sample_edge_elsewhere_fails(tmp_path):
+    t = np.arange(6001) * 0.5e-9
+    out = offset_out(t, (20e-9, 20e-9))
+    write_table(tmp_path / "cycle_offset.dat", {
+        "time": t, "v(out_pos)": out, "v(out_neg)": out, "v(smp)": sample_phase(t, 780e-9),
+    })
+    assert_fails(run_post("cycle_offset", "--dir", tmp_path), "in-use edge")
 
 
 def test_cycle_offset_missing_part_fails(tmp_path):
     t = np.arange(6001) * 0.5e-9
-    write_table(tmp_path / "cycle_offset.dat", {"time": t, "v(out_pos)": offset_out(t, (20e-9, 20e-9))})
+    write_table(tmp_path / "cycle_offset.dat", {
+        "time": t, "v(out_pos)": offset_out(t, (20e-9, 20e-9)), "v(smp)": sample_phase(t),
+    })
     assert_fails(run_post("cycle_offset", "--dir", tmp_path), "v(out_neg)")
+
+
+# in-use sample edge
+
+def test_in_use_edge_from_the_shared_include():
+    assert post.in_use_edge() == pytest.approx(700e-9)
+    deck = (ROOT / "benches" / "cycle_offset.sp").read_text()
+    assert ".include $ROOT/benches/sample_edge.inc" in deck
+    assert "{in_use_edge - 0.5n}" in deck
+
+
+@pytest.mark.parametrize(
+    "text, fragment",
+    [
+        (".param in_use_edge = 700n\n.param in_use_edge = 780n\n", "2 times"),
+        ("* nothing\n", "0 times"),
+        (".param in_use_edge = 7O0n\n", "not a SPICE number"),
+        (".param in_use_edge = 1.2u\n", "outside the integration phase"),
+        (".param in_use_edge 700n\n", "cannot read"),
+    ],
+)
+def test_in_use_edge_garbled_fails(tmp_path, text, fragment):
+    path = tmp_path / "sample_edge.inc"
+    path.write_text(text)
+    with pytest.raises(MeasurementError, match=fragment):
+        post.in_use_edge(path)
+
+
+def test_in_use_edge_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        post.in_use_edge(tmp_path / "sample_edge.inc")

@@ -145,8 +145,9 @@ hand-written and add 5 to 10 fF on each top-level net.
 The settling rows are judged with SMP falling at 950 ns and no mismatch. With
 an untrimmed offset, the column's 2 MOhm turns BL minus VREF into a drift of
 OUT, and 26 of 40 mismatch samples then read settling above 500 ns. SMP must
-therefore fall by 780 ns in use, where parts with 12 mV of offset still settle
-(offset-settling testbench).
+therefore fall by 700 ns in use. The offset-settling testbench (parts with
+12 mV of offset) and the mismatch settling rows judge OUT just before that
+edge.
 
 ## Documents
 
