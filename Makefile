@@ -24,7 +24,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance offset-cycles review clean
+.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance offset-cycles supply-step review clean
 .DELETE_ON_ERROR:
 
 all: netlists check-netlists
@@ -92,6 +92,10 @@ tolerance: all
 
 offset-cycles: all
 	$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples 40
+
+# a 10 mV VDD step during integration against a steady twin
+supply-step: all python-packages
+	$(SIGNOFF) sim $(CONFIG) supplystep --corner typ,fast,slow_cold -j 2 --out build/supplystep
 
 # review benches that no locked row reads
 review: all

@@ -44,6 +44,9 @@ PULSE_BEFORE = 259e-9
 PULSE_RESPONSE = (260e-9, 400e-9)
 SLEW_FULL_SCALE = 0.25
 
+# supplystep bench, VDD step at 500 ns
+SUPPLY_BEFORE = 499e-9
+
 # largesignal bench, input edges at 200 and 1200 ns, record to 2200 ns
 FOLLOWER_BEFORE = (199e-9, 1199e-9)
 FOLLOWER_FINAL = (1199e-9, 2199e-9)
@@ -231,6 +234,25 @@ def largesignal(args):
     ]
 
 
+def supplystep(args):
+    table = load(args.dir, "supplystep.dat", ("time", "v(out)", "v(out_ref)", "v(vdd)", "v(vdd_ref)"))
+    t = table["time"]
+    read = in_use_edge() - EDGE_LEAD
+    step = sample(t, table["v(vdd)"], read) - sample(t, table["v(vdd_ref)"], read)
+    before = sample(t, table["v(vdd)"], SUPPLY_BEFORE) - sample(t, table["v(vdd_ref)"], SUPPLY_BEFORE)
+    if not (abs(before) < 0.1 * abs(step) and step != 0):
+        raise MeasurementError(
+            f"supplystep.dat: VDD differs from the steady twin's by {before * 1e3:.4g} mV before "
+            f"and {step * 1e3:.4g} mV after the step, a step from equal supplies is expected"
+        )
+    shift = sample(t, table["v(out)"], read) - sample(t, table["v(out_ref)"], read)
+    return [
+        ("vdd_step_mv", step * 1e3),
+        ("out_shift_mv", shift * 1e3),
+        ("out_shift_pct", shift / step * 100),
+    ]
+
+
 def loop(args):
     margins = []
     crossovers = []
@@ -295,6 +317,7 @@ BENCHES = {
     "openloop": openloop,
     "noise": noise,
     "startup": startup,
+    "supplystep": supplystep,
 }
 BENCHES.update(review.BENCHES)
 

@@ -316,6 +316,49 @@ def test_largesignal_garbled_fails(tmp_path):
     assert result.stdout == ""
 
 
+# supplystep bench
+
+SUPPLY_TIME = np.arange(2001) * 0.5e-9
+
+
+def write_supplystep(directory, step, shift, columns=None):
+    t = SUPPLY_TIME
+    after = np.clip((t - 499.5e-9) / 1e-9, 0, 1)
+    settled = np.clip((t - 500e-9) / 50e-9, 0, 1)
+
+    # a 5 mV jump after the in-use edge must not count
+    late = 5e-3 * (t > 720e-9)
+    table = {
+        "time": t,
+        "v(out)": 0.6 + shift * settled + late,
+        "v(out_ref)": np.full(t.size, 0.6) + late,
+        "v(vdd)": 1.2 + step * after,
+        "v(vdd_ref)": np.full(t.size, 1.2),
+    }
+    write_table(directory / "supplystep.dat", {name: table[name] for name in columns or table})
+
+
+@pytest.mark.parametrize("step, shift", [(10e-3, -0.45e-3), (-10e-3, 0.2e-3)])
+def test_supplystep_figures(tmp_path, step, shift):
+    write_supplystep(tmp_path, step, shift)
+    measured = figures(run_post("supplystep", "--dir", tmp_path))
+    assert measured == pytest.approx({
+        "vdd_step_mv": step * 1e3,
+        "out_shift_mv": shift * 1e3,
+        "out_shift_pct": shift / step * 100,
+    }, rel=1e-6)
+
+
+def test_supplystep_without_step_fails(tmp_path):
+    write_supplystep(tmp_path, 0.0, -0.45e-3)
+    assert_fails(run_post("supplystep", "--dir", tmp_path), "step from equal supplies")
+
+
+def test_supplystep_missing_vector_fails(tmp_path):
+    write_supplystep(tmp_path, 10e-3, -0.45e-3, ("time", "v(out)", "v(vdd)", "v(vdd_ref)"))
+    assert_fails(run_post("supplystep", "--dir", tmp_path), "v(out_ref)")
+
+
 # loop bench
 
 LOOPS = {
