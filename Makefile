@@ -24,7 +24,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance offset-cycles supply-step review clean
+.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance offset-cycles mismatch crossings supply-step review clean
 .DELETE_ON_ERROR:
 
 all: netlists check-netlists
@@ -92,6 +92,23 @@ tolerance: all
 
 offset-cycles: all
 	$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples 40
+
+# the cycle on fixed-seed mismatch samples, summarized from each sample's
+# figures; signoff sim exits 1 for a missed row, so the summary decides
+MISMATCH_RUN = build/mismatch
+MISMATCH_SAMPLES = 40
+mismatch: all python-packages
+	rm -rf $(MISMATCH_RUN)
+	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_RUN)
+	$(PYTHON) tools/mismatch_summary.py $(MISMATCH_RUN)/spec/cycle --samples $(MISMATCH_SAMPLES)
+
+# each block's shortest testbench at the crossing that no locked corner covers
+CROSSING_RUN = build/crossings
+CROSSING_BENCHES = openloop loop slew switches pedestal startup cycle
+crossings: all python-packages
+	$(PYTHON) tools/crossing_config.py $(CROSSING_RUN)/liftslew.toml
+	$(SIGNOFF) sim $(CROSSING_RUN)/liftslew.toml $(CROSSING_BENCHES) --corner slow_cold_high \
+		--samples 0 -j 2 --out $(CROSSING_RUN)/run
 
 # a 10 mV VDD step during integration against a steady twin
 supply-step: all python-packages

@@ -1,0 +1,30 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+sys.path.insert(0, str(ROOT / "tools"))
+import crossing_config  # noqa: E402
+
+
+def test_crossing_corner_is_added_once():
+    data = tomllib.loads(crossing_config.crossing_config())
+    assert data["name"] == "liftslew"
+    assert data["include"] == "signoff/liftslew.limits.toml"
+    crossings = [corner for corner in data["corner"] if corner["name"] == crossing_config.CORNER_NAME]
+    assert crossings == [{
+        "name": "slow_cold_high", "process": "ss", "vdd": 1.32, "temp": 0,
+        "res": "wcs", "cap": "wcs", "hbt": "wcs",
+    }]
+    benches = {bench["name"] for bench in data["bench"]}
+    assert {"openloop", "loop", "slew", "switches", "pedestal", "startup", "cycle"} <= benches
+
+
+def test_named_configuration_is_refused(tmp_path):
+    config = tmp_path / "liftslew.toml"
+    config.write_text('name = "other"\n' + (ROOT / "signoff" / "liftslew.toml").read_text())
+    with pytest.raises(SystemExit):
+        crossing_config.crossing_config(config)

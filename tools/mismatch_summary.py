@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+"""Summarize the cycle testbench's figures over its mismatch samples."""
+
+import argparse
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "liftslew.toml"
+BENCH = "cycle"
+SAMPLE_FOLDER = re.compile(r"typ_sample_(\d+)")
+
+FIGURES = (
+    "settle_up_ns",
+    "settle_down_ns",
+    "settle_up_use_ns",
+    "settle_down_use_ns",
+    "hold_center_mv",
+    "reset_step_mv",
+    "bl_err_mv",
+)
+EDGE_PAIRS = (
+    ("settle_up_ns", "settle_down_ns", "against OUT at 940 ns"),
+    ("settle_up_use_ns", "settle_down_use_ns", "against OUT before the in-use edge"),
+)
+
+
+class SummaryError(Exception):
+    pass
+
+
+# limits
+
+def rows_of(config):
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    if "include" in data:
+        rows += rows_of(ROOT / data["include"])
+    return rows + data.get("spec", [])
+
+
+def limits(config=CONFIG):
+    """The bounds of the one row that judges each figure, as {figure: (min, max)}."""
+    try:
+        rows = rows_of(config)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SummaryError(f"{config}: cannot be read ({error})") from None
+    bounds = {}
+    for figure in FIGURES:
+        judging = [row for row in rows if row.get("figure") == f"{BENCH}.{figure}"]
+        if len(judging) != 1:
+            raise SummaryError(f"{config}: {len(judging)} rows judge {BENCH}.{figure}, one is expected")
+        row = judging[0]
+        bounds[figure] = (row.get("min", -math.inf), row.get("max", math.inf))
+    return bounds
+
+
+# samples
+
+def read_figures(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise SummaryError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SummaryError(f"{path}: cannot be read ({error})") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition(" = ")
+        if not equals:
+            raise SummaryError(f"{path}: line {number} is not 'name = number'")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SummaryError(f"{path}: line {number}: {name} is not a number ({text!r})") from None
+        if not math.isfinite(value):
+            raise SummaryError(f"{path}: line {number}: {name} is not finite")
+        values[name.strip()] = value
+    missing = [figure for figure in FIGURES if figure not in values]
+    if missing:
+        raise SummaryError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def read_samples(runs, count):
+    runs = Path(runs)
+    found = {}
+    if runs.is_dir():
+        for folder in runs.iterdir():
+            match = SAMPLE_FOLDER.fullmatch(folder.name)
+            if match:
+                found[int(match.group(1))] = folder
+    expected = set(range(1, count + 1))
+    if set(found) != expected:
+        missing = sorted(expected - set(found))
+        extra = sorted(set(found) - expected)
+        raise SummaryError(
+            f"{runs}: {len(found)} sample runs, samples 1 to {count} expected"
+            + (f" (missing {', '.join(map(str, missing[:5]))})" if missing else "")
+            + (f" (beyond the count: {', '.join(map(str, extra[:5]))})" if extra else "")
+        )
+    return [read_figures(found[number] / "post.log") for number in sorted(found)]
+
+
+# summary
+
+def outside(value, bounds):
+    low, high = bounds
+    return not low <= value <= high
+
+
+def bound_text(bounds):
+    low, high = bounds
+    if math.isinf(low):
+        return f"at most {high:g}"
+    if math.isinf(high):
+        return f"at least {low:g}"
+    return f"{low:g} to {high:g}"
+
+
+def summary(samples, bounds):
+    lines = [f"{len(samples)} mismatch samples at typ"]
+    lines.append(f"{'figure':<20}{'min':>10}{'mean':>10}{'max':>10}  {'row':<16}{'missed':>7}")
+    for figure in FIGURES:
+        values = [sample[figure] for sample in samples]
+        missed = sum(outside(value, bounds[figure]) for value in values)
+        lines.append(
+            f"{figure:<20}{min(values):>10.4g}{sum(values) / len(values):>10.4g}{max(values):>10.4g}"
+            f"  {bound_text(bounds[figure]):<16}{missed:>7}"
+        )
+    for rising, falling, reference in EDGE_PAIRS:
+        missed = sum(
+            outside(sample[rising], bounds[rising]) or outside(sample[falling], bounds[falling])
+            for sample in samples
+        )
+        lines.append(f"settling missed on either edge {reference}: {missed} of {len(samples)}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="the cycle testbench's run folder, one subfolder per sample")
+    parser.add_argument("--samples", type=int, required=True, help="number of samples the run must hold")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    args = parser.parse_args(argv)
+    if args.samples < 1:
+        parser.error("--samples must be at least 1")
+    try:
+        text = summary(read_samples(args.runs, args.samples), limits(args.config))
+    except SummaryError as error:
+        print(f"mismatch_summary: {error}", file=sys.stderr)
+        return 1
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

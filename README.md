@@ -89,10 +89,18 @@ the Python packages where one is missing:
 | `make cycle` | builds the netlists, runs the typical integration cycle, prints its figures and writes `doc/cycle_typ.png` |
 | `make test` | builds the netlists and passes the measurement and schematic tests (pytest) |
 
-Longer runs are make targets whose results are recorded in `doc/records.rst`:
-`make signoff` (every testbench at every corner), `make tolerance` (the
-typical cycle with ten times tighter tolerances) and `make offset-cycles` (the
-typical cycle on the 40 mismatch samples).
+Longer runs are make targets whose results are recorded in `doc/records.rst`.
+
+| command | what it runs |
+|---|---|
+| `make signoff` | every testbench at every corner |
+| `make tolerance` | the typical cycle with ten times tighter tolerances |
+| `make offset-cycles` | the typical cycle on the 40 mismatch samples |
+| `make mismatch` | the same, with the minimum, mean and maximum of the settling, centring, reset-step and bitline figures and the samples that miss their rows |
+| `make crossings` | each block's shortest testbench at ss, 1.32 V, 0 C with the passives at wcs, the crossing that no corner covers |
+| `make supply-step` | a 10 mV VDD step during integration at typ, fast and slow_cold, with the OUT shift before the in-use sample edge |
+
+`make op` writes the operating-point tables of `doc/operating_point.rst`.
 
 The project needs ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`
 (default `/opt/pdk`), Python 3 with numpy, scipy, pytest and matplotlib, and
