@@ -144,7 +144,7 @@ def read_points(path):
             if not math.isfinite(value):
                 raise TableError(f"{path}: line {number}: {name} is not finite")
             values[name] = value
-        if not values["ids"] != 0:
+        if values["ids"] == 0:
             raise TableError(f"{path}: line {number}: {key[1]} carries no current")
         points[key] = values
     return points
