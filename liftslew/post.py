@@ -35,13 +35,21 @@ HOLD_READ = 990e-9
 SETTLE_BAND = 0.25e-3
 PEDESTAL_SETTLED = 700e-9
 RESET_LEVEL_READ = 240e-9
-OFFSET_REFERENCE = 779e-9
+SAMPLE_EDGE_FILE = Path(__file__).resolve().parent.parent / "benches" / "sample_edge.inc"
+EDGE_LEAD = 1e-9
 CHARGE = 200e-15
 
 # slew and baseline benches, times within a cycle
 PULSE_BEFORE = 259e-9
 PULSE_RESPONSE = (260e-9, 400e-9)
 SLEW_FULL_SCALE = 0.25
+
+# supplystep bench, VDD step at 500 ns
+SUPPLY_BEFORE = 499e-9
+
+# largesignal bench, input edges at 200 and 1200 ns, record to 2200 ns
+FOLLOWER_BEFORE = (199e-9, 1199e-9)
+FOLLOWER_FINAL = (1199e-9, 2199e-9)
 
 NOISE_FREQUENCY = 1e6
 OPENLOOP_LEVELS = ("mid", "lo", "hi")
@@ -75,6 +83,30 @@ def read_capacitance(path):
     return capacitance
 
 
+def in_use_edge(path=SAMPLE_EDGE_FILE):
+    # the decks that sample at the in-use edge include this file, so the edge
+    # is set there alone
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    values = []
+    for line in lines:
+        fields = line.replace("=", " = ").split()
+        if fields[:2] == [".param", "in_use_edge"]:
+            if len(fields) != 4 or fields[2] != "=":
+                raise MeasurementError(f"{path}: cannot read {line.strip()!r}")
+            values.append(parse_number(fields[3]))
+    if len(values) != 1:
+        raise MeasurementError(f"{path}: in_use_edge is set {len(values)} times, once is expected")
+    edge = values[0]
+    if not RESET_END < edge < CYCLE:
+        raise MeasurementError(f"{path}: in_use_edge {edge:.6g} s lies outside the integration phase")
+    return edge
+
+
 # benches
 
 def cycle(args):
@@ -84,6 +116,7 @@ def cycle(args):
     )
     capacitance = read_capacitance(args.dir / "cycle.cf")
     vdd = supply_voltage(args)
+    edge = in_use_edge()
     t = table["time"]
     out = table["v(out)"]
     hold = table["v(hold)"]
@@ -114,6 +147,8 @@ def cycle(args):
         ("power_uw", mean_power(t, table["i(vdd)"], vdd, falling, rising + CYCLE) * 1e6),
         ("settle_down_ns", _settling(t, out, falling) * 1e9),
         ("settle_up_ns", _settling(t, out, rising) * 1e9),
+        ("settle_down_use_ns", _settling(t, out, falling, edge - EDGE_LEAD) * 1e9),
+        ("settle_up_use_ns", _settling(t, out, rising, edge - EDGE_LEAD) * 1e9),
         ("fs_error_pct", full_scale_error_pct(hold_minus, hold_plus, CHARGE, capacitance)),
         ("bl_err_mv", worst(bl_errors) * 1e3),
         ("reset_step_mv", reset_step * 1e3),
@@ -123,15 +158,17 @@ def cycle(args):
 
 
 def cycle_offset(args):
-    table = load(args.dir, "cycle_offset.dat", ("time", "v(out_pos)", "v(out_neg)"))
+    table = load(args.dir, "cycle_offset.dat", ("time", "v(out_pos)", "v(out_neg)", "v(smp)"))
     t = table["time"]
+    edge = in_use_edge()
     falling, rising = CYCLE, 2 * CYCLE
+    for offset in (falling, rising):
+        _check_sample_edge(t, table["v(smp)"], offset + edge, "cycle_offset.dat")
+
     figures = []
     for name, offset in (("settle_down_offset_ns", falling), ("settle_up_offset_ns", rising)):
         times = [
-            settling_time(
-                t, table[column], offset + RESET_END, offset + OFFSET_REFERENCE, SETTLE_BAND
-            )
+            _settling(t, table[column], offset, edge - EDGE_LEAD)
             for column in ("v(out_pos)", "v(out_neg)")
         ]
         figures.append((name, max(times) * 1e9))
@@ -170,6 +207,49 @@ def baseline(args):
         ("sr_down_rfc_vus", fall_rfc),
         ("ratio_up", rise / rise_rfc),
         ("ratio_down", fall / fall_rfc),
+    ]
+
+
+def largesignal(args):
+    table = load(
+        args.dir, "largesignal.dat",
+        ("time", "v(out)", "v(out_rfc)", "i(vload)", "i(vload_rfc)"),
+    )
+    t = table["time"]
+    lcmfb = _follower_edges(t, table["v(out)"], table["i(vload)"], "v(out)")
+    rfc = _follower_edges(t, table["v(out_rfc)"], table["i(vload_rfc)"], "v(out_rfc)")
+    return [
+        ("sr_up_vus", lcmfb["sr_up"]),
+        ("sr_down_vus", lcmfb["sr_down"]),
+        ("sr_up_rfc_vus", rfc["sr_up"]),
+        ("sr_down_rfc_vus", rfc["sr_down"]),
+        ("ipeak_up_ua", lcmfb["ipeak_up"]),
+        ("ipeak_down_ua", lcmfb["ipeak_down"]),
+        ("ipeak_up_rfc_ua", rfc["ipeak_up"]),
+        ("ipeak_down_rfc_ua", rfc["ipeak_down"]),
+        ("slew_ratio_up", lcmfb["sr_up"] / rfc["sr_up"]),
+        ("slew_ratio_down", lcmfb["sr_down"] / rfc["sr_down"]),
+        ("current_ratio_up", lcmfb["ipeak_up"] / rfc["ipeak_up"]),
+        ("current_ratio_down", lcmfb["ipeak_down"] / rfc["ipeak_down"]),
+    ]
+
+
+def supplystep(args):
+    table = load(args.dir, "supplystep.dat", ("time", "v(out)", "v(out_ref)", "v(vdd)", "v(vdd_ref)"))
+    t = table["time"]
+    read = in_use_edge() - EDGE_LEAD
+    step = sample(t, table["v(vdd)"], read) - sample(t, table["v(vdd_ref)"], read)
+    before = sample(t, table["v(vdd)"], SUPPLY_BEFORE) - sample(t, table["v(vdd_ref)"], SUPPLY_BEFORE)
+    if not (abs(before) < 0.1 * abs(step) and step != 0):
+        raise MeasurementError(
+            f"supplystep.dat: VDD differs from the steady twin's by {before * 1e3:.4g} mV before "
+            f"and {step * 1e3:.4g} mV after the step, a step from equal supplies is expected"
+        )
+    shift = sample(t, table["v(out)"], read) - sample(t, table["v(out_ref)"], read)
+    return [
+        ("vdd_step_mv", step * 1e3),
+        ("out_shift_mv", shift * 1e3),
+        ("out_shift_pct", shift / step * 100),
     ]
 
 
@@ -232,18 +312,28 @@ BENCHES = {
     "cycle_offset": cycle_offset,
     "slew": slew,
     "baseline": baseline,
+    "largesignal": largesignal,
     "loop": loop,
     "openloop": openloop,
     "noise": noise,
     "startup": startup,
+    "supplystep": supplystep,
 }
 BENCHES.update(review.BENCHES)
 
 
-def _settling(t, out, offset):
-    return settling_time(
-        t, out, offset + RESET_END, offset + SETTLE_REFERENCE, SETTLE_BAND
-    )
+def _settling(t, out, offset, reference=SETTLE_REFERENCE):
+    return settling_time(t, out, offset + RESET_END, offset + reference, SETTLE_BAND)
+
+
+def _check_sample_edge(t, smp, edge, what):
+    tracking = sample(t, smp, edge - EDGE_LEAD)
+    holding = sample(t, smp, edge + 5e-9)
+    if not (tracking > 0.5 and holding < 0.1 * tracking):
+        raise MeasurementError(
+            f"{what}: SMP is {tracking:.4g} V before and {holding:.4g} V after the in-use edge "
+            f"at {edge:.6g} s, it must fall between them"
+        )
 
 
 def _slew_rates(t, out):
@@ -251,6 +341,20 @@ def _slew_rates(t, out):
     fall = slew_rate(t, out, PULSE_BEFORE, -SLEW_FULL_SCALE, t_stop=CYCLE)
     rise = slew_rate(t, out, CYCLE + PULSE_BEFORE, SLEW_FULL_SCALE, t_stop=2 * CYCLE)
     return rise / 1e6, fall / 1e6
+
+
+def _follower_edges(t, out, load_current, what):
+    # slew between 20 and 80% of the swing that OUT really makes, each edge
+    # ending where OUT stands just before the next one
+    figures = {}
+    for edge, direction, before, final in zip(("up", "down"), (1, -1), FOLLOWER_BEFORE, FOLLOWER_FINAL):
+        swing = sample(t, out, final) - sample(t, out, before)
+        if not direction * swing > 0:
+            raise MeasurementError(f"largesignal.dat: {what} does not go {edge} after {before:.6g} s")
+        figures[f"sr_{edge}"] = slew_rate(t, out, before, swing, t_stop=final) / 1e6
+        _, current = window(t, direction * load_current, before, final)
+        figures[f"ipeak_{edge}"] = current[review.peak_point(current, f"{what} load current")] * 1e6
+    return figures
 
 
 def main(argv=None):
