@@ -30,7 +30,7 @@ op
 echo "out_v = $&v(out)"
 
 echo "cell device ids gm vds vdss vth" > op.dat
-foreach device xm0 xm1a xm1b xm2a xm2b xm7 xm8 xm9 xm10
+foreach device xm0 xm1a xm1b xm2a xm2b xm7 xm8 xm9 xm10 xms
   let ids = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[ids]
   let gm = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[gm]
   let vds = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[vds]
@@ -38,7 +38,7 @@ foreach device xm0 xm1a xm1b xm2a xm2b xm7 xm8 xm9 xm10
   let vth = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[vth]
   echo "lift_ota $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
-foreach device xm3b xm3c xm4b xm4c xm3a xm4a xm5 xm6
+foreach device xm3b xm4b xm3a xm4a xm5 xm6
   let ids = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[ids]
   let gm = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[gm]
   let vds = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[vds]
@@ -46,7 +46,7 @@ foreach device xm3b xm3c xm4b xm4c xm3a xm4a xm5 xm6
   let vth = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[vth]
   echo "lift_ota $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
-foreach device xmn1 xmn2 xmn3b xmn3t
+foreach device xmn1 xmn2 xmn3
   let ids = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[ids]
   let gm = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[gm]
   let vds = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vds]
@@ -54,7 +54,7 @@ foreach device xmn1 xmn2 xmn3b xmn3t
   let vth = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vth]
   echo "lift_bias $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
-foreach device xmp3b xmp3t xmp4t xmp4b
+foreach device xmp3 xmp4
   let ids = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[ids]
   let gm = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[gm]
   let vds = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vds]

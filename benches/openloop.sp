@@ -1,4 +1,4 @@
-* liftslew openloop: OTA and bias gain with OUT held at 0.6, 0.35 and 0.83 V
+* liftslew openloop: OTA and bias gain with OUT held at 0.6, 0.35, 0.83 and 0.88 V
 
 * supply and reference
 vdd vdd 0 {vdd}
@@ -23,25 +23,30 @@ vdrive drive 0 dc 0 ac 1
 xmid vdd inp out_mid openloop_level level=0.6
 xlo vdd inp out_lo openloop_level level=0.35
 xhi vdd inp out_hi openloop_level level=0.83
+xtop vdd inp out_top openloop_level level=0.88
 
 .control
 op
 echo "out_mid_v = $&v(out_mid)"
 echo "out_lo_v = $&v(out_lo)"
 echo "out_hi_v = $&v(out_hi)"
+echo "out_top_v = $&v(out_top)"
 
 ac dec 20 10 3g
 let gain_mid = -v(out_mid) / v(xmid.inn)
 let gain_lo = -v(out_lo) / v(xlo.inn)
 let gain_hi = -v(out_hi) / v(xhi.inn)
+let gain_top = -v(out_top) / v(xtop.inn)
 let mid_re = real(gain_mid)
 let mid_im = imag(gain_mid)
 let lo_re = real(gain_lo)
 let lo_im = imag(gain_lo)
 let hi_re = real(gain_hi)
 let hi_im = imag(gain_hi)
+let top_re = real(gain_top)
+let top_im = imag(gain_top)
 set wr_singlescale
 set wr_vecnames
-wrdata openloop.dat mid_re mid_im lo_re lo_im hi_re hi_im
+wrdata openloop.dat mid_re mid_im lo_re lo_im hi_re hi_im top_re top_im
 .endc
 .end

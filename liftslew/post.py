@@ -52,7 +52,7 @@ FOLLOWER_BEFORE = (199e-9, 1199e-9)
 FOLLOWER_FINAL = (1199e-9, 2199e-9)
 
 NOISE_FREQUENCY = 1e6
-OPENLOOP_LEVELS = ("mid", "lo", "hi")
+OPENLOOP_LEVELS = ("mid", "lo", "hi", "top")
 LOOP_STATES = ("int_track", "int_hold", "reset_track", "reset_hold")
 
 
@@ -278,6 +278,7 @@ def openloop(args):
         ("gain_db", dc_gain_db(freq, gains["mid"])),
         ("gain_lo_db", dc_gain_db(freq, gains["lo"])),
         ("gain_hi_db", dc_gain_db(freq, gains["hi"])),
+        ("gain_top_db", dc_gain_db(freq, gains["top"])),
         ("gbw_mhz", unity_gain_frequency(freq, gains["mid"]) / 1e6),
     ]
 

@@ -55,7 +55,7 @@ def test_margin_sign():
 def test_roles():
     assert op_table.role("lift_ota", "xm0") == "tail"
     assert op_table.role("lift_ota", "xm10") == "mirror cascode"
-    assert op_table.role("lift_bias", "xmp3t") == "bias"
+    assert op_table.role("lift_bias", "xmp3") == "bias"
     with pytest.raises(op_table.TableError, match="no role"):
         op_table.role("lift_ota", "xm11")
 

@@ -424,7 +424,7 @@ def test_unknown_bench_fails(tmp_path):
 
 # openloop bench
 
-OPENLOOP = {"mid": (1500.0, 20e3), "lo": (800.0, 35e3), "hi": (1200.0, 25e3)}
+OPENLOOP = {"mid": (1500.0, 20e3), "lo": (800.0, 35e3), "hi": (1200.0, 25e3), "top": (300.0, 90e3)}
 
 
 def write_openloop(directory):
@@ -442,12 +442,13 @@ def write_openloop(directory):
 def test_openloop_figures(tmp_path):
     unity = write_openloop(tmp_path)
     measured = figures(run_post("openloop", "--dir", tmp_path))
-    assert list(measured) == ["gain_db", "gain_lo_db", "gain_hi_db", "gbw_mhz"]
+    assert list(measured) == ["gain_db", "gain_lo_db", "gain_hi_db", "gain_top_db", "gbw_mhz"]
 
     # the sweep starts at 10 Hz, where the 20 kHz pole has not yet acted
     assert measured["gain_db"] == pytest.approx(20 * math.log10(1500), abs=0.01)
     assert measured["gain_lo_db"] == pytest.approx(20 * math.log10(800), abs=0.01)
     assert measured["gain_hi_db"] == pytest.approx(20 * math.log10(1200), abs=0.01)
+    assert measured["gain_top_db"] == pytest.approx(20 * math.log10(300), abs=0.01)
     assert measured["gbw_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
 
 

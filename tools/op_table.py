@@ -24,8 +24,6 @@ OTA_ROLES = {
     "xm2b": "input half",
     "xm3b": "follower input",
     "xm4b": "follower input",
-    "xm3c": "follower cascode",
-    "xm4c": "follower cascode",
     "xm3a": "follower output",
     "xm4a": "follower output",
     "xm5": "output cascode",
@@ -35,6 +33,9 @@ OTA_ROLES = {
     "xm9": "mirror cascode",
     "xm10": "mirror cascode",
 }
+
+# off at rest in integration, so no saturation margin applies
+SWITCHES = {"xms": "reset switch"}
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
@@ -157,6 +158,8 @@ def role(cell, device):
         return "bias"
     if device in OTA_ROLES:
         return OTA_ROLES[device]
+    if device in SWITCHES:
+        return SWITCHES[device]
     raise TableError(f"{device} of {cell} has no role, add it to the op table's roles")
 
 
@@ -184,8 +187,8 @@ def corner_rows(devices, points, where):
             "size": f"{width * 1e6:g}/{channel * 1e6:g}",
             "ng": fingers,
             "id_ua": point["ids"] * 1e6,
-            "gm_id": point["gm"] / point["ids"],
-            "margin_mv": saturation_margin(point) * 1e3,
+            "gm_id": None if device in SWITCHES else point["gm"] / point["ids"],
+            "margin_mv": None if device in SWITCHES else saturation_margin(point) * 1e3,
         })
     return rows
 
@@ -229,6 +232,8 @@ def cell_text(row, key):
         return f"{value:#.3g}"
     if key == "gm_id":
         return f"{value:.1f}"
+    if value is None:
+        return "off"
     if key == "margin_mv":
         return f"{round(value):d}" + (" *" if value < MARGIN_BUDGET * 1e3 else "")
     return str(value)
@@ -249,7 +254,10 @@ def section(corner, rows):
     title = corner_title(corner)
     lines = ["", title, "-" * len(title), ""]
     lines += simple_table(rows)
-    short = [row["device"] for row in rows if row["margin_mv"] < MARGIN_BUDGET * 1e3]
+    short = [
+        row["device"] for row in rows
+        if row["margin_mv"] is not None and row["margin_mv"] < MARGIN_BUDGET * 1e3
+    ]
     lines.append("")
     if short:
         lines.append(f"Below 30 mV: {', '.join(short)}.")
