@@ -24,7 +24,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance offset-cycles mismatch crossings supply-step review clean
+.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance mismatch crossings supply-step review clean
 .DELETE_ON_ERROR:
 
 all: netlists check-netlists
@@ -89,9 +89,6 @@ signoff: all
 # runs too long for ci, with their results recorded in doc/
 tolerance: all
 	$(PYTHON) tools/tolerance_check.py
-
-offset-cycles: all
-	$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples 40
 
 # the cycle on fixed-seed mismatch samples, summarized from each sample's
 # figures; signoff sim exits 1 for a missed row, so the summary decides

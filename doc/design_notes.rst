@@ -154,3 +154,102 @@ but still misses at fast and more than doubles R_on. The usual cure is a
 half-size dummy on INN driven by the complement of RST, and lift_feedback has
 neither that complement nor VDD among its ports, so the cure is a change of
 the block's ports.
+
+Rework for the five corners
+===========================
+
+The entries below are failures met while the first cut was brought to the five
+locked corners. Figures are from ``signoff sim`` design runs of the named
+testbench on the schematic, on copies of the project that were not kept, and
+the final figures from ``signoff run signoff/liftslew.toml`` of 2026-12-25.
+
+Reset charge on the integrating node
+------------------------------------
+
+The reset switch's channel charge left 12.7 mV on OUT at typ and 21.4 mV at
+fast (reset_step). lift_feedback now holds a half-size NMOS dummy (2.5/1 um)
+on INN, driven by RST's complement from an inverter of its own, so it gains a
+VDD port. The inverter's delay opens the switch before the dummy turns on.
+The step is now 0.5 mV at typ and 1.0 mV at fast.
+
+Slew at slow with the low rppd corner
+-------------------------------------
+
+With rppd at bcs the first cut slewed 7.8 V/us rising and 6.5 V/us falling
+at slow, under the 8 V/us of the specification. More tail current alone (10
+instead of 8 um of tail width) gave 9.9 and 8.7 V/us but took the hold-open
+margins at fast to 43.3 and 39.6 degrees. The class-AB peak, not Gm, set the
+slew: the fixed VCP from the triode replica left M3A about 60 mV at the peak.
+VCP now comes from a long diode (MP3), which gives M3A about 0.3 V at rest,
+the follower cascodes M3C and M4C are gone, so M3B and M4B saturate as
+diodes through R1 and R2, and the tail carries 10.8 uA. The slow corner then
+slews 8.7 V/us rising and 11.9 V/us falling.
+
+Reset margins at fast
+---------------------
+
+In reset the feedback factor is one, so the crossover is about twice that of
+integration, and with the hold open the margin was 43.7 degrees at fast. An
+NMOS (XMS, 1/1 um) now joins DA and DB while RST is high. The followers then
+act as plain mirrors and Gm halves. No current flows through it at rest, so
+the reset level is kept. The reset margins are now 79 degrees or more.
+
+Hold-open margin at fast
+------------------------
+
+Once M3A left triode and the tail grew, the integrating margin with the hold
+open fell to 32.6 degrees at fast. The DA pole (R1 with M3A's gate, about
+55 MHz) and the large output cascodes (32/0.5 and 32/2 um) sat near the
+45 MHz crossover. Each of these raised the margin: M3A and M4A at 0.2 um
+(8/0.2 um) instead of 0.35 um, M5 and M6 at 12/0.5 um, M9 and M10 at 8/1 um,
+and a 0.17 pF MIM load on OUT in lift_feedback (39 to 47.6 degrees at fast in
+steps). The load costs about 5% of the slew.
+
+Offset with short followers
+---------------------------
+
+With M3B and M4B at 0.2 um the offset sigma rose to 3.98 mV (40 seeds),
+because their threshold mismatch reaches the input almost one to one. They are
+now 3.6/0.5 um (1.8 um2), with the width chosen so that M3A still carries about
+three times their current, and the sigma is 3.26 mV.
+
+Settling at fast_hot with a low VCP
+-----------------------------------
+
+A VCP diode 3 um long gave the best slew but left M6 in deep triode at the
+full-scale top. At fast_hot (OUT 0.878 V at 1.08 V) BL minus VREF reached
+-2.13 mV and the drift through the 2 MOhm column took settle_up to 520 ns. The
+diode is now 1.6 um long: settle_up is 432.5 ns and BL minus VREF -1.36 mV
+there.
+
+Gain at OUT 0.83 V at slow (out of reach)
+-----------------------------------------
+
+The project's row asks for 50 dB at OUT 0.83 V. At slow M3A and M6 share
+0.25 V, and the VCP that gives M6 room starves M3A at the class-AB peak. Three
+attempts on the reworked circuit changed the VCP diode length, the first two
+with M5 and M6 at 8/0.5 um and the third with the final 12/0.5 um:
+
+============= ================= ====================
+VCP diode L   gain at 0.83 V    slew_up at slow
+============= ================= ====================
+2 um          39.7 dB           8.59 V/us
+1.5 um        43.3 dB           7.89 V/us (missed)
+1.75 um       40.3 dB           8.79 V/us
+1.6 um        41.7 dB           8.74 V/us (kept)
+============= ================= ====================
+
+The first cut reached 48.3 dB (47.0 dB with rppd at bcs) only because its
+follower outputs sat in triode, which capped the slew at 6.5 V/us. The slew
+row is the specification's, so it wins, and the gain row stays listed with
+its best figure. The DC gain at 0.6 V (60.4 dB worst, fast_hot) and BL minus
+VREF (1.36 mV worst) are met.
+
+Mirror below its saturation budget at fast_hot
+----------------------------------------------
+
+The NMOS mirror M7, M8 and its cascodes share VGS(M7), which must hold two
+saturation voltages. At ff and 85 C the threshold is low, and M7, M8 and M9
+sit 12 to 24 mV inside triode at rest (operating-point table). Longer mirror
+devices raise VGS but also their own VDSAT, and take the bottom of the output
+range. This is listed.

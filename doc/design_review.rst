@@ -7,7 +7,9 @@ severity, the fix and the test or run that covers it. A second round on the
 plan added cases S1 to S3, which were checked by simulation on the first
 transistor-level circuit. Figures are from the schematic at typ unless a
 corner is named, from the run that the last column names (records of runs
-outside CI are in the records document).
+outside CI are in the records document). The R and S rows give the figures of
+the first transistor-level circuit, and the C rows below those of the circuit
+reworked for the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +84,7 @@ outside CI are in the records document).
        at 0.35 and 0.83 V rows at 50 dB. The gain at 0.83 V is 48.3 dB at
        slow, listed as open. On the 40 offset seeds 26 parts read settling
        above 500 ns, see S2.
-     - cycle and openloop testbenches; make offset-cycles, recorded
+     - cycle and openloop testbenches; make mismatch, recorded
    * - R9
      - cap_bcs alone moves the result by 11%, and the sample switch's charge
        adds about 2% at fast.
@@ -130,7 +132,7 @@ outside CI are in the records document).
        now a row, and the README gives that edge. With the earlier 780 ns
        edge the worst figure was 499.7 ns at fast.
      - cycle_offset testbench (rows settle_up_offset and
-       settle_down_offset); make offset-cycles, recorded
+       settle_down_offset); make mismatch, recorded
    * - S3
      - No figure measured the reset pedestal, so the held output could sit
        off centre and every row would still pass.
@@ -141,3 +143,106 @@ outside CI are in the records document).
        and the cure (a dummy driven by the complement of RST) needs a port
        that lift_feedback lacks.
      - cycle testbench (rows reset_step and hold_center)
+
+Review of the first cut at the five corners
+-------------------------------------------
+
+The first cut was read again at every locked corner, under mismatch and with
+a large-signal follower test. Cases C1 to C10 were found there. Their figures
+are from ``signoff run signoff/liftslew.toml`` of 2026-12-25 on the reworked
+schematic unless a record is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - C1
+     - Slew follows gm3A R, and with rppd at bcs the slow corner gave 7.8
+       V/us rising and 6.5 V/us falling.
+     - high
+     - VCP from a long diode gives M3A room for the class-AB peak, the
+       follower cascodes are gone, and the tail carries 10.8 uA (power 27.9
+       uW at typ). Slow now slews 8.74 and 11.9 V/us. The binding 8 V/us is
+       met at every corner, the 9.5 V/us margin at slow is not (listed), and
+       the 12 V/us stretch row is missed at slow alone.
+     - slew testbench at every corner (rows slew_up, slew_down and their
+       stretch rows)
+   * - C2
+     - Reset with the hold open gave 43.7 degrees at fast.
+     - high
+     - XMS shorts DA to DB while RST is high, so Gm halves in reset. The
+       reset margins are 79.4 degrees or more at every corner and 80.2 or
+       more over 20 samples. The hold-open integrating margin is 47.6
+       degrees at fast and 53.2 or more over 20 samples at typ.
+     - loop testbench at every corner and its four mismatch rows
+   * - C3
+     - Top headroom at 1.08 V: the gain at OUT 0.83 V was 48.3 dB at slow,
+       and at fast_hot BL minus VREF was -2.0 mV and the offset-settling
+       rows missed.
+     - high
+     - Partly fixed. BL minus VREF is -1.36 mV worst (fast_hot), settle_up
+       432.5 ns there, and the offset-settling rows read 420.7 ns worst. The
+       gain at 0.83 V is 41.7 dB at slow, out of reach after three recorded
+       attempts (design notes), and listed. The gain at 0.88 V prints as a
+       stretch row (34.2 dB at fast_hot).
+     - openloop testbench (rows gain_high_output, gain_full_scale_top); cycle
+       testbench (row bitline_error)
+   * - C4
+     - VCN too high and M9 in triode, M3B and M4B inside triode, and the VCP
+       replica in triode.
+     - high
+     - Partly fixed. The bias is now three saturated diodes and a copy
+       (MP3, MP4, MN3), and M3B, M4B saturate as diodes through R1 and R2.
+       The mirror M7, M8 stays 8 to 34 mV over triode, and at fast_hot M7,
+       M8 and M9 sit 12 to 24 mV inside it. Listed.
+     - make op (operating-point table)
+   * - C5
+     - Reset charge left 12.7 mV at typ and 21.4 mV at fast.
+     - high
+     - Half-size dummy on INN driven by RST's complement from an inverter in
+       lift_feedback. The step is 1.52 mV worst (fast_hot) and the held
+       centre 1.57 mV worst (fast).
+     - cycle testbench (rows reset_step, hold_center) at every corner; make
+       mismatch, recorded
+   * - C6
+     - The class-AB peak was capped near 40 uA, and as 5.5 pF followers the
+       two amplifiers slewed only 1.26 and 1.41 times apart.
+     - high
+     - M3A now keeps about 0.3 V at rest. The large-signal ratios are 1.79
+       (rising) and 1.37 (falling) in slew and 1.64 and 1.23 in peak current,
+       so the stretch rows at 1.8 and 2 are missed. The falling edge is set
+       by the NMOS mirror, which has no class-AB path.
+     - largesignal testbench (four stretch rows at typ)
+   * - C7
+     - The leaf schematics were grids of devices joined only by labels.
+     - medium
+     - Drawn schematics with wires are the netlisted source.
+     - the exported schematic PNGs
+   * - C8
+     - Tail and sizes differed from their comments, XRF filtered nothing,
+       and M3B, M4B broke the 4 um2 offset budget.
+     - low
+     - Comments follow the operating-point table. XRF stays as a 10 kOhm
+       series element between the reference pin and the tail gate, because
+       IREF and VBN are separate ports, and it filters nothing in band.
+       M3B and M4B are 1.8 um2, under the 4 um2 budget, and the measured
+       sigma is 3.46 mV.
+     - make op; offset testbench (row offset_sigma)
+   * - C9
+     - The in-use sample edge at 780 ns had no margin.
+     - medium
+     - The in-use edge is 700 ns. The offset-settling rows and the settling
+       rows over 20 samples are held to 440 ns there, which asks for 10 ns
+       inside the band before the edge. Worst figures are 420.7 ns
+       (offset-settling) and under 440 ns over the samples.
+     - cycle_offset testbench; cycle testbench over 20 samples
+   * - C10
+     - The dummy's gate follows VDD after release, so a VDD step reaches OUT.
+     - low
+     - Measured and stated, see the records document.
+     - make supply-step, recorded

@@ -95,7 +95,6 @@ Longer runs are make targets whose results are recorded in `doc/records.rst`.
 |---|---|
 | `make signoff` | every testbench at every corner |
 | `make tolerance` | the typical cycle with ten times tighter tolerances |
-| `make offset-cycles` | the typical cycle on the 40 mismatch samples |
 | `make mismatch` | the same, with the minimum, mean and maximum of the settling, centring, reset-step and bitline figures and the samples that miss their rows |
 | `make crossings` | each block's shortest testbench at ss, 1.32 V, 0 C with the passives at wcs, the crossing that no corner covers |
 | `make supply-step` | a 10 mV VDD step during integration at typ, fast and slow_cold, with the OUT shift before the in-use sample edge |
