@@ -1,4 +1,4 @@
-* liftslew baseline: LCMFB and plain recycling folded cascode, slew stimulus
+* liftslew baseline
 .include $ROOT/spice/lift_integrator.spice
 .include $ROOT/spice/lift_integrator_rfc.spice
 

@@ -1,4 +1,4 @@
-* liftslew currentlimit: OTA peak output current with OUT held at 0.40 and 0.80 V
+* liftslew currentlimit
 
 * supply and input drive
 vdd vdd 0 {vdd}

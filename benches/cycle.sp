@@ -1,4 +1,4 @@
-* liftslew cycle: a settling cycle, +4 uA and -4 uA cycles, then a quiet one
+* liftslew cycle
 .include $ROOT/spice/lift_integrator.spice
 
 * supply and references

@@ -1,4 +1,4 @@
-* liftslew cycle with +-12 mV at the ota input and the in-use sample edge
+* liftslew cycle_offset
 .include $ROOT/spice/lift_integrator.spice
 .include $ROOT/benches/sample_edge.inc
 

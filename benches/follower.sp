@@ -1,4 +1,4 @@
-* liftslew follower: LCMFB current gain of the OTA at its operating point
+* liftslew follower
 
 * ngspice gives no small-signal device currents, so this copy of lift_ota
 * carries 0 V probes in the drains of M1a and M3A and must be kept equal to

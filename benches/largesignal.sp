@@ -1,4 +1,4 @@
-* liftslew largesignal: LCMFB and baseline amplifiers as 5.5 pF followers, 0.35 to 0.85 V steps
+* liftslew largesignal
 
 * supply and input step, half-amplitude points at 200 and 1200 ns
 vdd vdd 0 {vdd}

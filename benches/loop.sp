@@ -1,4 +1,4 @@
-* liftslew loop: loop gain in the four phase states
+* liftslew loop
 .include $ROOT/spice/lift_integrator.spice
 
 * supply and references

@@ -1,4 +1,4 @@
-* liftslew noise: input-referred noise of the OTA with its bias
+* liftslew noise
 
 * supply and reference
 vdd vdd 0 {vdd}

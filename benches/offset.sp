@@ -1,4 +1,4 @@
-* liftslew offset: integrator held in reset and tracking, column quiet
+* liftslew offset
 .include $ROOT/spice/lift_integrator.spice
 
 * supply and references

@@ -1,4 +1,4 @@
-* liftslew op: operating point of the OTA and its bias at rest in integration
+* liftslew op
 .include $ROOT/spice/lift_integrator.spice
 
 * supply and references

@@ -1,4 +1,4 @@
-* liftslew openloop: OTA and bias gain with OUT held at 0.6, 0.35, 0.83 and 0.88 V
+* liftslew openloop
 
 * supply and reference
 vdd vdd 0 {vdd}

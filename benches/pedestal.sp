@@ -1,4 +1,4 @@
-* liftslew pedestal: hold step of the sample switch at 0.33 and 0.88 V
+* liftslew pedestal
 
 * supply and sources, 500 Ohm like the amplifier output
 vdd vdd 0 {vdd}

@@ -1,4 +1,4 @@
-* liftslew slew: full-scale charge as +20 uA and -20 uA for 10 ns
+* liftslew slew
 .include $ROOT/spice/lift_integrator.spice
 
 * supply and references

@@ -1,4 +1,4 @@
-* liftslew startup: supply, references and reset ramp up together over 1 us
+* liftslew startup
 .include $ROOT/spice/lift_integrator.spice
 
 * supply and references on one 1 us ramp

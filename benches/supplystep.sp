@@ -1,4 +1,4 @@
-* liftslew supplystep: 10 mV VDD step at 500 ns of integration against a steady twin
+* liftslew supplystep
 .include $ROOT/spice/lift_integrator.spice
 
 * supplies, the step on vdd alone

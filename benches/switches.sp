@@ -1,4 +1,4 @@
-* liftslew switches: reset and sample switch on-resistance
+* liftslew switches
 
 * supply and phases
 vdd vdd 0 {vdd}

@@ -44,7 +44,7 @@ def test_case_summary(capsys):
 
 def test_limits_come_from_the_rows():
     bounds = mismatch_summary.limits()
-    assert bounds["settle_up_use_ns"][1] == 500
+    assert bounds["settle_up_use_ns"][1] == 440
     assert bounds["bl_err_mv"] == (-1.5, 1.5)
     assert bounds["hold_center_mv"] == (-10, 10)
 

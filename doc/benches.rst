@@ -1,0 +1,113 @@
+Testbenches
+===========
+
+Every testbench is a plain ngspice deck in ``benches/`` that prints its figures
+as ``name = number``, some through a post script in ``liftslew.post``. The
+sign-off command runs them at the corners of the rows that read them. Rows
+marked (mismatch) run on 20 or 40 fixed-seed samples at typ, and testbenches
+that no row reads run from make targets. ota_gain belongs to the drawn core's
+own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 28 22 28
+
+   * - deck
+     - analysis
+     - stimulus
+     - figures
+     - rows, corners
+   * - cycle
+     - tran, 4 us
+     - a settling cycle, +4 uA and -4 uA for 50 ns (200 fC), a quiet cycle;
+       RST 0 to 250 ns, SMP falling at 950 ns
+     - power, settling against 940 ns and against the in-use edge, function
+       error, BL minus VREF, reset step, held centre
+     - power (typ), settle_up, settle_down, function_typ (typ), function,
+       reset_step, hold_center, bitline_error at every corner;
+       settle_up_mismatch, settle_down_mismatch (mismatch)
+   * - slew
+     - tran, 2 us
+     - +20 uA and -20 uA for 10 ns
+     - 20 to 80% slew rates, BL excursion
+     - slew_up, slew_down and their stretch rows, every corner
+   * - baseline
+     - tran
+     - the slew stimulus on lift_integrator and lift_integrator_rfc
+     - slew of both, their ratios, quiescent current ratio, peak currents
+     - slew_ratio_up, slew_ratio_down, baseline_current (typ)
+   * - largesignal
+     - tran
+     - both amplifiers as unity-gain followers with 5.5 pF, INP stepped 0.35
+       to 0.85 V and back through 1 kOhm
+     - slew and peak output current of both, their ratios
+     - four stretch rows (typ)
+   * - loop
+     - ac, 100 kHz to 3 GHz
+     - loop broken at INN, closed at dc by 1 GH, in the four phase states
+     - phase margin and crossover of each state
+     - phase_margin and the three light-load rows at every corner; their
+       four mismatch rows
+   * - openloop
+     - op, ac
+     - OTA and bias, OUT held by a dc servo at 0.6, 0.35, 0.83 and 0.88 V
+     - dc gain at each level, unity-gain frequency
+     - dc_gain, gain_low_output, gain_high_output, gain_full_scale_top
+       (stretch), every corner
+   * - offset
+     - op
+     - integrator held in reset, column quiet
+     - input offset
+     - offset_sigma (40 samples)
+   * - noise
+     - noise
+     - OTA and bias, input-referred
+     - noise density at 1 MHz
+     - noise_1mhz (stretch, typ)
+   * - startup
+     - tran
+     - supply, VREF and RST ramped over 1 us
+     - time until OUT stays within 2 mV of its reset level
+     - startup, every corner
+   * - cycle_offset
+     - tran
+     - two integrators with +12 and -12 mV at INP, SMP falling at the in-use
+       edge of 700 ns
+     - settling against OUT before the edge
+     - settle_up_offset, settle_down_offset, every corner
+   * - switches
+     - dc
+     - reset switch and transmission gate carrying 1 uA
+     - on-resistance
+     - reset_switch_resistance, sample_switch_resistance (slow_cold)
+   * - pedestal
+     - tran
+     - lift_sample holding 0.33 and 0.88 V
+     - hold steps and their difference
+     - sample_pedestal, every corner
+   * - op
+     - op
+     - integrator at rest in integration
+     - ID, gm/ID and saturation margin of every OTA and bias device
+     - none (make op)
+   * - supplystep
+     - tran
+     - 10 mV VDD step at 500 ns of a quiet integration, against a steady
+       twin
+     - OUT shift before the in-use edge
+     - none (make supply-step)
+   * - currentlimit
+     - dc
+     - OTA with OUT held at 0.40 and 0.80 V, input overdriven
+     - source and sink current, VSD of M3A and M4A
+     - none (make review)
+   * - follower
+     - ac
+     - a probed copy of lift_ota at its operating point
+     - gm3A R, follower current gain and pole
+     - none (make review)
+   * - ota_gain
+     - op, ac
+     - lift_ota alone from lift_bias's netlist, 1.5 pF, OUT held at 0.6 V
+     - dc gain
+     - dc_gain of the drawn core, extracted, every corner
