@@ -10,6 +10,11 @@ SPICE_DIR = build/spice
 SCHEMATIC_TOOL = tools/schematic.py
 SIGNOFF ?= signoff
 CONFIG = signoff/liftslew.toml
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KLAYOUT_PATH ?= $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+GDS_DIR = build/gds
 
 SOURCES = $(wildcard $(SRC_DIR)/*.spice)
 SCHEMATICS = $(wildcard $(SCH_DIR)/*.sch)
@@ -24,10 +29,10 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages schematics netlists check-netlists test cycle signoff tolerance offset-cycles review clean
+.PHONY: all python-packages schematics netlists check-netlists layouts layout-png test cycle signoff tolerance offset-cycles review clean
 .DELETE_ON_ERROR:
 
-all: netlists check-netlists
+all: netlists check-netlists layouts
 
 schematics:
 	$(PYTHON) $(SCHEMATIC_TOOL) --all --src $(SRC_DIR) --out $(SCH_DIR)
@@ -56,6 +61,24 @@ check-netlists: netlists
 	done; \
 	exit $$status
 
+# Magic exits 0 even when the script stops on an error, so the GDS that the
+# script writes last is the proof that it ran to the end
+layouts: $(GDS_DIR)/lift_ota.gds
+
+$(GDS_DIR)/lift_ota.gds: layout/lift_ota.tcl tools/rppd_extblock.py
+	@echo "layout $< -> $@"
+	@mkdir -p $(@D)
+	@rm -f $@ $(@:.gds=_magic.gds)
+	@LIFT_OTA_GDS=$(abspath $(@:.gds=_magic.gds)) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< \
+		< /dev/null > $(@:.gds=.log) 2>&1; \
+	if [ ! -s $(@:.gds=_magic.gds) ] || grep -q '^Error' $(@:.gds=.log); then \
+		cat $(@:.gds=.log) >&2; rm -f $(@:.gds=_magic.gds); echo "$<: magic failed" >&2; exit 1; fi
+	@grep '^lift_ota:' $(@:.gds=.log)
+	@$(KLAYOUT_PYTHON) tools/rppd_extblock.py $(@:.gds=_magic.gds) --cell lift_ota --out $@
+
+layout-png: $(GDS_DIR)/lift_ota.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) tools/layout_png.py $< doc/lift_ota_layout.png
+
 # the measurement and plotting packages, installed only when one is missing
 PYTHON_PACKAGES = numpy scipy pytest matplotlib
 python-packages:
@@ -77,6 +100,7 @@ cycle: all python-packages
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/lift_ota.toml
 
 # runs too long for ci, with their results recorded in doc/
 tolerance: all

@@ -1,0 +1,647 @@
+# lift_ota drawn with the kit's Magic device generators
+
+# Every placement and wire is computed from these sizes, so a size change is
+# an edit here alone. Each entry gives the total width and the length in um
+# and the fingers as drawn, one entry for each matched pair. The input
+# devices are drawn as nf single-finger units each, so their nf is even.
+set mos {
+    M0        {w 8  l 2    nf 2}
+    M1a/M2b   {w 3  l 1.35 nf 2}
+    M3B/M4B   {w 2  l 0.35 nf 2}
+    M3C/M4C   {w 8  l 0.5  nf 2}
+    M3A/M4A   {w 6  l 0.35 nf 6}
+    M5/M6     {w 32 l 0.5  nf 8}
+    M9/M10    {w 32 l 2    nf 8}
+    M7/M8     {w 8  l 0.5  nf 2}
+}
+
+# R1 and R2, each cut into an even number of equal segments
+set resistor {w 0.5 l 130 segments 10}
+
+set output $env(LIFT_OTA_GDS)
+
+# drawing rules in um
+set grid 0.005
+set wire 0.3
+set pad 0.3
+set cut 0.2
+set track 0.6
+set strip 0.5
+set resistor_pitch 1.0
+
+proc snap {value} {
+    return [expr {round($value / $::grid) * $::grid}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [snap [expr {min($x1, $x2)}]]
+    set xb [snap [expr {max($x1, $x2)}]]
+    set ya [snap [expr {min($y1, $y2)}]]
+    set yb [snap [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# wires of width $wire through a list of points, with square corners
+proc path {layer args} {
+    set half [expr {$::wire / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+set metals {metal1 metal2 metal3 metal4 metal5}
+set cuts {via1 via2 via3 via4}
+
+# a via stack from metal $from up to metal $to, each level padded
+proc via {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        set layer [lindex $::metals [expr {$level - 1}]]
+        square $layer $x $y $::pad
+        if {$level > $from && $level < $to} {
+            # a lone pad inside a stack is too small for the minimum area
+            rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+        }
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        square [lindex $::cuts [expr {$level - 1}]] $x $y $::cut
+    }
+}
+
+# taps: diffusion, contacts inset by the diffusion enclosure, metal1 over all
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        rect psubdiff $x1 $y1 $x2 $y2
+        set contact psubdiffcont
+    } else {
+        rect nsubdiff $x1 $y1 $x2 $y2
+        set contact nsubdiffcont
+    }
+    rect $contact [expr {min($x1, $x2) + 0.08}] [expr {min($y1, $y2) + 0.08}] \
+        [expr {max($x1, $x2) - 0.08}] [expr {max($y1, $y2) - 0.08}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+proc label_port {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# transistors
+#
+# The generator draws the fingers centred on the origin with the gate
+# contacted on top only, which shifts the diffusion down by 0.095 um. Even
+# columns (both ends included) carry via1 and a metal2 pad, odd columns
+# metal1 alone. Three straps are added: metal1 over the gate contacts, metal2
+# over the even columns and a metal1 bar below that the odd columns reach.
+
+set diffusion_shift 0.095
+set gate_contact 0.22
+set column_space 0.38
+
+proc finger_width {w nf} {
+    set finger [expr {double($w) / $nf}]
+    if {abs($finger / 0.01 - round($finger / 0.01)) > 1e-6} {
+        error "finger width $finger um is not a multiple of 10 nm"
+    }
+    return [expr {round($finger / 0.01) * 0.01}]
+}
+
+array set generated {}
+
+proc generate {type w l nf} {
+    set key "$type $w $l $nf"
+    if {![info exists ::generated($key)]} {
+        set ::generated($key) [magic::gencell_makecell sg13g2::sg13_lv_$type \
+            w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 \
+            viasrc 0 viadrn 100 viagate 0 doports 0]
+    }
+    return $::generated($key)
+}
+
+# local outline of one device, before mirroring
+proc outline {w l nf} {
+    set pitch [expr {$l + $::column_space}]
+    set bottom [expr {-$w / 2.0 - $::diffusion_shift}]
+    set top [expr {$w / 2.0 - $::diffusion_shift}]
+    set gate [expr {$top + $::gate_contact}]
+    return [dict create pitch $pitch bottom $bottom top $top gate $gate \
+        above [expr {$gate + 0.38}] below [expr {$bottom - 0.5}] \
+        width [expr {$nf * $pitch + 0.3}]]
+}
+
+# place a device with its origin at (x, y); sx = -1 mirrors it left to
+# right, sy = -1 turns it upside down
+proc place {name type w l nf x y sx sy} {
+    set cell [generate $type $w $l $nf]
+    set orient [dict get {1,1 {} -1,1 h 1,-1 v -1,-1 180} "$sx,$sy"]
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell $orient child 0 0 parent ${x}um ${y}um
+    }
+    identify $name
+    set device [dict merge [outline $w $l $nf] [dict create x $x y $y sx $sx sy $sy nf $nf]]
+    set ::device($name) $device
+    return $device
+}
+
+proc column {name k} {
+    set d $::device($name)
+    return [expr {[dict get $d x] + [dict get $d sx] * ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
+}
+
+proc level {name local} {
+    set d $::device($name)
+    return [expr {[dict get $d y] + [dict get $d sy] * $local}]
+}
+
+proc edge {name which} {
+    return [level $name [dict get $::device($name) $which]]
+}
+
+proc span {name first last margin} {
+    set a [column $name $first]
+    set b [column $name $last]
+    return [list [expr {min($a, $b) - $margin}] [expr {max($a, $b) + $margin}]]
+}
+
+# y of the three straps
+proc gate_y {name} {
+    return [level $name [expr {[dict get $::device($name) gate] + 0.15}]]
+}
+proc even_y {name} {
+    set d $::device($name)
+    return [level $name [expr {([dict get $d top] + [dict get $d bottom]) / 2.0}]]
+}
+proc odd_y {name} {
+    return [level $name [expr {[dict get $::device($name) bottom] - 0.35}]]
+}
+
+proc gate_strap {name} {
+    set d $::device($name)
+    lassign [span $name 0 [dict get $d nf] 0.15] x1 x2
+    rect metal1 $x1 [level $name [expr {[dict get $d gate] - 0.08}]] \
+        $x2 [level $name [dict get $d above]]
+}
+
+proc even_strap {name {extend 0}} {
+    set d $::device($name)
+    set nf [dict get $d nf]
+    lassign [span $name 0 [expr {$nf - $nf % 2}] 0.1] x1 x2
+    rect metal2 [expr {$x1 - max(0, -$extend)}] [level $name [expr {[dict get $d bottom] + 0.03}]] \
+        [expr {$x2 + max(0, $extend)}] [level $name [expr {[dict get $d top] - 0.03}]]
+}
+
+proc odd_span {name} {
+    set nf [dict get $::device($name) nf]
+    return [span $name 1 [expr {$nf - 1 + $nf % 2}] 0.13]
+}
+
+proc odd_bar {name} {
+    set d $::device($name)
+    set contact [level $name [expr {[dict get $d bottom] + 0.07}]]
+    for {set k 1} {$k <= [dict get $d nf]} {incr k 2} {
+        set x [column $name $k]
+        rect metal1 [expr {$x - 0.13}] $contact [expr {$x + 0.13}] [odd_y $name]
+    }
+    lassign [odd_span $name] x1 x2
+    rect metal1 $x1 [level $name [expr {[dict get $d bottom] - 0.2}]] \
+        $x2 [level $name [dict get $d below]]
+}
+
+# the even (first 0) or odd (first 1) column nearest to x
+proc nearest {name first x} {
+    set best {}
+    for {set k $first} {$k <= [dict get $::device($name) nf]} {incr k 2} {
+        set candidate [column $name $k]
+        if {$best eq "" || abs($candidate - $x) < abs($best - $x)} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+proc size_of {pair} {
+    set entry [dict get $::mos $pair]
+    set nf [dict get $entry nf]
+    return [list [finger_width [dict get $entry w] $nf] [dict get $entry l] $nf]
+}
+
+# the odd column nearest the middle of a device
+proc middle_odd {name} {
+    set nf [dict get $::device($name) nf]
+    set k [expr {$nf / 2}]
+    if {$k % 2 == 0} {
+        set k [expr {max(1, $k - 1)}]
+    }
+    return [column $name $k]
+}
+
+load lift_ota
+
+lassign [size_of M0] w0 l0 nf0
+lassign [size_of M1a/M2b] wi li nfi
+lassign [size_of M3B/M4B] wb lb nfb
+lassign [size_of M3C/M4C] wc lc nfc
+lassign [size_of M3A/M4A] wa la nfa
+lassign [size_of M5/M6] w5 l5 nf5
+lassign [size_of M9/M10] w9 l9 nf9
+lassign [size_of M7/M8] w7 l7 nf7
+
+if {$nfi % 2} {
+    error "the input devices need an even number of units"
+}
+set segments [dict get $resistor segments]
+if {$segments % 2} {
+    error "R1 and R2 need an even number of segments"
+}
+set segment_length [expr {double([dict get $resistor l]) / $segments}]
+
+# column plan of the left half; the right half is its mirror image
+set half_gap 0.5
+set pair_gap 1.0
+
+foreach {key w l nf} [list b $wb $lb $nfb c $wc $lc $nfc a $wa $la $nfa 5 $w5 $l5 $nf5 \
+        9 $w9 $l9 $nf9 7 $w7 $l7 $nf7 0 $w0 $l0 $nf0 i $wi $li 1] {
+    set width($key) [dict get [outline $w $l $nf] width]
+}
+
+set x_b [expr {-$half_gap - $width(b) / 2.0}]
+set x_a [expr {-$half_gap - $width(b) - $pair_gap - $width(a) / 2.0}]
+set x_c [expr {-$half_gap - $width(c) / 2.0}]
+set x_5 [expr {-$half_gap - $width(c) - $pair_gap - $width(5) / 2.0}]
+set x_9 [expr {-$half_gap - $width(9) / 2.0}]
+set x_7 [expr {-$half_gap - $width(7) / 2.0}]
+
+# input row: the four devices in mirrored order between two dummies
+set order {}
+for {set i 0} {$i < $nfi} {incr i} {
+    if {$i % 2} {
+        lappend order M2b M1b M2a M1a
+    } else {
+        lappend order M1a M2a M1b M2b
+    }
+}
+set order [concat dummy $order dummy]
+set unit_pitch [expr {$width(i) + 0.4}]
+set units [llength $order]
+
+# resistor row: R1 and R2 segments as ABBA between two dummies
+set bars [expr {2 * $segments + 2}]
+set bar_kind {}
+for {set j 0} {$j < 2 * $segments} {incr j} {
+    lappend bar_kind [expr {$j % 4 == 0 || $j % 4 == 3 ? "A" : "B"}]
+}
+set bar_kind [concat dummy $bar_kind dummy]
+
+set p_half [expr {max($width(5) + $width(c), $width(a) + $width(b)) + $pair_gap + $half_gap}]
+set vss_x [expr {max($units * $unit_pitch, $bars * $resistor_pitch) / 2.0 + 0.6}]
+set inner [expr {max($width(9) + $half_gap, $vss_x + 0.6, $p_half + 1.5)}]
+set ring_x [expr {$inner + 0.8}]
+
+# rows from the bottom up
+set y 0.0
+set ring_bottom $y
+set y [expr {$y + $strip + 0.6}]
+
+# mirror
+set d [outline $w7 $l7 $nf7]
+set y_7 [expr {$y - [dict get $d below]}]
+place M7 nmos $w7 $l7 $nf7 $x_7 $y_7 1 1
+place M8 nmos $w7 $l7 $nf7 [expr {-$x_7}] $y_7 -1 1
+set y [expr {$y_7 + [dict get $d above] + 0.8}]
+
+# mirror cascodes
+set d [outline $w9 $l9 $nf9]
+set y_9 [expr {$y - [dict get $d below]}]
+place M9 nmos $w9 $l9 $nf9 $x_9 $y_9 1 1
+place M10 nmos $w9 $l9 $nf9 [expr {-$x_9}] $y_9 -1 1
+set y [expr {$y_9 + [dict get $d above] + 0.6}]
+
+set vss_rail $y
+set y [expr {$y + $strip + 0.4}]
+
+# tail
+set d [outline $w0 $l0 $nf0]
+set y_0 [expr {$y - [dict get $d below]}]
+place M0 nmos $w0 $l0 $nf0 0 $y_0 1 1
+set y [expr {$y_0 + [dict get $d above] + 0.5 + $wire / 2.0}]
+
+# drain buses under the input row, then the row itself
+foreach net {FB FA DB DA} {
+    set bus($net) $y
+    set y [expr {$y + $track}]
+}
+set d [outline $wi $li 1]
+set y_i [expr {$y + 0.6 - $track - [dict get $d bottom]}]
+for {set u 0} {$u < $units} {incr u} {
+    set x [expr {($u - ($units - 1) / 2.0) * $unit_pitch}]
+    set name [lindex $order $u]
+    if {$name eq "dummy"} {
+        set name D[expr {$u ? 2 : 1}]
+    } else {
+        set name ${name}_$u
+    }
+    lappend input_units $name
+    place $name nmos $wi $li 1 $x $y_i [expr {$x < 0 ? 1 : -1}] 1
+}
+set y [expr {$y_i + [dict get $d above] + 0.5 + $wire / 2.0}]
+set bus(INP) $y
+set bus(INN) [expr {$y + $track}]
+
+# resistor bars with their wiring levels below and above
+set y [expr {$bus(INN) + 0.9}]
+foreach level {4 3 2 1} {
+    set below($level) $y
+    set y [expr {$y + $track}]
+}
+set head 0.385
+set y_r [expr {$y - $track + 0.35 + $head + $segment_length / 2.0}]
+set above(1) [expr {$y_r + $segment_length / 2.0 + $head + 0.35}]
+set above(2) [expr {$above(1) + $track}]
+set bar_cell [magic::gencell_makecell sg13g2::rppd w [dict get $resistor w] \
+    l $segment_length bar 0 guard 0 vias 0 doports 0]
+for {set i 0} {$i < $bars} {incr i} {
+    set x [expr {($i - ($bars - 1) / 2.0) * $resistor_pitch}]
+    lappend bar_x $x
+    box values 0 0 0 0
+    getcell $bar_cell child 0 0 parent ${x}um ${y_r}um
+    identify R$i
+}
+set y [expr {$above(2) + 1.5}]
+
+# folded cascodes and follower cascodes, gate contacts in one line
+set lift 0
+foreach w [list $w5 $wc] {
+    set d [outline $w $l5 1]
+    set lift [expr {max($lift, [dict get $d gate] - [dict get $d below])}]
+}
+set gate_2 [expr {$y + $lift}]
+set p_diffusion $y
+foreach {name mirror w l nf x} [list M5 M6 $w5 $l5 $nf5 $x_5 M3C M4C $wc $lc $nfc $x_c] {
+    set d [outline $w $l $nf]
+    set y_p [expr {$gate_2 - [dict get $d gate]}]
+    place $name pmos $w $l $nf $x $y_p 1 1
+    place $mirror pmos $w $l $nf [expr {-$x}] $y_p -1 1
+    set p_diffusion [expr {min($p_diffusion, $y_p + [dict get $d bottom])}]
+}
+set y [expr {$gate_2 + 0.38 + 1.0}]
+
+# followers and outputs, upside down so that their sources face VDD
+set gate_1 [expr {$y + 0.38}]
+set p_top $gate_1
+foreach {name mirror w l nf x} [list M4A M3A $wa $la $nfa $x_a M3B M4B $wb $lb $nfb $x_b] {
+    set d [outline $w $l $nf]
+    set y_p [expr {$gate_1 + [dict get $d gate]}]
+    place $name pmos $w $l $nf $x $y_p 1 -1
+    place $mirror pmos $w $l $nf [expr {-$x}] $y_p -1 -1
+    set p_top [expr {max($p_top, $y_p - [dict get $d below])}]
+}
+set vdd_rail [expr {$p_top + 0.4}]
+set y [expr {$vdd_rail + $strip}]
+set well_top [expr {$y + 0.4}]
+set ring_top [expr {$well_top + 1.0}]
+
+# wells and ties
+rect nwell [expr {-$p_half - 0.6}] [expr {$p_diffusion - 0.8}] [expr {$p_half + 0.6}] $well_top
+tap n [expr {-$p_half - 0.3}] $vdd_rail [expr {$p_half + 0.3}] [expr {$vdd_rail + $strip}]
+tap p [expr {-$ring_x - $strip}] $ring_bottom [expr {$ring_x + $strip}] [expr {$ring_bottom + $strip}]
+tap p [expr {-$ring_x - $strip}] $ring_top [expr {$ring_x + $strip}] [expr {$ring_top + $strip}]
+tap p [expr {-$ring_x - $strip}] $ring_bottom [expr {-$ring_x}] [expr {$ring_top + $strip}]
+tap p $ring_x $ring_bottom [expr {$ring_x + $strip}] [expr {$ring_top + $strip}]
+tap p [expr {-$ring_x}] $vss_rail $ring_x [expr {$vss_rail + $strip}]
+
+# device straps
+foreach name {M0 M3A M3B M3C M4A M4B M4C M5 M6 M7 M8 M9 M10} {
+    gate_strap $name
+}
+foreach name {M0 M3A M3B M3C M4A M4B M4C M5 M6 M9 M10} {
+    even_strap $name
+}
+foreach name {M0 M3A M3B M3C M4A M4B M4C M5 M6 M7 M8 M9 M10} {
+    odd_bar $name
+}
+
+# supplies: sources of the followers and outputs up to VDD, mirror and
+# tail sources down to VSS
+foreach name {M3A M3B M4A M4B} {
+    lassign [odd_span $name] x1 x2
+    rect metal1 $x1 [edge $name below] $x2 [expr {$vdd_rail + 0.1}]
+}
+foreach name {M7 M8} {
+    lassign [odd_span $name] x1 x2
+    rect metal1 $x1 [edge $name below] $x2 [expr {$ring_bottom + 0.1}]
+}
+lassign [odd_span M0] x1 x2
+rect metal1 $x1 [edge M0 below] $x2 [expr {$vss_rail + $strip - 0.1}]
+
+# gate lines
+foreach {left right} {M7 M8 M9 M10 M3B M4B} {
+    set xl [lindex [span $left 0 [dict get $device($left) nf] 0] 1]
+    set xr [lindex [span $right 0 [dict get $device($right) nf] 0] 0]
+    rect metal1 $xl [expr {[gate_y $left] - 0.15}] $xr [expr {[gate_y $left] + 0.15}]
+}
+rect metal1 [lindex [span M5 0 $nf5 0.15] 0] [expr {$gate_2 - 0.08}] \
+    [lindex [span M6 0 $nf5 0.15] 1] [expr {$gate_2 + 0.38}]
+
+# metal3 tracks
+set x_da [middle_odd M3C]
+set x_na [middle_odd M5]
+set x_fa [expr {$x_na + 1.2}]
+if {$x_fa > [lindex [span M5 0 $nf5 0] 1] - 0.15} {
+    error "no room for FA beside NA over M5"
+}
+set x_gate [dict get $device(M4A) x]
+set y_a [gate_y M4A]
+set y_b [expr {$y_a - 0.7}]
+
+# follower and output drains down to the cascode sources
+foreach {upper lower} {M3B M3C M4B M4C M4A M5 M3A M6} {
+    set x [nearest $upper 0 [dict get $device($lower) x]]
+    lassign [span $lower 0 [dict get $device($lower) nf] 0] x1 x2
+    if {$x < $x1 || $x > $x2} {
+        error "$upper drain cannot reach $lower"
+    }
+    path metal2 $x [even_y $upper] $x [even_y $lower]
+}
+
+foreach side {1 -1} {
+    set da [expr {$side * $x_da}]
+    set na [expr {$side * $x_na}]
+    set fa [expr {$side * $x_fa}]
+    set drain [expr {$side > 0 ? "DA" : "DB"}]
+    set fold [expr {$side > 0 ? "FA" : "FB"}]
+    set cascode [expr {$side > 0 ? "M3C" : "M4C"}]
+    set folded [expr {$side > 0 ? "M5" : "M6"}]
+    set mirror [expr {$side > 0 ? "M9" : "M10"}]
+
+    # follower drain: input bus, resistor, cascode drain
+    path metal3 $da $bus($drain) $da [odd_y $cascode]
+    via $da $bus($drain) 2 3
+    via $da [odd_y $cascode] 1 3
+
+    # folding node: input bus to the folded cascode source
+    path metal3 $fa $bus($fold) $fa [even_y $folded]
+    via $fa $bus($fold) 2 3
+    via $fa [even_y $folded] 2 3
+
+    # folded cascode drain to the mirror
+    path metal3 $na [odd_y $folded] $na [even_y $mirror]
+    via $na [odd_y $folded] 1 3
+    via $na [even_y $mirror] 2 3
+}
+
+# NA down to the mirror gates, whose line runs as far on the OUT side
+path metal3 $x_na [even_y M9] $x_na [gate_y M7]
+via $x_na [gate_y M7] 1 3
+rect metal1 [expr {$x_na - 0.15}] [expr {[gate_y M7] - 0.15}] \
+    [expr {-$x_na + 0.15}] [expr {[gate_y M7] + 0.15}]
+
+# sources of the mirror cascodes to the mirror drains
+foreach {upper lower} {M9 M7 M10 M8} {
+    set target [dict get $device($lower) x]
+    set best [nearest $upper 1 $target]
+    via $best [odd_y $upper] 1 2
+    path metal2 $best [odd_y $upper] $best [even_y $lower]
+    even_strap $lower [expr {$best - $target}]
+}
+
+# the cross-coupled gates DA to M3A and DB to M4A, on metal4
+path metal3 $x_da [odd_y M3C] $x_da $y_b
+via $x_da $y_b 3 4
+path metal4 $x_da $y_b [expr {-$x_gate}] $y_b
+via [expr {-$x_gate}] $y_b 3 4
+path metal3 [expr {-$x_gate}] $y_b [expr {-$x_gate}] $y_a
+via [expr {-$x_gate}] $y_a 1 3
+path metal3 [expr {-$x_da}] [odd_y M4C] [expr {-$x_da}] $y_a
+via [expr {-$x_da}] $y_a 3 4
+path metal4 [expr {-$x_da}] $y_a $x_gate $y_a
+via $x_gate $y_a 1 4
+
+# tail
+path metal3 0 [even_y M0] 0 [even_y [lindex $input_units 1]]
+via 0 [even_y M0] 2 3
+via 0 [even_y [lindex $input_units 1]] 2 3
+
+# input row
+set first [lindex $input_units 1]
+set last [lindex $input_units end-1]
+set y_mid [even_y $first]
+rect metal2 [expr {min([column $first 0], [column $last 0]) - 0.1}] [expr {$y_mid - 0.15}] \
+    [expr {max([column $first 0], [column $last 0]) + 0.1}] [expr {$y_mid + 0.15}]
+set reach(INP) {}
+set reach(INN) {}
+foreach net {DA DB FA FB} {
+    set reach($net) {}
+}
+lappend reach(DA) $x_da
+lappend reach(DB) [expr {-$x_da}]
+lappend reach(FA) $x_fa
+lappend reach(FB) [expr {-$x_fa}]
+foreach name $input_units {
+    set d $device($name)
+    set x [dict get $d x]
+    set contact [level $name [expr {[dict get $d bottom] + 0.07}]]
+    if {[string match D? $name]} {
+        lassign [span $name 0 1 0.15] x1 x2
+        rect metal1 $x1 $contact $x2 [edge $name above]
+        path metal1 $x [gate_y $name] [expr {$x < 0 ? -$vss_x : $vss_x}] [gate_y $name]
+        continue
+    }
+    set kind [lindex [split $name _] 0]
+    set drain [dict get {M1a DA M2a DB M1b FA M2b FB} $kind]
+    set gate [dict get {M1a INP M2a INN M1b INP M2b INN} $kind]
+    set xd [column $name 1]
+    rect metal1 [expr {$xd - 0.13}] $contact [expr {$xd + 0.13}] $bus($drain)
+    via $xd $bus($drain) 1 2
+    lappend reach($drain) $xd
+    path metal1 $x [gate_y $name] $x $bus($gate)
+    via $x $bus($gate) 1 2
+    lappend reach($gate) $x
+}
+foreach net {DA DB FA FB INP INN} {
+    set xs [lsort -real $reach($net)]
+    path metal2 [lindex $xs 0] $bus($net) [lindex $xs end] $bus($net)
+}
+
+# resistor heads; the segments of each resistor run in series, turning
+# at alternate ends, R1 (A) joined on level 1 and R2 (B) on level 2
+proc head_y {end} {
+    return [expr {$::y_r + $end * ($::segment_length / 2.0 + 0.24)}]
+}
+proc bar_wire {i end to} {
+    set x [lindex $::bar_x $i]
+    set level [expr {$end > 0 ? $::above($to) : $::below($to)}]
+    path metal1 $x [head_y $end] $x $level
+    via $x $level 1 2
+}
+foreach kind {A B} level {1 2} {
+    set chain {}
+    for {set i 0} {$i < $bars} {incr i} {
+        if {[lindex $bar_kind $i] eq $kind} {
+            lappend chain $i
+        }
+    }
+    set terminal($kind) [list [lindex $chain 0] [lindex $chain end]]
+    for {set m 0} {$m < [llength $chain] - 1} {incr m} {
+        set end [expr {$m % 2 ? -1 : 1}]
+        set i [lindex $chain $m]
+        set j [lindex $chain [expr {$m + 1}]]
+        bar_wire $i $end $level
+        bar_wire $j $end $level
+        set y [expr {$end > 0 ? $above($level) : $below($level)}]
+        path metal2 [lindex $bar_x $i] $y [lindex $bar_x $j] $y
+    }
+}
+
+# R1 from DA to CM, R2 from CM to DB
+lassign $terminal(A) da_bar cm_bar_a
+lassign $terminal(B) cm_bar_b db_bar
+bar_wire $da_bar -1 4
+path metal2 [lindex $bar_x $da_bar] $below(4) $x_da $below(4)
+via $x_da $below(4) 2 3
+bar_wire $db_bar -1 4
+path metal2 [lindex $bar_x $db_bar] $below(4) [expr {-$x_da}] $below(4)
+via [expr {-$x_da}] $below(4) 2 3
+bar_wire $cm_bar_a -1 3
+bar_wire $cm_bar_b -1 3
+path metal2 [lindex $bar_x $cm_bar_b] $below(3) [lindex $bar_x $cm_bar_a] $below(3)
+via 0 $below(3) 2 3
+path metal3 0 $below(3) 0 $y_a
+via 0 $y_a 1 3
+
+# dummy bars and the VSS lines that also take the input dummies
+foreach i [list 0 [expr {$bars - 1}]] {
+    set x [lindex $bar_x $i]
+    set outside [expr {$x < 0 ? -$vss_x : $vss_x}]
+    foreach end {1 -1} {
+        path metal1 $x [head_y $end] $outside [head_y $end]
+    }
+    path metal1 $outside [head_y 1] $outside [expr {$vss_rail + 0.25}]
+}
+
+# ports
+label_port VDD metal1 [column M3B 1] [expr {([edge M3B below] + $vdd_rail) / 2.0}]
+label_port VSS metal1 [column M7 1] [expr {([edge M7 below] + $ring_bottom + $strip) / 2.0}]
+label_port INP metal2 0 $bus(INP)
+label_port INN metal2 0 $bus(INN)
+label_port OUT metal3 [expr {-$x_na}] [expr {([even_y M10] + [odd_y M6]) / 2.0}]
+label_port VBN metal1 0 [gate_y M0]
+label_port VCN metal1 0 [gate_y M9]
+label_port VCP metal1 0 [expr {$gate_2 + 0.15}]
+
+select top cell
+puts "lift_ota: [box width] x [box height] um"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
