@@ -132,6 +132,25 @@ so), adding the estimated wire loads of 1 fF per device terminal (at least
 and checks that each netlist matches its source. The tops in `spice/` are
 hand-written and add 5 to 10 fF on each top-level net.
 
+## Layout
+
+The OTA core is drawn by `layout/lift_ota.tcl`, a Magic script that places
+the kit's generated devices and wires them by hand. `make` runs it and writes
+`build/gds/lift_ota.gds`, to which `tools/rppd_extblock.py` adds the EXTBlock
+layer that Magic leaves out of rppd. Every placement and wire follows from the
+size table at the top of the script, so a size change is an edit of that table
+and of the schematic source that LVS compares with it.
+
+The input devices are split into single-finger units in common-centroid order
+with a dummy at each end. R1 and R2 are interdigitated rppd segments (ABBA)
+with a dummy segment at each end. The matched pairs are mirrored about the
+centre line, and a ptap ring with a VSS rail across the middle surrounds the
+whole. `signoff run signoff/lift_ota.toml` checks DRC, LVS and the open-loop
+gain of the extracted netlist at every corner (bench `ota_gain`), and
+`make layout-png` draws the picture below from the built GDS.
+
+![lift_ota layout: PMOS followers and cascodes at the top, R1 and R2, the input row, the tail, the NMOS mirror at the bottom](doc/lift_ota_layout.png)
+
 ## Timing
 
 | phase | time in each 1 us cycle |
