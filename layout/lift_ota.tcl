@@ -272,7 +272,7 @@ set half_gap 0.5
 set pair_gap 1.0
 
 foreach {key w l nf} [list b $wb $lb $nfb c $wc $lc $nfc a $wa $la $nfa 5 $w5 $l5 $nf5 \
-        9 $w9 $l9 $nf9 7 $w7 $l7 $nf7 0 $w0 $l0 $nf0 i $wi $li 1] {
+        9 $w9 $l9 $nf9 7 $w7 $l7 $nf7 i $wi $li 1] {
     set width($key) [dict get [outline $w $l $nf] width]
 }
 
