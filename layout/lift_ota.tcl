@@ -2,17 +2,18 @@
 
 # Every placement and wire is computed from these sizes, so a size change is
 # an edit here alone. Each entry gives the total width and the length in um
-# and the fingers as drawn, one entry for each matched pair. The input
-# devices are drawn as nf single-finger units each, so their nf is even.
+# and the fingers as drawn, one entry for each matched pair or single device.
+# The input devices are drawn as nf single-finger units each, so their nf is
+# even.
 set mos {
-    M0        {w 8  l 2    nf 2}
-    M1a/M2b   {w 3  l 1.35 nf 2}
-    M3B/M4B   {w 2  l 0.35 nf 2}
-    M3C/M4C   {w 8  l 0.5  nf 2}
-    M3A/M4A   {w 6  l 0.35 nf 6}
-    M5/M6     {w 32 l 0.5  nf 8}
-    M9/M10    {w 32 l 2    nf 8}
-    M7/M8     {w 8  l 0.5  nf 2}
+    M0        {w 9   l 2    nf 2}
+    M1a/M2b   {w 3   l 1.35 nf 2}
+    M3B/M4B   {w 3.6 l 0.5  nf 2}
+    M3A/M4A   {w 8   l 0.2  nf 6}
+    MS        {w 1   l 1    nf 1}
+    M5/M6     {w 12  l 0.5  nf 3}
+    M9/M10    {w 8   l 1    nf 2}
+    M7/M8     {w 3   l 1.5  nf 1}
 }
 
 # R1 and R2, each cut into an even number of equal segments
@@ -107,12 +108,20 @@ set diffusion_shift 0.095
 set gate_contact 0.22
 set column_space 0.38
 
+# The generator centres each finger on its origin, so a finger width must be
+# a multiple of 10 nm to keep both diffusion edges on the 5 nm grid. A width
+# that does not divide evenly is drawn at the nearest step, which LVS accepts
+# within its 1% size tolerance. More than 0.5% off is refused.
 proc finger_width {w nf} {
-    set finger [expr {double($w) / $nf}]
-    if {abs($finger / 0.01 - round($finger / 0.01)) > 1e-6} {
-        error "finger width $finger um is not a multiple of 10 nm"
+    set finger [expr {round(double($w) / $nf / 0.01) * 0.01}]
+    set drawn [expr {$finger * $nf}]
+    if {abs($drawn - $w) > 0.005 * $w} {
+        error "w $w um in $nf fingers cannot be drawn within 0.5%"
     }
-    return [expr {round($finger / 0.01) * 0.01}]
+    if {abs($drawn - $w) > 1e-6} {
+        puts "lift_ota: w $w um drawn as $nf x $finger um"
+    }
+    return $finger
 }
 
 array set generated {}
@@ -194,12 +203,17 @@ proc gate_strap {name} {
         $x2 [level $name [dict get $d above]]
 }
 
-proc even_strap {name {extend 0}} {
+# metal2 over the even columns, stretched to a wire landing at x = reach
+proc even_strap {name {reach ""}} {
     set d $::device($name)
     set nf [dict get $d nf]
     lassign [span $name 0 [expr {$nf - $nf % 2}] 0.1] x1 x2
-    rect metal2 [expr {$x1 - max(0, -$extend)}] [level $name [expr {[dict get $d bottom] + 0.03}]] \
-        [expr {$x2 + max(0, $extend)}] [level $name [expr {[dict get $d top] - 0.03}]]
+    if {$reach ne ""} {
+        set x1 [expr {min($x1, $reach - 0.15)}]
+        set x2 [expr {max($x2, $reach + 0.15)}]
+    }
+    rect metal2 $x1 [level $name [expr {[dict get $d bottom] + 0.03}]] \
+        $x2 [level $name [expr {[dict get $d top] - 0.03}]]
 }
 
 proc odd_span {name} {
@@ -237,23 +251,13 @@ proc size_of {pair} {
     return [list [finger_width [dict get $entry w] $nf] [dict get $entry l] $nf]
 }
 
-# the odd column nearest the middle of a device
-proc middle_odd {name} {
-    set nf [dict get $::device($name) nf]
-    set k [expr {$nf / 2}]
-    if {$k % 2 == 0} {
-        set k [expr {max(1, $k - 1)}]
-    }
-    return [column $name $k]
-}
-
 load lift_ota
 
 lassign [size_of M0] w0 l0 nf0
 lassign [size_of M1a/M2b] wi li nfi
 lassign [size_of M3B/M4B] wb lb nfb
-lassign [size_of M3C/M4C] wc lc nfc
 lassign [size_of M3A/M4A] wa la nfa
+lassign [size_of MS] ws ls nfs
 lassign [size_of M5/M6] w5 l5 nf5
 lassign [size_of M9/M10] w9 l9 nf9
 lassign [size_of M7/M8] w7 l7 nf7
@@ -271,17 +275,25 @@ set segment_length [expr {double([dict get $resistor l]) / $segments}]
 set half_gap 0.5
 set pair_gap 1.0
 
-foreach {key w l nf} [list b $wb $lb $nfb c $wc $lc $nfc a $wa $la $nfa 5 $w5 $l5 $nf5 \
+foreach {key w l nf} [list b $wb $lb $nfb a $wa $la $nfa 5 $w5 $l5 $nf5 \
         9 $w9 $l9 $nf9 7 $w7 $l7 $nf7 i $wi $li 1] {
     set width($key) [dict get [outline $w $l $nf] width]
+    set pitch($key) [dict get [outline $w $l $nf] pitch]
 }
 
+# The branch from the output device down to the mirror is stacked in one
+# column, so FA, NA and SC drop straight down. M5 sits under the outer drain
+# of M4A, the first drain of M9 under NA, and the drain of M7 under the
+# source of M9.
 set x_b [expr {-$half_gap - $width(b) / 2.0}]
 set x_a [expr {-$half_gap - $width(b) - $pair_gap - $width(a) / 2.0}]
-set x_c [expr {-$half_gap - $width(c) / 2.0}]
-set x_5 [expr {-$half_gap - $width(c) - $pair_gap - $width(5) / 2.0}]
-set x_9 [expr {-$half_gap - $width(9) / 2.0}]
-set x_7 [expr {-$half_gap - $width(7) / 2.0}]
+set x_5 [expr {$x_a - $nfa / 2.0 * $pitch(a)}]
+set k_na [expr {$nf5 / 2}]
+if {$k_na % 2 == 0} {
+    set k_na [expr {max(1, $k_na - 1)}]
+}
+set x_9 [expr {$x_5 + ($k_na - $nf5 / 2.0) * $pitch(5) + $nf9 / 2.0 * $pitch(9)}]
+set x_7 [expr {$x_9 + (1 - $nf9 / 2.0) * $pitch(9) + $nf7 / 2.0 * $pitch(7)}]
 
 # input row: the four devices in mirrored order between two dummies
 set order {}
@@ -304,9 +316,10 @@ for {set j 0} {$j < 2 * $segments} {incr j} {
 }
 set bar_kind [concat dummy $bar_kind dummy]
 
-set p_half [expr {max($width(5) + $width(c), $width(a) + $width(b)) + $pair_gap + $half_gap}]
+set p_half [expr {max(-$x_5 + $width(5) / 2.0, -$x_a + $width(a) / 2.0)}]
+set n_half [expr {max(-$x_9 + $width(9) / 2.0, -$x_7 + $width(7) / 2.0)}]
 set vss_x [expr {max($units * $unit_pitch, $bars * $resistor_pitch) / 2.0 + 0.6}]
-set inner [expr {max($width(9) + $half_gap, $vss_x + 0.6, $p_half + 1.5)}]
+set inner [expr {max($n_half + 0.5, $vss_x + 0.6, $p_half + 1.5)}]
 set ring_x [expr {$inner + 0.8}]
 
 # rows from the bottom up
@@ -378,23 +391,21 @@ for {set i 0} {$i < $bars} {incr i} {
     getcell $bar_cell child 0 0 parent ${x}um ${y_r}um
     identify R$i
 }
-set y [expr {$above(2) + 1.5}]
+set y [expr {$above(2) + 0.6}]
 
-# folded cascodes and follower cascodes, gate contacts in one line
-set lift 0
-foreach w [list $w5 $wc] {
-    set d [outline $w $l5 1]
-    set lift [expr {max($lift, [dict get $d gate] - [dict get $d below])}]
-}
-set gate_2 [expr {$y + $lift}]
-set p_diffusion $y
-foreach {name mirror w l nf x} [list M5 M6 $w5 $l5 $nf5 $x_5 M3C M4C $wc $lc $nfc $x_c] {
-    set d [outline $w $l $nf]
-    set y_p [expr {$gate_2 - [dict get $d gate]}]
-    place $name pmos $w $l $nf $x $y_p 1 1
-    place $mirror pmos $w $l $nf [expr {-$x}] $y_p -1 1
-    set p_diffusion [expr {min($p_diffusion, $y_p + [dict get $d bottom])}]
-}
+# reset switch on the centre line, DA on its left and DB on its right
+set d [outline $ws $ls $nfs]
+set y_s [expr {$y - [dict get $d below]}]
+place MS nmos $ws $ls $nfs 0 $y_s 1 1
+set y [expr {$y_s + [dict get $d above] + 1.2}]
+
+# folded cascodes
+set d [outline $w5 $l5 $nf5]
+set gate_2 [expr {$y + [dict get $d gate] - [dict get $d below]}]
+set y_p [expr {$gate_2 - [dict get $d gate]}]
+place M5 pmos $w5 $l5 $nf5 $x_5 $y_p 1 1
+place M6 pmos $w5 $l5 $nf5 [expr {-$x_5}] $y_p -1 1
+set p_diffusion [expr {$y_p + [dict get $d bottom]}]
 set y [expr {$gate_2 + 0.38 + 1.0}]
 
 # followers and outputs, upside down so that their sources face VDD
@@ -422,13 +433,13 @@ tap p $ring_x $ring_bottom [expr {$ring_x + $strip}] [expr {$ring_top + $strip}]
 tap p [expr {-$ring_x}] $vss_rail $ring_x [expr {$vss_rail + $strip}]
 
 # device straps
-foreach name {M0 M3A M3B M3C M4A M4B M4C M5 M6 M7 M8 M9 M10} {
+foreach name {M0 M3A M3B M4A M4B M5 M6 M7 M8 M9 M10 MS} {
     gate_strap $name
 }
-foreach name {M0 M3A M3B M3C M4A M4B M4C M5 M6 M9 M10} {
+foreach name {M0 M3A M3B M4A M4B M5 M6 M9 M10} {
     even_strap $name
 }
-foreach name {M0 M3A M3B M3C M4A M4B M4C M5 M6 M7 M8 M9 M10} {
+foreach name {M0 M3A M3B M4A M4B M5 M6 M7 M8 M9 M10} {
     odd_bar $name
 }
 
@@ -455,18 +466,22 @@ rect metal1 [lindex [span M5 0 $nf5 0.15] 0] [expr {$gate_2 - 0.08}] \
     [lindex [span M6 0 $nf5 0.15] 1] [expr {$gate_2 + 0.38}]
 
 # metal3 tracks
-set x_da [middle_odd M3C]
-set x_na [middle_odd M5]
-set x_fa [expr {$x_na + 1.2}]
-if {$x_fa > [lindex [span M5 0 $nf5 0] 1] - 0.15} {
-    error "no room for FA beside NA over M5"
+set x_da [column MS 0]
+lassign [span M3B 0 [expr {$nfb - $nfb % 2}] 0.1] x1 x2
+if {$x_da < $x1 || $x_da > $x2} {
+    error "DA at the reset switch does not reach the drains of M3B"
+}
+set x_na [column M5 $k_na]
+set x_fa [column M5 [expr {$k_na + 1}]]
+if {$k_na + 1 > $nf5 - $nf5 % 2} {
+    error "no drain column of M5 beside NA for FA"
 }
 set x_gate [dict get $device(M4A) x]
 set y_a [gate_y M4A]
 set y_b [expr {$y_a - 0.7}]
 
 # follower and output drains down to the cascode sources
-foreach {upper lower} {M3B M3C M4B M4C M4A M5 M3A M6} {
+foreach {upper lower} {M4A M5 M3A M6} {
     set x [nearest $upper 0 [dict get $device($lower) x]]
     lassign [span $lower 0 [dict get $device($lower) nf] 0] x1 x2
     if {$x < $x1 || $x > $x2} {
@@ -481,14 +496,14 @@ foreach side {1 -1} {
     set fa [expr {$side * $x_fa}]
     set drain [expr {$side > 0 ? "DA" : "DB"}]
     set fold [expr {$side > 0 ? "FA" : "FB"}]
-    set cascode [expr {$side > 0 ? "M3C" : "M4C"}]
+    set follower [expr {$side > 0 ? "M3B" : "M4B"}]
     set folded [expr {$side > 0 ? "M5" : "M6"}]
     set mirror [expr {$side > 0 ? "M9" : "M10"}]
 
-    # follower drain: input bus, resistor, cascode drain
-    path metal3 $da $bus($drain) $da [odd_y $cascode]
+    # follower drain: input bus, resistor, reset switch, follower drain
+    path metal3 $da $bus($drain) $da [even_y $follower]
     via $da $bus($drain) 2 3
-    via $da [odd_y $cascode] 1 3
+    via $da [even_y $follower] 2 3
 
     # folding node: input bus to the folded cascode source
     path metal3 $fa $bus($fold) $fa [even_y $folded]
@@ -509,21 +524,22 @@ rect metal1 [expr {$x_na - 0.15}] [expr {[gate_y M7] - 0.15}] \
 
 # sources of the mirror cascodes to the mirror drains
 foreach {upper lower} {M9 M7 M10 M8} {
-    set target [dict get $device($lower) x]
-    set best [nearest $upper 1 $target]
+    set best [nearest $upper 1 [dict get $device($lower) x]]
     via $best [odd_y $upper] 1 2
     path metal2 $best [odd_y $upper] $best [even_y $lower]
-    even_strap $lower [expr {$best - $target}]
+    even_strap $lower $best
 }
 
+# reset switch: DA drops onto the drain via, DB needs its own via1
+via $x_da [even_y MS] 2 3
+via [expr {-$x_da}] [even_y MS] 1 3
+
 # the cross-coupled gates DA to M3A and DB to M4A, on metal4
-path metal3 $x_da [odd_y M3C] $x_da $y_b
 via $x_da $y_b 3 4
 path metal4 $x_da $y_b [expr {-$x_gate}] $y_b
 via [expr {-$x_gate}] $y_b 3 4
 path metal3 [expr {-$x_gate}] $y_b [expr {-$x_gate}] $y_a
 via [expr {-$x_gate}] $y_a 1 3
-path metal3 [expr {-$x_da}] [odd_y M4C] [expr {-$x_da}] $y_a
 via [expr {-$x_da}] $y_a 3 4
 path metal4 [expr {-$x_da}] $y_a $x_gate $y_a
 via $x_gate $y_a 1 4
@@ -639,6 +655,7 @@ label_port OUT metal3 [expr {-$x_na}] [expr {([even_y M10] + [odd_y M6]) / 2.0}]
 label_port VBN metal1 0 [gate_y M0]
 label_port VCN metal1 0 [gate_y M9]
 label_port VCP metal1 0 [expr {$gate_2 + 0.15}]
+label_port RST metal1 0 [gate_y MS]
 
 select top cell
 puts "lift_ota: [box width] x [box height] um"
