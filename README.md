@@ -153,11 +153,21 @@ The input devices are split into single-finger units in common-centroid order
 with a dummy at each end. R1 and R2 are interdigitated rppd segments (ABBA)
 with a dummy segment at each end. The matched pairs are mirrored about the
 centre line, and a ptap ring with a VSS rail across the middle surrounds the
-whole. `signoff run signoff/lift_ota.toml` checks DRC, LVS and the open-loop
-gain of the extracted netlist at every corner (bench `ota_gain`), and
+whole. The reset switch MS sits on the centre line between the resistors and
+the PMOS well, with DA on its left and DB on its right. Each output branch
+(M4A, M5, M9 and M7, and its mirror image) is stacked in one column, so FA,
+NA and SC drop straight down. The cell is 29.3 x 58.1 um.
+
+A finger must be a multiple of 10 nm, so M3A and M4A are drawn as six
+1.33 um fingers, 7.98 um in all against the schematic's 8 um. LVS accepts this
+within its 1% size tolerance, and the script refuses any width that it would
+have to draw more than 0.5% off.
+
+`signoff run signoff/lift_ota.toml` checks DRC, LVS and the open-loop gain of
+the extracted netlist at every corner (bench `ota_gain`, RST held low), and
 `make layout-png` draws the picture below from the built GDS.
 
-![lift_ota layout: PMOS followers and cascodes at the top, R1 and R2, the input row, the tail, the NMOS mirror at the bottom](doc/lift_ota_layout.png)
+![lift_ota layout: follower inputs and outputs at the top, the folded cascodes, the reset switch, R1 and R2, the input row, the tail, the NMOS mirror at the bottom](doc/lift_ota_layout.png)
 
 ## Timing
 
