@@ -4,17 +4,13 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-SRC_DIR = xschem/src
 SCH_DIR = xschem
 SPICE_DIR = build/spice
-SCHEMATIC_TOOL = tools/schematic.py
 SIGNOFF ?= signoff
 CONFIG = signoff/liftslew.toml
 
-SOURCES = $(wildcard $(SRC_DIR)/*.spice)
 SCHEMATICS = $(wildcard $(SCH_DIR)/*.sch)
 NETLISTS = $(SCHEMATICS:$(SCH_DIR)/%.sch=$(SPICE_DIR)/%.spice)
-CHECKED_CELLS = $(SOURCES:$(SRC_DIR)/%.spice=%)
 
 # xschem runs started in the same second can exit 1 or cut their netlist
 # short unless undo is kept in memory
@@ -24,19 +20,18 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages schematics netlists check-netlists test cycle op signoff tolerance mismatch crossings supply-step review clean
+.PHONY: all python-packages netlists test cycle op signoff tolerance mismatch crossings supply-step review clean
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
-all: netlists check-netlists
-
-schematics:
-	$(PYTHON) $(SCHEMATIC_TOOL) --all --src $(SRC_DIR) --out $(SCH_DIR)
+all: netlists
 
 netlists: $(NETLISTS)
 
 # xschem can exit 1 without a netlist when HOME has no .xschem folder,
-# so the folder is created before every run
-$(SPICE_DIR)/%.spice: $(SCH_DIR)/%.sch
+# so the folder is created before every run. The symbol, where there is one,
+# sets the port order.
+$(SPICE_DIR)/%.spice: $(SCH_DIR)/%.sch $$(wildcard $(SCH_DIR)/$$*.sym)
 	@echo "netlist $< -> $@"
 	@mkdir -p "$$HOME/.xschem" $(@D)
 	@rm -f $@ $@.part $(@:.spice=.log) $(@:.spice=.out)
@@ -47,14 +42,6 @@ $(SPICE_DIR)/%.spice: $(SCH_DIR)/%.sch
 	@grep -Eq '^\.subckt $*( |$$)' $@.part && awk '$(NETLIST_COMPLETE)' $@.part \
 		|| { rm -f $@.part; echo "$@: netlist is empty or cut short" >&2; exit 1; }
 	@mv $@.part $@
-
-check-netlists: netlists
-	@status=0; \
-	for cell in $(CHECKED_CELLS); do \
-		$(PYTHON) $(SCHEMATIC_TOOL) --check $(SPICE_DIR)/$$cell.spice $(SRC_DIR)/$$cell.spice \
-			|| status=1; \
-	done; \
-	exit $$status
 
 # the measurement and plotting packages, installed only when one is missing
 PYTHON_PACKAGES = numpy scipy pytest matplotlib

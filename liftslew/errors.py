@@ -1,2 +1,6 @@
 class MeasurementError(ValueError):
     pass
+
+
+class NetlistError(ValueError):
+    pass

@@ -11,15 +11,12 @@ import pytest
 
 from synthetic import write_table
 
-from liftslew import review
+from liftslew import netlist, review
 from liftslew.errors import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 BENCHES = ROOT / "benches"
-
-sys.path.insert(0, str(ROOT / "tools"))
-import schematic  # noqa: E402
 
 
 def run_post(*arguments):
@@ -129,25 +126,18 @@ def test_follower_garbled_data_fails(tmp_path):
     fails("follower", tmp_path, "not a number")
 
 
-def test_follower_copy_matches_the_cell(tmp_path):
+def test_follower_copy_matches_the_cell():
     # the probed copy without its probes must be lift_ota as netlisted
-    deck = (BENCHES / "follower.sp").read_text()
-    body = re.search(r"^\.subckt lift_ota_probed .*?^\.ends$", deck, re.MULTILINE | re.DOTALL)
-    assert body, "follower.sp has no lift_ota_probed subcircuit"
-    lines = body.group(0).splitlines()
-    probes = [line.split() for line in lines if line.lower().startswith("vprobe_")]
-    assert sorted(probe[:3] for probe in probes) == [
-        ["vprobe_m1a", "DA", "DA_M1a"],
-        ["vprobe_m3a", "FB_M3A", "FB"],
-    ]
-    restored = "\n".join(
-        re.sub(r"\bDA_M1a\b", "DA", re.sub(r"\bFB_M3A\b", "FB", line))
-        for line in lines if not line.lower().startswith("vprobe_")
-    ).replace("lift_ota_probed", "lift_ota", 1)
-    netlist = tmp_path / "lift_ota.spice"
-    netlist.write_text(restored + "\n")
-    _, errors = schematic.compare(netlist, ROOT / "xschem" / "src" / "lift_ota.spice")
-    assert errors == []
+    copy = netlist.read_subckt(BENCHES / "follower.sp", "lift_ota_probed")
+    probes = sorted(key for key in copy.devices if key.startswith("vprobe_"))
+    assert [copy.devices[key].nets for key in probes] == [["DA", "DA_M1a"], ["FB_M3A", "FB"]]
+    for key in probes:
+        del copy.devices[key]
+    restore = {"DA_M1a": "DA", "FB_M3A": "FB"}
+    for device in copy.devices.values():
+        device.nets = [restore.get(net, net) for net in device.nets]
+    cell = netlist.read_subckt(ROOT / "build" / "spice" / "lift_ota.spice", "lift_ota")
+    assert netlist.differences(copy, cell) == []
 
 
 # switches bench

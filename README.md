@@ -87,7 +87,7 @@ the Python packages where one is missing:
 | command | what it does |
 |---|---|
 | `make cycle` | builds the netlists, runs the typical integration cycle, prints its figures and writes `doc/cycle_typ.png` |
-| `make test` | builds the netlists and passes the measurement and schematic tests (pytest) |
+| `make test` | builds the netlists and passes the measurement and netlist tests (pytest) |
 
 Longer runs are make targets whose results are recorded in `doc/records.rst`.
 
@@ -113,10 +113,10 @@ project's list of figures not yet met and parts not yet built.
 | cell | contents | ports |
 |---|---|---|
 | lift_integrator | SPICE top with the four blocks and estimated route loads | VDD VSS IREF VREF BL RST SMP OUT HOLD |
-| lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input | VDD VSS INP INN OUT VBN VCN VCP |
+| lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input, a reset switch across R1 and R2 | VDD VSS INP INN OUT VBN VCN VCP RST |
 | lift_ota_rfc | the same OTA without LCMFB, the slew baseline | as lift_ota |
-| lift_bias | wide-swing cascode bias from IREF | VDD VSS IREF VBN VCN VCP |
-| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch | INN OUT RST VSS |
+| lift_bias | tail mirror and diode-referenced VCP and VCN from IREF | VDD VSS IREF VBN VCN VCP |
+| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, half-size dummy on INN and the inverter that drives it, 0.17 pF load on OUT | INN OUT RST VDD VSS |
 | lift_sample | transmission gate with half-size dummies, its inverter, 0.5 pF hold capacitor | VDD VSS IN SMP HOLD |
 | lift_integrator_rfc | SPICE top with lift_ota_rfc | as lift_integrator |
 
@@ -131,13 +131,15 @@ project's list of figures not yet met and parts not yet built.
 | OUT | output | 0.35 to 0.85 V | integrator output |
 | HOLD | output | 0.35 to 0.85 V | held result for the column ADC |
 
-The leaf cells are written as hand-written SPICE sources in `xschem/src/`,
-with the reason for each size beside the device. `tools/schematic.py` draws
-them as the xschem schematics and symbols in `xschem/` (generated, and marked
-so), adding the estimated wire loads of 1 fF per device terminal (at least
-2 fF per net). `make` netlists the schematics through xschem into `build/spice/`
-and checks that each netlist matches its source. The tops in `spice/` are
-hand-written and add 5 to 10 fF on each top-level net.
+The leaf cells are drawn as xschem schematics in `xschem/`. Devices are
+joined by wires, and net labels stand only for ports, the bias lines and the
+nets of the wire-load group. Inner nets (DA, CM, FA and so on) carry their
+names on the wire, and the reason for each size and its branch current at typ
+stand beside the device. The symbol beside each schematic sets the port order.
+Each cell carries a labelled group of estimated wire loads, 1 fF for each
+device terminal on a net and at least 2 fF. `make` netlists the schematics
+through xschem into `build/spice/`. The tops in `spice/` are hand-written and
+add 5 to 10 fF on each top-level net.
 
 ## Timing
 
