@@ -22,22 +22,6 @@ XM9 NA VCN SC VSS sg13_lv_nmos w=8u l=1u ng=2 m=1
 XM7 SC NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
 XM10 OUT VCN SD VSS sg13_lv_nmos w=8u l=1u ng=2 m=1
 XM8 SD NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
-CW_INP INP VSS 2f m=1
-CW_INN INN VSS 2f m=1
-CW_OUT OUT VSS 2f m=1
-CW_VBN VBN VSS 2f m=1
-CW_VCN VCN VSS 2f m=1
-CW_VCP VCP VSS 2f m=1
-CW_RST RST VSS 2f m=1
-CW_tail tail VSS 5f m=1
-CW_DA DA VSS 5f m=1
-CW_FA FA VSS 3f m=1
-CW_DB DB VSS 5f m=1
-CW_FB FB VSS 3f m=1
-CW_CM CM VSS 4f m=1
-CW_NA NA VSS 4f m=1
-CW_SC SC VSS 2f m=1
-CW_SD SD VSS 2f m=1
 vprobe_m1a DA DA_M1a 0
 vprobe_m3a FB_M3A FB 0
 .ends

@@ -266,7 +266,7 @@ def test_cell_has_every_pin_wired(cell):
     assert lonely == []
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", [cell for cell in CELLS if cell != "lift_ota"])
 def test_wire_loads_follow_the_estimate(cell):
     # 1 fF for each MOS drain, gate and source and each resistor or MIM end, at least 2 fF
     made = cell_netlist(cell)
@@ -275,3 +275,10 @@ def test_wire_loads_follow_the_estimate(cell):
     expected = {net: ("VSS", f"{max(2, count)}f")
                 for net, count in device_terminals(made).items() if net not in SUPPLIES}
     assert loads == expected
+
+
+def test_lift_ota_has_no_wire_loads():
+    # its layout is drawn, and LVS compares devices only
+    made = cell_netlist("lift_ota")
+    assert [device.name for device in made.devices.values() if not device.model] == []
+    assert len(made.devices) == 18

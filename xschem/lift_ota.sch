@@ -38,8 +38,6 @@ T {input half, 4 um2
 for offset, 2.9 uA} 500 0 0 0 0.2 0.2 {}
 T {tail 10.8 uA,
 4.5x the bias diode} 20 90 0 0 0.2 0.2 {}
-T {estimated wire loads
-1 fF for each device terminal on the net, at least 2 fF} -1240 430 0 0 0.25 0.25 {}
 N -1280 -720 1280 -720 {}
 N -1280 260 1280 260 {}
 N -920 -650 -920 -720 {}
@@ -111,39 +109,6 @@ N -640 -20 640 -20 {}
 N 0 10 0 -20 {}
 N 0 40 0 70 {}
 N 0 70 0 110 {}
-N -1200 530 -1200 510 {}
-N -1200 590 -1200 620 {}
-N -1070 530 -1070 510 {}
-N -1070 590 -1070 620 {}
-N -940 530 -940 510 {}
-N -940 590 -940 620 {}
-N -810 530 -810 510 {}
-N -810 590 -810 620 {}
-N -680 530 -680 510 {}
-N -680 590 -680 620 {}
-N -550 530 -550 510 {}
-N -550 590 -550 620 {}
-N -420 530 -420 510 {}
-N -420 590 -420 620 {}
-N -290 530 -290 510 {}
-N -290 590 -290 620 {}
-N -160 530 -160 510 {}
-N -160 590 -160 620 {}
-N -30 530 -30 510 {}
-N -30 590 -30 620 {}
-N 100 530 100 510 {}
-N 100 590 100 620 {}
-N 230 530 230 510 {}
-N 230 590 230 620 {}
-N 360 530 360 510 {}
-N 360 590 360 620 {}
-N 490 530 490 510 {}
-N 490 590 490 620 {}
-N 620 530 620 510 {}
-N 620 590 620 620 {}
-N 750 530 750 510 {}
-N 750 590 750 620 {}
-N -1240 620 750 620 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 40 0 0 {name=M0
 w=9u
 l=2u
@@ -292,70 +257,6 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/capa.sym} -1200 560 0 0 {name=CW_INP
-m=1
-value=2f
-}
-C {devices/capa.sym} -1070 560 0 0 {name=CW_INN
-m=1
-value=2f
-}
-C {devices/capa.sym} -940 560 0 0 {name=CW_OUT
-m=1
-value=2f
-}
-C {devices/capa.sym} -810 560 0 0 {name=CW_VBN
-m=1
-value=2f
-}
-C {devices/capa.sym} -680 560 0 0 {name=CW_VCN
-m=1
-value=2f
-}
-C {devices/capa.sym} -550 560 0 0 {name=CW_VCP
-m=1
-value=2f
-}
-C {devices/capa.sym} -420 560 0 0 {name=CW_RST
-m=1
-value=2f
-}
-C {devices/capa.sym} -290 560 0 0 {name=CW_tail
-m=1
-value=5f
-}
-C {devices/capa.sym} -160 560 0 0 {name=CW_DA
-m=1
-value=5f
-}
-C {devices/capa.sym} -30 560 0 0 {name=CW_FA
-m=1
-value=3f
-}
-C {devices/capa.sym} 100 560 0 0 {name=CW_DB
-m=1
-value=5f
-}
-C {devices/capa.sym} 230 560 0 0 {name=CW_FB
-m=1
-value=3f
-}
-C {devices/capa.sym} 360 560 0 0 {name=CW_CM
-m=1
-value=4f
-}
-C {devices/capa.sym} 490 560 0 0 {name=CW_NA
-m=1
-value=4f
-}
-C {devices/capa.sym} 620 560 0 0 {name=CW_SC
-m=1
-value=2f
-}
-C {devices/capa.sym} 750 560 0 0 {name=CW_SD
-m=1
-value=2f
-}
 C {devices/iopin.sym} -1280 -720 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1280 260 0 1 {name=p2 lab=VSS}
 C {devices/lab_wire.sym} -920 -565 0 0 {name=l1 sig_type=std_logic lab=FA}
@@ -388,20 +289,3 @@ C {devices/lab_pin.sym} -880 -460 0 1 {name=l22 sig_type=std_logic lab=VCP}
 C {devices/ipin.sym} 880 -460 0 0 {name=p8 lab=VCP}
 C {devices/lab_pin.sym} -880 -300 0 1 {name=l23 sig_type=std_logic lab=VCN}
 C {devices/ipin.sym} 880 -300 0 0 {name=p7 lab=VCN}
-C {devices/lab_pin.sym} -1200 510 0 0 {name=l24 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} -1070 510 0 0 {name=l25 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} -940 510 0 0 {name=l26 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} -810 510 0 0 {name=l27 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} -680 510 0 0 {name=l28 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} -550 510 0 0 {name=l29 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} -420 510 0 0 {name=l30 sig_type=std_logic lab=RST}
-C {devices/lab_pin.sym} -290 510 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -160 510 0 0 {name=l32 sig_type=std_logic lab=DA}
-C {devices/lab_pin.sym} -30 510 0 0 {name=l33 sig_type=std_logic lab=FA}
-C {devices/lab_pin.sym} 100 510 0 0 {name=l34 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 230 510 0 0 {name=l35 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 360 510 0 0 {name=l36 sig_type=std_logic lab=CM}
-C {devices/lab_pin.sym} 490 510 0 0 {name=l37 sig_type=std_logic lab=NA}
-C {devices/lab_pin.sym} 620 510 0 0 {name=l38 sig_type=std_logic lab=SC}
-C {devices/lab_pin.sym} 750 510 0 0 {name=l39 sig_type=std_logic lab=SD}
-C {devices/lab_pin.sym} -1240 620 0 0 {name=l40 sig_type=std_logic lab=VSS}

@@ -136,8 +136,9 @@ joined by wires, and net labels stand only for ports, the bias lines and the
 nets of the wire-load group. Inner nets (DA, CM, FA and so on) carry their
 names on the wire, and the reason for each size and its branch current at typ
 stand beside the device. The symbol beside each schematic sets the port order.
-Each cell carries a labelled group of estimated wire loads, 1 fF for each
-device terminal on a net and at least 2 fF. `make` netlists the schematics
+Every cell but lift_ota carries a labelled group of estimated wire loads,
+1 fF for each device terminal on a net and at least 2 fF. lift_ota has none,
+because its layout is being drawn and LVS compares devices only. `make` netlists the schematics
 through xschem into `build/spice/`. The tops in `spice/` are hand-written and
 add 5 to 10 fF on each top-level net.
 
