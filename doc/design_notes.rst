@@ -202,8 +202,10 @@ open fell to 32.6 degrees at fast. The DA pole (R1 with M3A's gate, about
 55 MHz) and the large output cascodes (32/0.5 and 32/2 um) sat near the
 45 MHz crossover. Each of these raised the margin: M3A and M4A at 0.2 um
 (8/0.2 um) instead of 0.35 um, M5 and M6 at 12/0.5 um, M9 and M10 at 8/1 um,
-and a 0.17 pF MIM load on OUT in lift_feedback (39 to 47.6 degrees at fast in
-steps). The load costs about 5% of the slew.
+and a MIM load on OUT in lift_feedback (39 to 47.6 degrees at fast in steps,
+with 0.17 pF). On the extracted core the margin fell to 43.4 degrees, because
+DA and DB carry about 15 fF of wiring, so the load is now 0.26 pF: 46.8 degrees
+at fast, with slew_up at slow down to 8.40 V/us.
 
 Offset with short followers
 ---------------------------

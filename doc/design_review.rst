@@ -167,7 +167,7 @@ schematic unless a record is named.
      - high
      - VCP from a long diode gives M3A room for the class-AB peak, the
        follower cascodes are gone, and the tail carries 10.8 uA (power 27.9
-       uW at typ). Slow now slews 8.74 and 11.9 V/us. The binding 8 V/us is
+       uW at typ). Slow now slews 8.40 and 11.0 V/us on the extracted core. The binding 8 V/us is
        met at every corner, the 9.5 V/us margin at slow is not (listed), and
        the 12 V/us stretch row is missed at slow alone.
      - slew testbench at every corner (rows slew_up, slew_down and their
@@ -177,8 +177,8 @@ schematic unless a record is named.
      - high
      - XMS shorts DA to DB while RST is high, so Gm halves in reset. The
        reset margins are 79.4 degrees or more at every corner and 80.2 or
-       more over 20 samples. The hold-open integrating margin is 47.6
-       degrees at fast and 53.2 or more over 20 samples at typ.
+       more over 20 samples. The hold-open integrating margin is 46.8
+       degrees at fast on the extracted core and 53.2 or more over 20 samples at typ.
      - loop testbench at every corner and its four mismatch rows
    * - C3
      - Top headroom at 1.08 V: the gain at OUT 0.83 V was 48.3 dB at slow,
@@ -199,7 +199,7 @@ schematic unless a record is named.
      - Partly fixed. The bias is now three saturated diodes and a copy
        (MP3, MP4, MN3), and M3B, M4B saturate as diodes through R1 and R2.
        The mirror M7, M8 stays 8 to 34 mV over triode, and at fast_hot M7,
-       M8 and M9 sit 12 to 24 mV inside it. Listed.
+       M8 and M9 sit 12 to 24 mV inside it and M3A, M4A keep 23 mV. Listed.
      - make op (operating-point table)
    * - C5
      - Reset charge left 12.7 mV at typ and 21.4 mV at fast.

@@ -228,12 +228,12 @@ def corner_title(corner):
 
 def cell_text(row, key):
     value = row[key]
+    if value is None:
+        return "off"
     if key == "id_ua":
         return f"{value:#.3g}"
     if key == "gm_id":
         return f"{value:.1f}"
-    if value is None:
-        return "off"
     if key == "margin_mv":
         return f"{round(value):d}" + (" *" if value < MARGIN_BUDGET * 1e3 else "")
     return str(value)
