@@ -46,8 +46,7 @@ rgrid1 grid1 0 1meg
 
 .options reltol=1e-5 chgtol=1e-17 method=gear
 .control
-save v(out) v(out_rfc) i(vdd) i(vdd_rfc) v(xdut.xcore.xota.fb) v(xrfc.xcore.xota.fb)
-save @n.xdut.xcore.xota.xm6.nsg13_lv_pmos[ids] @n.xdut.xcore.xota.xm10.nsg13_lv_nmos[ids]
+save v(out) v(out_rfc) i(vdd) i(vdd_rfc) v(xrfc.xcore.xota.fb)
 save @n.xrfc.xcore.xota.xm6.nsg13_lv_pmos[ids] @n.xrfc.xcore.xota.xm10.nsg13_lv_nmos[ids]
 tran 0.1n 2u 0 0.5n
 set wr_singlescale
@@ -60,31 +59,21 @@ meas tran idd_rfc_a avg i(vdd_rfc) from=50n to=140n
 let iq_ratio = idd_a / idd_rfc_a
 print iq_ratio
 
-* output current, M6 into OUT less M10 out of it
-let iout = @n.xdut.xcore.xota.xm6.nsg13_lv_pmos[ids] - @n.xdut.xcore.xota.xm10.nsg13_lv_nmos[ids]
+* Output current and FB of the baseline alone: lift_ota is simulated
+* extracted, where device probes and inner nets do not exist (largesignal
+* prints both amplifiers' peak current).
 let iout_rfc = @n.xrfc.xcore.xota.xm6.nsg13_lv_pmos[ids] - @n.xrfc.xcore.xota.xm10.nsg13_lv_nmos[ids]
-meas tran iout_down_a min iout from=255n to=400n
-meas tran iout_up_a max iout from=1255n to=1400n
 meas tran iout_down_rfc_a min iout_rfc from=255n to=400n
 meas tran iout_up_rfc_a max iout_rfc from=1255n to=1400n
-let ipeak_up_ua = iout_up_a * 1e6
-let ipeak_down_ua = -iout_down_a * 1e6
 let ipeak_up_rfc_ua = iout_up_rfc_a * 1e6
 let ipeak_down_rfc_ua = -iout_down_rfc_a * 1e6
-print ipeak_up_ua ipeak_down_ua ipeak_up_rfc_ua ipeak_down_rfc_ua
-
-* folding node FB during both pulse responses
-meas tran vfb_down_v min v(xdut.xcore.xota.fb) from=255n to=400n
-meas tran vfb_up_v min v(xdut.xcore.xota.fb) from=1255n to=1400n
+print ipeak_up_rfc_ua ipeak_down_rfc_ua
 meas tran vfb_down_rfc_v min v(xrfc.xcore.xota.fb) from=255n to=400n
 meas tran vfb_up_rfc_v min v(xrfc.xcore.xota.fb) from=1255n to=1400n
 let vfb = vector(2)
-let vfb[0] = vfb_down_v
-let vfb[1] = vfb_up_v
-let vfb_min_v = vecmin(vfb)
 let vfb[0] = vfb_down_rfc_v
 let vfb[1] = vfb_up_rfc_v
 let vfb_min_rfc_v = vecmin(vfb)
-print vfb_min_v vfb_min_rfc_v
+print vfb_min_rfc_v
 .endc
 .end
