@@ -222,7 +222,8 @@ schematic unless a record is named.
      - The leaf schematics were grids of devices joined only by labels.
      - medium
      - Drawn schematics with wires are the netlisted source.
-     - the exported schematic PNGs
+     - make schematic-png, which exports each schematic to build/png and
+       renews doc/lift_ota_schematic.png
    * - C8
      - Tail and sizes differed from their comments, XRF filtered nothing,
        and M3B, M4B broke the 4 um2 offset budget.

@@ -138,14 +138,18 @@ joined by wires, and net labels stand only for ports, the bias lines and the
 nets of the wire-load group. Inner nets (DA, CM, FA and so on) carry their
 names on the wire, and the reason for each size and its branch current at typ
 stand beside the device. The symbol beside each schematic sets the port order.
-Every cell but lift_ota carries a labelled group of estimated wire loads,
-1 fF for each device terminal on a net and at least 2 fF. lift_ota has none,
+Every cell but lift_ota carries a labelled group of estimated wire loads, 1 fF
+for each device terminal on a net and at least 2 fF. lift_ota has none,
 because its drawn layout is extracted and LVS compares devices only. `make`
-netlists the schematics through xschem into `build/spice/`. Every integrator
-row simulates lift_ota's extracted netlist, and the results table gives the
-view of each row. The slew-ratio rows therefore compare the extracted
-lift_ota with the baseline's schematic and its estimated wire loads. The tops in `spice/` are hand-written and
-add 5 to 10 fF on each top-level net.
+netlists the schematics through xschem into `build/spice/`, and `make
+schematic-png` exports them as pictures into `build/png/` and renews the
+smaller copy of lift_ota below, which is committed. Every integrator row
+simulates lift_ota's extracted netlist, and the results table gives the view
+of each row. The slew-ratio rows therefore compare the extracted lift_ota with
+the baseline's schematic and its estimated wire loads. The tops in `spice/`
+are hand-written and add 5 to 10 fF on each top-level net.
+
+![lift_ota as drawn, with the input quad at the bottom, the followers M4B and M3B with R2, R1 and MS in the middle, and the output columns at the sides](doc/lift_ota_schematic.png)
 
 ## Layout
 
