@@ -14,7 +14,7 @@ T {Cf 0.8 pF,
 top plate on INN} 1060 -70 0 0 0.2 0.2 {}
 T {0.26 pF load, holds
 the hold-open margin
-at fast} 1100 200 0 0 0.2 0.2 {}
+at fast} 1195 200 0 0 0.2 0.2 {}
 T {bottom plate
 estimate} 1350 200 0 0 0.2 0.2 {}
 T {No device carries a quiescent current.} -140 340 0 0 0.25 0.25 {}
