@@ -13,7 +13,7 @@ riref_hi vdd iref_hi 10meg
 xbias_hi vdd 0 iref_hi vbn_hi vcn_hi vcp_hi lift_bias
 rinp_hi inp_source inp_hi 1k
 rinn_hi inn_source inn_hi 1k
-xota_hi vdd 0 inp_hi inn_hi out_hi vbn_hi vcn_hi vcp_hi 0 lift_ota
+xota_hi vdd 0 inp_hi inn_hi out_hi vbn_hi vcn_hi vcp_hi lift_ota
 vout_hi out_hi 0 {0.8 + 0}
 
 * sinking amplifier, OUT held at 0.40 V
@@ -22,7 +22,7 @@ riref_lo vdd iref_lo 10meg
 xbias_lo vdd 0 iref_lo vbn_lo vcn_lo vcp_lo lift_bias
 rinp_lo inp_source inp_lo 1k
 rinn_lo inn_source inn_lo 1k
-xota_lo vdd 0 inp_lo inn_lo out_lo vbn_lo vcn_lo vcp_lo 0 lift_ota
+xota_lo vdd 0 inp_lo inn_lo out_lo vbn_lo vcn_lo vcp_lo lift_ota
 vout_lo out_lo 0 {0.4 + 0}
 
 .control

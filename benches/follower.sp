@@ -3,8 +3,8 @@
 * ngspice gives no small-signal device currents, so this copy of lift_ota
 * carries 0 V probes in the drains of M1a and M3A and must be kept equal to
 * the cell apart from them
-.subckt lift_ota_probed VDD VSS INP INN OUT VBN VCN VCP RST
-XM0 tail VBN VSS VSS sg13_lv_nmos w=9u l=2u ng=2 m=1
+.subckt lift_ota_probed VDD VSS INP INN OUT VBN VCN VCP
+XM0 tail VBN VSS VSS sg13_lv_nmos w=10.4u l=2u ng=2 m=1
 XM1a DA_M1a INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM1b FA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM2a DB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
@@ -15,12 +15,11 @@ XR1 DA CM VSS rppd w=0.5u l=130u m=1 b=0
 XR2 DB CM VSS rppd w=0.5u l=130u m=1 b=0
 XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
 XM4A FA DB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
-XMS DA RST DB VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 XM5 NA VCP FA VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
 XM6 OUT VCP FB VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
-XM9 NA VCN SC VSS sg13_lv_nmos w=8u l=1u ng=2 m=1
+XM9 NA VCN SC VSS sg13_lv_nmos w=12u l=1.5u ng=2 m=1
 XM7 SC NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
-XM10 OUT VCN SD VSS sg13_lv_nmos w=8u l=1u ng=2 m=1
+XM10 OUT VCN SD VSS sg13_lv_nmos w=12u l=1.5u ng=2 m=1
 XM8 SD NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
 vprobe_m1a DA DA_M1a 0
 vprobe_m3a FB_M3A FB 0
@@ -36,7 +35,7 @@ rinp inp_source inp 1k
 vtarget target 0 {0.6 + 0}
 
 * amplifier, OUT held at 0.6 V
-xdut vdd 0 inp inn out vbn vcn vcp 0 lift_ota_probed
+xdut vdd 0 inp inn out vbn vcn vcp lift_ota_probed
 vout out target 0
 
 * dc servo

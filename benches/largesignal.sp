@@ -9,7 +9,7 @@ iref vdd iref 2u
 riref vdd iref 10meg
 xbias vdd 0 iref vbn vcn vcp lift_bias
 rinp inp_source inp 1k
-xdut vdd 0 inp out out vbn vcn vcp 0 lift_ota
+xdut vdd 0 inp out out vbn vcn vcp lift_ota
 vload out load 0
 cload load 0 5.5p
 
@@ -18,7 +18,7 @@ iref_rfc vdd iref_rfc 2u
 riref_rfc vdd iref_rfc 10meg
 xbias_rfc vdd 0 iref_rfc vbn_rfc vcn_rfc vcp_rfc lift_bias
 rinp_rfc inp_source inp_rfc 1k
-xrfc vdd 0 inp_rfc out_rfc out_rfc vbn_rfc vcn_rfc vcp_rfc 0 lift_ota_rfc
+xrfc vdd 0 inp_rfc out_rfc out_rfc vbn_rfc vcn_rfc vcp_rfc lift_ota_rfc
 vload_rfc out_rfc load_rfc 0
 cload_rfc load_rfc 0 5.5p
 

@@ -9,7 +9,7 @@ riref vdd iref 10meg
 
 * amplifier held at OUT 0.6 V as in the openloop bench
 xbias vdd 0 iref vbn vcn vcp lift_bias
-xota vdd 0 inp inn out vbn vcn vcp 0 lift_ota
+xota vdd 0 inp inn out vbn vcn vcp lift_ota
 cload out 0 1p
 lservo out inn 1g
 cdrive drive inn 1

@@ -30,7 +30,7 @@ op
 echo "out_v = $&v(out)"
 
 echo "cell device ids gm vds vdss vth" > op.dat
-foreach device xm0 xm1a xm1b xm2a xm2b xm7 xm8 xm9 xm10 xms
+foreach device xm0 xm1a xm1b xm2a xm2b xm7 xm8 xm9 xm10
   let ids = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[ids]
   let gm = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[gm]
   let vds = @n.xdut.xcore.xota.{$device}.nsg13_lv_nmos[vds]

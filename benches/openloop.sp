@@ -12,7 +12,7 @@ rinp inp_source inp 1k
 iref vdd iref 2u
 riref vdd iref 10meg
 xbias vdd 0 iref vbn vcn vcp lift_bias
-xota vdd 0 inp inn out vbn vcn vcp 0 lift_ota
+xota vdd 0 inp inn out vbn vcn vcp lift_ota
 cload out 0 1p
 lservo out servo 1g
 vshift inn servo {0.6 - level}

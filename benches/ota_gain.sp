@@ -4,7 +4,6 @@
 
 * supply, reference and bias, reset switch open as in integration
 vdd vdd 0 {vdd}
-vrst rst 0 0
 vinp inp_source 0 {0.6 + 0}
 rinp inp_source inp 1k
 iref vdd iref 2u
@@ -13,7 +12,7 @@ xbias vdd 0 iref vbn vcn vcp lift_bias
 
 * The 1 GH inductor closes unity feedback at dc and holds OUT at INP. The
 * 1 F capacitor brings the ac drive onto INN above the servo's corner.
-xota vdd 0 inp inn out vbn vcn vcp rst lift_ota
+xota vdd 0 inp inn out vbn vcn vcp lift_ota
 cload out 0 1.5p
 lservo out inn 1g
 cdrive drive inn 1

@@ -2,7 +2,7 @@
 
 .subckt lift_integrator_core VDD VSS IREF VREF BL INN RST SMP OUT HOLD
 xbias VDD VSS IREF VBN VCN VCP lift_bias
-xota VDD VSS VREF INN OUT VBN VCN VCP RST lift_ota
+xota VDD VSS VREF INN OUT VBN VCN VCP lift_ota
 xfeedback BL OUT RST VDD VSS lift_feedback
 xsample VDD VSS OUT SMP HOLD lift_sample
 

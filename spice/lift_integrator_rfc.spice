@@ -2,7 +2,7 @@
 
 .subckt lift_integrator_rfc_core VDD VSS IREF VREF BL INN RST SMP OUT HOLD
 xbias VDD VSS IREF VBN VCN VCP lift_bias
-xota VDD VSS VREF INN OUT VBN VCN VCP RST lift_ota_rfc
+xota VDD VSS VREF INN OUT VBN VCN VCP lift_ota_rfc
 xfeedback BL OUT RST VDD VSS lift_feedback
 xsample VDD VSS OUT SMP HOLD lift_sample
 

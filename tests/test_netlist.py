@@ -281,4 +281,4 @@ def test_lift_ota_has_no_wire_loads():
     # its layout is drawn, and LVS compares devices only
     made = cell_netlist("lift_ota")
     assert [device.name for device in made.devices.values() if not device.model] == []
-    assert len(made.devices) == 18
+    assert len(made.devices) == 17

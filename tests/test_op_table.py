@@ -115,9 +115,3 @@ def test_missing_op_file_fails(case):
     with pytest.raises(op_table.TableError, match="no such file"):
         op_table.document(case, CORNERS)
 
-
-def test_switch_reads_off_and_is_not_flagged():
-    row = {"device": "MS", "margin_mv": None, "gm_id": None, "id_ua": 1e-12}
-    assert op_table.cell_text(row, "margin_mv") == "off"
-    assert op_table.cell_text(row, "gm_id") == "off"
-    assert op_table.role("lift_ota", "xms") == "reset switch"

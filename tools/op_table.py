@@ -34,9 +34,6 @@ OTA_ROLES = {
     "xm10": "mirror cascode",
 }
 
-# off at rest in integration, so no saturation margin applies
-SWITCHES = {"xms": "reset switch"}
-
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
@@ -158,8 +155,6 @@ def role(cell, device):
         return "bias"
     if device in OTA_ROLES:
         return OTA_ROLES[device]
-    if device in SWITCHES:
-        return SWITCHES[device]
     raise TableError(f"{device} of {cell} has no role, add it to the op table's roles")
 
 
@@ -187,8 +182,8 @@ def corner_rows(devices, points, where):
             "size": f"{width * 1e6:g}/{channel * 1e6:g}",
             "ng": fingers,
             "id_ua": point["ids"] * 1e6,
-            "gm_id": None if device in SWITCHES else point["gm"] / point["ids"],
-            "margin_mv": None if device in SWITCHES else saturation_margin(point) * 1e3,
+            "gm_id": point["gm"] / point["ids"],
+            "margin_mv": saturation_margin(point) * 1e3,
         })
     return rows
 
@@ -228,8 +223,6 @@ def corner_title(corner):
 
 def cell_text(row, key):
     value = row[key]
-    if value is None:
-        return "off"
     if key == "id_ua":
         return f"{value:#.3g}"
     if key == "gm_id":
@@ -254,10 +247,7 @@ def section(corner, rows):
     title = corner_title(corner)
     lines = ["", title, "-" * len(title), ""]
     lines += simple_table(rows)
-    short = [
-        row["device"] for row in rows
-        if row["margin_mv"] is not None and row["margin_mv"] < MARGIN_BUDGET * 1e3
-    ]
+    short = [row["device"] for row in rows if row["margin_mv"] < MARGIN_BUDGET * 1e3]
     lines.append("")
     if short:
         lines.append(f"Below 30 mV: {', '.join(short)}.")

@@ -12,7 +12,7 @@ T {reset switch, long channel,
 4.9 kOhm at slow_cold} 700 130 0 0 0.2 0.2 {}
 T {Cf 0.8 pF,
 top plate on INN} 1060 -70 0 0 0.2 0.2 {}
-T {0.26 pF load, holds
+T {0.4 pF load, holds
 the hold-open margin
 at fast} 1195 200 0 0 0.2 0.2 {}
 T {bottom plate
@@ -20,8 +20,12 @@ estimate} 1350 200 0 0 0.2 0.2 {}
 T {No device carries a quiescent current.} -140 340 0 0 0.25 0.25 {}
 T {estimated wire loads
 1 fF for each device terminal on the net, at least 2 fF} -40 470 0 0 0.25 0.25 {}
-N -160 -280 1480 -280 {}
-N -160 300 1480 300 {}
+T {reset load, 1.5 pF on OUT
+while RST is high, lowers
+the reset crossovers and
+keeps the reset offset} 1640 190 0 0 0.2 0.2 {}
+N -160 -280 1700 -280 {}
+N -160 300 1700 300 {}
 N 20 -150 20 -280 {}
 N 20 -120 20 -150 {}
 N 20 150 20 300 {}
@@ -56,7 +60,14 @@ N 260 570 260 550 {}
 N 260 630 260 660 {}
 N 390 570 390 550 {}
 N 390 630 390 660 {}
-N -40 660 390 660 {}
+N -40 660 520 660 {}
+N 1420 100 1500 100 {}
+N 1500 100 1700 100 {}
+N 1500 160 1500 180 {}
+N 1500 130 1580 130 {}
+N 1500 240 1500 300 {}
+N 520 570 520 550 {}
+N 520 630 520 660 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CF
 model=cap_cmim
 w=23.05e-6
@@ -98,8 +109,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1180 130 0 0 {name=CL
 model=cap_cmim
-w=13e-6
-l=13e-6
+w=16.3e-6
+l=16.3e-6
 m=1
 spiceprefix=X
 }
@@ -113,11 +124,11 @@ value=4f
 }
 C {devices/capa.sym} 130 600 0 0 {name=CW_OUT
 m=1
-value=3f
+value=4f
 }
 C {devices/capa.sym} 260 600 0 0 {name=CW_RST
 m=1
-value=3f
+value=4f
 }
 C {devices/capa.sym} 390 600 0 0 {name=CW_RSTB
 m=1
@@ -131,9 +142,32 @@ C {devices/lab_wire.sym} 110 0 0 0 {name=l1 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 430 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l3 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 830 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/opin.sym} 1420 100 0 0 {name=p2 lab=OUT}
+C {devices/opin.sym} 1700 100 0 0 {name=p2 lab=OUT}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l5 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 130 550 0 0 {name=l6 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 260 550 0 0 {name=l7 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 390 550 0 0 {name=l8 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} -40 660 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 130 0 0 {name=MC
+w=4u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1500 210 0 0 {name=CR
+model=cap_cmim
+w=31.6e-6
+l=31.6e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 130 0 0 {name=l10 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 1580 130 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1500 170 0 0 {name=l12 sig_type=std_logic lab=CR}
+C {devices/capa.sym} 520 600 0 0 {name=CW_CR
+m=1
+value=2f
+}
+C {devices/lab_pin.sym} 520 550 0 0 {name=l13 sig_type=std_logic lab=CR}

@@ -26,8 +26,6 @@ T {66 kOhm,
 matched to R1} -240 -340 0 0 0.2 0.2 {}
 T {66 kOhm,
 gm3A R near 6.5} 95 -340 0 0 0.2 0.2 {}
-T {shorts R1 and R2 in reset,
-halves Gm there} -250 -270 0 0 0.2 0.2 {}
 T {input half, 4 um2
 for offset, 2.9 uA} -640 0 0 0 0.2 0.2 {}
 T {input half, 4 um2
@@ -96,11 +94,6 @@ N 80 -390 80 -350 {}
 N 80 -350 0 -350 {}
 N 0 -350 0 -620 {}
 N -220 -620 220 -620 {}
-N 260 -300 0 -300 {}
-N 0 -300 0 -280 {}
-N 0 -220 0 -200 {}
-N 0 -200 -260 -200 {}
-N 0 -250 110 -250 {}
 N -920 -380 -800 -380 {}
 N -800 -380 -800 160 {}
 N -800 160 800 160 {}
@@ -110,7 +103,7 @@ N 0 10 0 -20 {}
 N 0 40 0 70 {}
 N 0 70 0 110 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 40 0 0 {name=M0
-w=9u
+w=10.4u
 l=2u
 ng=2
 m=1
@@ -201,14 +194,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -250 0 0 {name=MS
-w=1u
-l=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -460 0 1 {name=M5
 w=12u
 l=0.5u
@@ -226,8 +211,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -300 0 1 {name=M9
-w=8u
-l=1u
+w=12u
+l=1.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -242,8 +227,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M10
-w=8u
-l=1u
+w=12u
+l=1.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -274,8 +259,6 @@ C {devices/lab_wire.sym} 400 -500 0 0 {name=l12 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 150 -100 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 530 -100 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 0 -560 0 0 {name=l15 sig_type=std_logic lab=CM}
-C {devices/lab_pin.sym} 110 -250 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} -40 -250 0 0 {name=p9 lab=RST}
 C {devices/lab_wire.sym} -860 -380 0 0 {name=l17 sig_type=std_logic lab=NA}
 C {devices/opin.sym} 1160 -380 0 0 {name=p5 lab=OUT}
 C {devices/lab_wire.sym} 120 -20 0 0 {name=l18 sig_type=std_logic lab=tail}

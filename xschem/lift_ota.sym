@@ -35,8 +35,5 @@ T {VCN} -75 24 0 0 0.2 0.2 {}
 L 4 -100 50 -80 50 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=VCP dir=in sim_pinnumber=8}
 T {VCP} -75 44 0 0 0.2 0.2 {}
-L 4 -100 70 -80 70 {}
-B 5 -102.5 67.5 -97.5 72.5 {name=RST dir=in sim_pinnumber=9}
-T {RST} -75 64 0 0 0.2 0.2 {}
 T {@symname} -80 -120 0 0 0.25 0.25 {}
 T {@name} -80 95 0 0 0.25 0.25 {}

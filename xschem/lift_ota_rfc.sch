@@ -24,8 +24,6 @@ T {plain mirror input,
 as in lift_ota, 2.5 uA} -510 -650 0 0 0.2 0.2 {}
 T {plain mirror input,
 as in lift_ota, 2.5 uA} 370 -650 0 0 0.2 0.2 {}
-T {as in lift_ota, same
-load on DA and DB} -250 -270 0 0 0.2 0.2 {}
 T {as in lift_ota,
 2.9 uA} -640 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
@@ -93,11 +91,6 @@ N -180 -500 -260 -500 {}
 N 220 -620 180 -620 {}
 N 180 -620 180 -500 {}
 N 180 -500 260 -500 {}
-N 260 -300 0 -300 {}
-N 0 -300 0 -280 {}
-N 0 -220 0 -200 {}
-N 0 -200 -260 -200 {}
-N 0 -250 110 -250 {}
 N -920 -380 -800 -380 {}
 N -800 -380 -800 160 {}
 N -800 160 800 160 {}
@@ -118,8 +111,6 @@ N -680 530 -680 510 {}
 N -680 590 -680 620 {}
 N -550 530 -550 510 {}
 N -550 590 -550 620 {}
-N -420 530 -420 510 {}
-N -420 590 -420 620 {}
 N -290 530 -290 510 {}
 N -290 590 -290 620 {}
 N -160 530 -160 510 {}
@@ -138,7 +129,7 @@ N 620 530 620 510 {}
 N 620 590 620 620 {}
 N -1240 620 620 620 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 40 0 0 {name=M0
-w=9u
+w=10.4u
 l=2u
 ng=2
 m=1
@@ -209,14 +200,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -250 0 0 {name=MS
-w=1u
-l=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -460 0 1 {name=M5
 w=12u
 l=0.5u
@@ -234,8 +217,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -300 0 1 {name=M9
-w=8u
-l=1u
+w=12u
+l=1.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -250,8 +233,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M10
-w=8u
-l=1u
+w=12u
+l=1.5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -289,17 +272,13 @@ C {devices/capa.sym} -550 560 0 0 {name=CW_VCP
 m=1
 value=2f
 }
-C {devices/capa.sym} -420 560 0 0 {name=CW_RST
-m=1
-value=2f
-}
 C {devices/capa.sym} -290 560 0 0 {name=CW_tail
 m=1
 value=5f
 }
 C {devices/capa.sym} -160 560 0 0 {name=CW_DA
 m=1
-value=5f
+value=4f
 }
 C {devices/capa.sym} -30 560 0 0 {name=CW_FA
 m=1
@@ -307,7 +286,7 @@ value=3f
 }
 C {devices/capa.sym} 100 560 0 0 {name=CW_DB
 m=1
-value=5f
+value=4f
 }
 C {devices/capa.sym} 230 560 0 0 {name=CW_FB
 m=1
@@ -341,8 +320,6 @@ C {devices/lab_wire.sym} 920 -70 0 0 {name=l11 sig_type=std_logic lab=SD}
 C {devices/lab_wire.sym} 400 -500 0 0 {name=l12 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} 150 -100 0 0 {name=l13 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 530 -100 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 110 -250 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} -40 -250 0 0 {name=p9 lab=RST}
 C {devices/lab_wire.sym} -860 -380 0 0 {name=l16 sig_type=std_logic lab=NA}
 C {devices/opin.sym} 1160 -380 0 0 {name=p5 lab=OUT}
 C {devices/lab_wire.sym} 120 -20 0 0 {name=l17 sig_type=std_logic lab=tail}
@@ -362,7 +339,6 @@ C {devices/lab_pin.sym} -940 510 0 0 {name=l25 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -810 510 0 0 {name=l26 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} -680 510 0 0 {name=l27 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -550 510 0 0 {name=l28 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} -420 510 0 0 {name=l29 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} -290 510 0 0 {name=l30 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -160 510 0 0 {name=l31 sig_type=std_logic lab=DA}
 C {devices/lab_pin.sym} -30 510 0 0 {name=l32 sig_type=std_logic lab=FA}
