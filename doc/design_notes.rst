@@ -190,9 +190,15 @@ Reset margins at fast
 
 In reset the feedback factor is one, so the crossover is about twice that of
 integration, and with the hold open the margin was 43.7 degrees at fast. An
-NMOS (XMS, 1/1 um) now joins DA and DB while RST is high. The followers then
-act as plain mirrors and Gm halves. No current flows through it at rest, so
-the reset level is kept. The reset margins are now 79 degrees or more.
+NMOS across DA and DB (1/1 um, gate RST) first cured it by halving Gm in
+reset (79 degrees or more). On 40 mismatch samples it then spread the reset
+step from -12.1 to 17.0 mV and the held centre from -15.5 to 18.2 mV (4 and 5
+parts outside 10 mV, make mismatch), because the followers' mismatch reaches
+the input differently with DA and DB shorted, and that difference of offset
+between reset and integration lands on OUT. The switch is gone. A 1.5 pF MIM
+(CR) is now switched onto OUT by an NMOS (MC, 4/0.5 um) while RST is high,
+which lowers the reset crossovers without touching the OTA. Its channel
+charge goes to OUT, where the loop absorbs it, and not to INN.
 
 Hold-open margin at fast
 ------------------------
@@ -204,8 +210,10 @@ open fell to 32.6 degrees at fast. The DA pole (R1 with M3A's gate, about
 (8/0.2 um) instead of 0.35 um, M5 and M6 at 12/0.5 um, M9 and M10 at 8/1 um,
 and a MIM load on OUT in lift_feedback (39 to 47.6 degrees at fast in steps,
 with 0.17 pF). On the extracted core the margin fell to 43.4 degrees, because
-DA and DB carry about 15 fF of wiring, so the load is now 0.26 pF: 46.8 degrees
-at fast, with slew_up at slow down to 8.40 V/us.
+DA and DB carry about 15 fF of wiring, and the load went to 0.26 pF (46.8
+degrees, slew_up at slow 8.40 V/us). To reach 9.5 V/us at slow the tail then
+went to 10.4 um (32.8 uW at typ) and the load to 0.4 pF, and the mirror
+cascodes to 12/1.5 um, which keeps the gain at fast_hot above 58 dB.
 
 Offset with short followers
 ---------------------------

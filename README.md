@@ -115,10 +115,10 @@ project's list of figures not yet met and parts not yet built.
 | cell | contents | ports |
 |---|---|---|
 | lift_integrator | SPICE top with the four blocks and estimated route loads | VDD VSS IREF VREF BL RST SMP OUT HOLD |
-| lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input, a reset switch across R1 and R2 | VDD VSS INP INN OUT VBN VCN VCP RST |
+| lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input | VDD VSS INP INN OUT VBN VCN VCP |
 | lift_ota_rfc | the same OTA without LCMFB, the slew baseline | as lift_ota |
 | lift_bias | tail mirror and diode-referenced VCP and VCN from IREF | VDD VSS IREF VBN VCN VCP |
-| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, half-size dummy on INN and the inverter that drives it, 0.26 pF load on OUT | INN OUT RST VDD VSS |
+| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, half-size dummy on INN and the inverter that drives it, 0.4 pF load on OUT, 1.5 pF reset load switched onto OUT by RST | INN OUT RST VDD VSS |
 | lift_sample | transmission gate with half-size dummies, its inverter, 0.5 pF hold capacitor | VDD VSS IN SMP HOLD |
 | lift_integrator_rfc | SPICE top with lift_ota_rfc | as lift_integrator |
 
@@ -149,7 +149,7 @@ of each row. The slew-ratio rows therefore compare the extracted lift_ota with
 the baseline's schematic and its estimated wire loads. The tops in `spice/`
 are hand-written and add 5 to 10 fF on each top-level net.
 
-![lift_ota as drawn, with the input quad at the bottom, the followers M4B and M3B with R2, R1 and MS in the middle, and the output columns at the sides](doc/lift_ota_schematic.png)
+![lift_ota as drawn, with the input quad at the bottom, the followers M4B and M3B with R2 and R1 in the middle, and the output columns at the sides](doc/lift_ota_schematic.png)
 
 ## Layout
 
