@@ -6,14 +6,13 @@
 # The input devices are drawn as nf single-finger units each, so their nf is
 # even.
 set mos {
-    M0        {w 9   l 2    nf 2}
-    M1a/M2b   {w 3   l 1.35 nf 2}
-    M3B/M4B   {w 3.6 l 0.5  nf 2}
-    M3A/M4A   {w 8   l 0.2  nf 6}
-    MS        {w 1   l 1    nf 1}
-    M5/M6     {w 12  l 0.5  nf 3}
-    M9/M10    {w 8   l 1    nf 2}
-    M7/M8     {w 3   l 1.5  nf 1}
+    M0        {w 10.4 l 2    nf 2}
+    M1a/M2b   {w 3    l 1.35 nf 2}
+    M3B/M4B   {w 3.6  l 0.5  nf 2}
+    M3A/M4A   {w 8    l 0.2  nf 6}
+    M5/M6     {w 12   l 0.5  nf 3}
+    M9/M10    {w 12   l 1.5  nf 2}
+    M7/M8     {w 3    l 1.5  nf 1}
 }
 
 # R1 and R2, each cut into an even number of equal segments
@@ -257,7 +256,6 @@ lassign [size_of M0] w0 l0 nf0
 lassign [size_of M1a/M2b] wi li nfi
 lassign [size_of M3B/M4B] wb lb nfb
 lassign [size_of M3A/M4A] wa la nfa
-lassign [size_of MS] ws ls nfs
 lassign [size_of M5/M6] w5 l5 nf5
 lassign [size_of M9/M10] w9 l9 nf9
 lassign [size_of M7/M8] w7 l7 nf7
@@ -391,13 +389,7 @@ for {set i 0} {$i < $bars} {incr i} {
     getcell $bar_cell child 0 0 parent ${x}um ${y_r}um
     identify R$i
 }
-set y [expr {$above(2) + 0.6}]
-
-# reset switch on the centre line, DA on its left and DB on its right
-set d [outline $ws $ls $nfs]
-set y_s [expr {$y - [dict get $d below]}]
-place MS nmos $ws $ls $nfs 0 $y_s 1 1
-set y [expr {$y_s + [dict get $d above] + 1.2}]
+set y [expr {$above(2) + 1.2}]
 
 # folded cascodes
 set d [outline $w5 $l5 $nf5]
@@ -433,7 +425,7 @@ tap p $ring_x $ring_bottom [expr {$ring_x + $strip}] [expr {$ring_top + $strip}]
 tap p [expr {-$ring_x}] $vss_rail $ring_x [expr {$vss_rail + $strip}]
 
 # device straps
-foreach name {M0 M3A M3B M4A M4B M5 M6 M7 M8 M9 M10 MS} {
+foreach name {M0 M3A M3B M4A M4B M5 M6 M7 M8 M9 M10} {
     gate_strap $name
 }
 foreach name {M0 M3A M3B M4A M4B M5 M6 M9 M10} {
@@ -466,11 +458,7 @@ rect metal1 [lindex [span M5 0 $nf5 0.15] 0] [expr {$gate_2 - 0.08}] \
     [lindex [span M6 0 $nf5 0.15] 1] [expr {$gate_2 + 0.38}]
 
 # metal3 tracks
-set x_da [column MS 0]
-lassign [span M3B 0 [expr {$nfb - $nfb % 2}] 0.1] x1 x2
-if {$x_da < $x1 || $x_da > $x2} {
-    error "DA at the reset switch does not reach the drains of M3B"
-}
+set x_da [column M3B $nfb]
 set x_na [column M5 $k_na]
 set x_fa [column M5 [expr {$k_na + 1}]]
 if {$k_na + 1 > $nf5 - $nf5 % 2} {
@@ -500,7 +488,7 @@ foreach side {1 -1} {
     set folded [expr {$side > 0 ? "M5" : "M6"}]
     set mirror [expr {$side > 0 ? "M9" : "M10"}]
 
-    # follower drain: input bus, resistor, reset switch, follower drain
+    # follower drain: input bus, resistor, follower drain
     path metal3 $da $bus($drain) $da [even_y $follower]
     via $da $bus($drain) 2 3
     via $da [even_y $follower] 2 3
@@ -529,10 +517,6 @@ foreach {upper lower} {M9 M7 M10 M8} {
     path metal2 $best [odd_y $upper] $best [even_y $lower]
     even_strap $lower $best
 }
-
-# reset switch: DA drops onto the drain via, DB needs its own via1
-via $x_da [even_y MS] 2 3
-via [expr {-$x_da}] [even_y MS] 1 3
 
 # the cross-coupled gates DA to M3A and DB to M4A, on metal4
 via $x_da $y_b 3 4
@@ -655,7 +639,6 @@ label_port OUT metal3 [expr {-$x_na}] [expr {([even_y M10] + [odd_y M6]) / 2.0}]
 label_port VBN metal1 0 [gate_y M0]
 label_port VCN metal1 0 [gate_y M9]
 label_port VCP metal1 0 [expr {$gate_2 + 0.15}]
-label_port RST metal1 0 [gate_y MS]
 
 select top cell
 puts "lift_ota: [box width] x [box height] um"
