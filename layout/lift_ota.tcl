@@ -28,6 +28,7 @@ set cut 0.2
 set track 0.6
 set strip 0.5
 set resistor_pitch 1.0
+set bus_pitch 1.0
 
 proc snap {value} {
     return [expr {round($value / $::grid) * $::grid}]
@@ -264,8 +265,8 @@ if {$nfi % 2} {
     error "the input devices need an even number of units"
 }
 set segments [dict get $resistor segments]
-if {$segments % 2} {
-    error "R1 and R2 need an even number of segments"
+if {$segments % 4 != 2} {
+    error "R1 and R2 need an even number of segments whose half is odd"
 }
 set segment_length [expr {double([dict get $resistor l]) / $segments}]
 
@@ -279,10 +280,13 @@ foreach {key w l nf} [list b $wb $lb $nfb a $wa $la $nfa 5 $w5 $l5 $nf5 \
     set pitch($key) [dict get [outline $w $l $nf] pitch]
 }
 
-# The branch from the output device down to the mirror is stacked in one
-# column, so FA, NA and SC drop straight down. M5 sits under the outer drain
-# of M4A, the first drain of M9 under NA, and the drain of M7 under the
-# source of M9.
+# Each follower sits beside the output device that its drain drives, M3B
+# and M3A on the left and M4B and M4A on the right, so DA and DB stay on
+# their own side. Each output branch is stacked in one column, so FB, OUT
+# and SD drop straight down on the left and FA, NA and SC on the right. The
+# cascode sits under the outer drain of the output device, the first drain
+# of the mirror cascode under its drain, and the drain of the mirror under
+# the source of its cascode.
 set x_b [expr {-$half_gap - $width(b) / 2.0}]
 set x_a [expr {-$half_gap - $width(b) - $pair_gap - $width(a) / 2.0}]
 set x_5 [expr {$x_a - $nfa / 2.0 * $pitch(a)}]
@@ -293,13 +297,14 @@ if {$k_na % 2 == 0} {
 set x_9 [expr {$x_5 + ($k_na - $nf5 / 2.0) * $pitch(5) + $nf9 / 2.0 * $pitch(9)}]
 set x_7 [expr {$x_9 + (1 - $nf9 / 2.0) * $pitch(9) + $nf7 / 2.0 * $pitch(7)}]
 
-# input row: the four devices in mirrored order between two dummies
+# input row: the four devices in mirrored order between two dummies, with
+# M1a and M2a innermost to keep DA and DB short
 set order {}
 for {set i 0} {$i < $nfi} {incr i} {
     if {$i % 2} {
-        lappend order M2b M1b M2a M1a
-    } else {
         lappend order M1a M2a M1b M2b
+    } else {
+        lappend order M2b M1b M2a M1a
     }
 }
 set order [concat dummy $order dummy]
@@ -316,7 +321,7 @@ set bar_kind [concat dummy $bar_kind dummy]
 
 set p_half [expr {max(-$x_5 + $width(5) / 2.0, -$x_a + $width(a) / 2.0)}]
 set n_half [expr {max(-$x_9 + $width(9) / 2.0, -$x_7 + $width(7) / 2.0)}]
-set vss_x [expr {max($units * $unit_pitch, $bars * $resistor_pitch) / 2.0 + 0.6}]
+set vss_x [expr {max($units * $unit_pitch, ($bars + 1) * $resistor_pitch) / 2.0 + 0.6}]
 set inner [expr {max($n_half + 0.5, $vss_x + 0.6, $p_half + 1.5)}]
 set ring_x [expr {$inner + 0.8}]
 
@@ -328,15 +333,15 @@ set y [expr {$y + $strip + 0.6}]
 # mirror
 set d [outline $w7 $l7 $nf7]
 set y_7 [expr {$y - [dict get $d below]}]
-place M7 nmos $w7 $l7 $nf7 $x_7 $y_7 1 1
-place M8 nmos $w7 $l7 $nf7 [expr {-$x_7}] $y_7 -1 1
+place M8 nmos $w7 $l7 $nf7 $x_7 $y_7 1 1
+place M7 nmos $w7 $l7 $nf7 [expr {-$x_7}] $y_7 -1 1
 set y [expr {$y_7 + [dict get $d above] + 0.8}]
 
 # mirror cascodes
 set d [outline $w9 $l9 $nf9]
 set y_9 [expr {$y - [dict get $d below]}]
-place M9 nmos $w9 $l9 $nf9 $x_9 $y_9 1 1
-place M10 nmos $w9 $l9 $nf9 [expr {-$x_9}] $y_9 -1 1
+place M10 nmos $w9 $l9 $nf9 $x_9 $y_9 1 1
+place M9 nmos $w9 $l9 $nf9 [expr {-$x_9}] $y_9 -1 1
 set y [expr {$y_9 + [dict get $d above] + 0.6}]
 
 set vss_rail $y
@@ -346,15 +351,40 @@ set y [expr {$y + $strip + 0.4}]
 set d [outline $w0 $l0 $nf0]
 set y_0 [expr {$y - [dict get $d below]}]
 place M0 nmos $w0 $l0 $nf0 0 $y_0 1 1
-set y [expr {$y_0 + [dict get $d above] + 0.5 + $wire / 2.0}]
+set y [expr {$y_0 + [dict get $d above] + 0.9}]
 
-# drain buses under the input row, then the row itself
-foreach net {FB FA DB DA} {
-    set bus($net) $y
+# resistor bars with their wiring levels below and above. The array sits
+# half a pitch right of the centre line, which puts the DA and DB ends at
+# equal distances from it.
+foreach level {4 3 2 1} {
+    set below($level) $y
     set y [expr {$y + $track}]
 }
+set head 0.385
+set y_r [expr {$y - $track + 0.35 + $head + $segment_length / 2.0}]
+set above(1) [expr {$y_r + $segment_length / 2.0 + $head + 0.35}]
+foreach level {2 3 4} {
+    set above($level) [expr {$above([expr {$level - 1}]) + $track}]
+}
+set bar_cell [magic::gencell_makecell sg13g2::rppd w [dict get $resistor w] \
+    l $segment_length bar 0 guard 0 vias 0 doports 0]
+for {set i 0} {$i < $bars} {incr i} {
+    set x [expr {($i - ($bars - 1) / 2.0 + 0.5) * $resistor_pitch}]
+    lappend bar_x $x
+    box values 0 0 0 0
+    getcell $bar_cell child 0 0 parent ${x}um ${y_r}um
+    identify R$i
+}
+
+# Drain buses over the resistors, then the input row. The buses are spread
+# and ordered so that DA and DB, and FA and FB, see like neighbours.
+set y $above(4)
+foreach net {DA FB FA DB} {
+    set y [expr {$y + $bus_pitch}]
+    set bus($net) $y
+}
 set d [outline $wi $li 1]
-set y_i [expr {$y + 0.6 - $track - [dict get $d bottom]}]
+set y_i [expr {$y + 0.6 - [dict get $d bottom]}]
 for {set u 0} {$u < $units} {incr u} {
     set x [expr {($u - ($units - 1) / 2.0) * $unit_pitch}]
     set name [lindex $order $u]
@@ -369,41 +399,21 @@ for {set u 0} {$u < $units} {incr u} {
 set y [expr {$y_i + [dict get $d above] + 0.5 + $wire / 2.0}]
 set bus(INP) $y
 set bus(INN) [expr {$y + $track}]
-
-# resistor bars with their wiring levels below and above
 set y [expr {$bus(INN) + 0.9}]
-foreach level {4 3 2 1} {
-    set below($level) $y
-    set y [expr {$y + $track}]
-}
-set head 0.385
-set y_r [expr {$y - $track + 0.35 + $head + $segment_length / 2.0}]
-set above(1) [expr {$y_r + $segment_length / 2.0 + $head + 0.35}]
-set above(2) [expr {$above(1) + $track}]
-set bar_cell [magic::gencell_makecell sg13g2::rppd w [dict get $resistor w] \
-    l $segment_length bar 0 guard 0 vias 0 doports 0]
-for {set i 0} {$i < $bars} {incr i} {
-    set x [expr {($i - ($bars - 1) / 2.0) * $resistor_pitch}]
-    lappend bar_x $x
-    box values 0 0 0 0
-    getcell $bar_cell child 0 0 parent ${x}um ${y_r}um
-    identify R$i
-}
-set y [expr {$above(2) + 1.2}]
 
 # folded cascodes
 set d [outline $w5 $l5 $nf5]
 set gate_2 [expr {$y + [dict get $d gate] - [dict get $d below]}]
 set y_p [expr {$gate_2 - [dict get $d gate]}]
-place M5 pmos $w5 $l5 $nf5 $x_5 $y_p 1 1
-place M6 pmos $w5 $l5 $nf5 [expr {-$x_5}] $y_p -1 1
+place M6 pmos $w5 $l5 $nf5 $x_5 $y_p 1 1
+place M5 pmos $w5 $l5 $nf5 [expr {-$x_5}] $y_p -1 1
 set p_diffusion [expr {$y_p + [dict get $d bottom]}]
 set y [expr {$gate_2 + 0.38 + 1.0}]
 
 # followers and outputs, upside down so that their sources face VDD
 set gate_1 [expr {$y + 0.38}]
 set p_top $gate_1
-foreach {name mirror w l nf x} [list M4A M3A $wa $la $nfa $x_a M3B M4B $wb $lb $nfb $x_b] {
+foreach {name mirror w l nf x} [list M3A M4A $wa $la $nfa $x_a M3B M4B $wb $lb $nfb $x_b] {
     set d [outline $w $l $nf]
     set y_p [expr {$gate_1 + [dict get $d gate]}]
     place $name pmos $w $l $nf $x $y_p 1 -1
@@ -449,24 +459,18 @@ lassign [odd_span M0] x1 x2
 rect metal1 $x1 [edge M0 below] $x2 [expr {$vss_rail + $strip - 0.1}]
 
 # gate lines
-foreach {left right} {M7 M8 M9 M10 M3B M4B} {
+foreach {left right} {M8 M7 M10 M9 M3B M4B} {
     set xl [lindex [span $left 0 [dict get $device($left) nf] 0] 1]
     set xr [lindex [span $right 0 [dict get $device($right) nf] 0] 0]
     rect metal1 $xl [expr {[gate_y $left] - 0.15}] $xr [expr {[gate_y $left] + 0.15}]
 }
-rect metal1 [lindex [span M5 0 $nf5 0.15] 0] [expr {$gate_2 - 0.08}] \
-    [lindex [span M6 0 $nf5 0.15] 1] [expr {$gate_2 + 0.38}]
+rect metal1 [lindex [span M6 0 $nf5 0.15] 0] [expr {$gate_2 - 0.08}] \
+    [lindex [span M5 0 $nf5 0.15] 1] [expr {$gate_2 + 0.38}]
 
-# metal3 tracks
-set x_da [column M3B $nfb]
-set x_na [column M5 $k_na]
-set x_fa [column M5 [expr {$k_na + 1}]]
-if {$k_na + 1 > $nf5 - $nf5 % 2} {
-    error "no drain column of M5 beside NA for FA"
-}
-set x_gate [dict get $device(M4A) x]
-set y_a [gate_y M4A]
-set y_b [expr {$y_a - 0.7}]
+# metal3 tracks, given for the left side
+set x_da [column M3B 0]
+set x_na [column M6 $k_na]
+set x_fa [nearest M3A 0 [expr {-2 * $unit_pitch}]]
 
 # follower and output drains down to the cascode sources
 foreach {upper lower} {M4A M5 M3A M6} {
@@ -483,20 +487,28 @@ foreach side {1 -1} {
     set na [expr {$side * $x_na}]
     set fa [expr {$side * $x_fa}]
     set drain [expr {$side > 0 ? "DA" : "DB"}]
-    set fold [expr {$side > 0 ? "FA" : "FB"}]
+    set fold [expr {$side > 0 ? "FB" : "FA"}]
     set follower [expr {$side > 0 ? "M3B" : "M4B"}]
-    set folded [expr {$side > 0 ? "M5" : "M6"}]
-    set mirror [expr {$side > 0 ? "M9" : "M10"}]
+    set driven [expr {$side > 0 ? "M3A" : "M4A"}]
+    set folded [expr {$side > 0 ? "M6" : "M5"}]
+    set mirror [expr {$side > 0 ? "M10" : "M9"}]
 
-    # follower drain: input bus, resistor, follower drain
-    path metal3 $da $bus($drain) $da [even_y $follower]
+    # follower drain: resistor end, input bus, follower drain
+    path metal3 $da $above(4) $da [even_y $follower]
+    via $da $above(4) 2 3
     via $da $bus($drain) 2 3
     via $da [even_y $follower] 2 3
 
-    # folding node: input bus to the folded cascode source
-    path metal3 $fa $bus($fold) $fa [even_y $folded]
+    # the same net on to the gate of the output device beside it
+    set x [column $driven $nfa]
+    via $x [gate_y $driven] 1 3
+    path metal3 $x [gate_y $driven] $da [gate_y $driven]
+
+    # folding node: input bus to the drain of the output device, clear of
+    # the cascode drain track
+    path metal3 $fa $bus($fold) $fa [even_y $driven]
     via $fa $bus($fold) 2 3
-    via $fa [even_y $folded] 2 3
+    via $fa [even_y $driven] 2 3
 
     # folded cascode drain to the mirror
     path metal3 $na [odd_y $folded] $na [even_y $mirror]
@@ -505,8 +517,8 @@ foreach side {1 -1} {
 }
 
 # NA down to the mirror gates, whose line runs as far on the OUT side
-path metal3 $x_na [even_y M9] $x_na [gate_y M7]
-via $x_na [gate_y M7] 1 3
+path metal3 [expr {-$x_na}] [even_y M9] [expr {-$x_na}] [gate_y M7]
+via [expr {-$x_na}] [gate_y M7] 1 3
 rect metal1 [expr {$x_na - 0.15}] [expr {[gate_y M7] - 0.15}] \
     [expr {-$x_na + 0.15}] [expr {[gate_y M7] + 0.15}]
 
@@ -518,36 +530,29 @@ foreach {upper lower} {M9 M7 M10 M8} {
     even_strap $lower $best
 }
 
-# the cross-coupled gates DA to M3A and DB to M4A, on metal4
-via $x_da $y_b 3 4
-path metal4 $x_da $y_b [expr {-$x_gate}] $y_b
-via [expr {-$x_gate}] $y_b 3 4
-path metal3 [expr {-$x_gate}] $y_b [expr {-$x_gate}] $y_a
-via [expr {-$x_gate}] $y_a 1 3
-via [expr {-$x_da}] $y_a 3 4
-path metal4 [expr {-$x_da}] $y_a $x_gate $y_a
-via $x_gate $y_a 1 4
-
-# tail
-path metal3 0 [even_y M0] 0 [even_y [lindex $input_units 1]]
-via 0 [even_y M0] 2 3
-via 0 [even_y [lindex $input_units 1]] 2 3
-
 # input row
 set first [lindex $input_units 1]
 set last [lindex $input_units end-1]
 set y_mid [even_y $first]
 rect metal2 [expr {min([column $first 0], [column $last 0]) - 0.1}] [expr {$y_mid - 0.15}] \
     [expr {max([column $first 0], [column $last 0]) + 0.1}] [expr {$y_mid + 0.15}]
+
+# The tail rises on metal5 along the centre line, over CM, and lands on the
+# source strap on both sides of it.
+set y_tail [expr {$y_mid - 0.6}]
+via 0 [even_y M0] 2 5
+path metal5 0 [even_y M0] 0 $y_tail
+foreach x [list [expr {-$unit_pitch / 2.0}] [expr {$unit_pitch / 2.0}]] {
+    path metal5 0 $y_tail $x $y_tail $x $y_mid
+    via $x $y_mid 2 5
+}
+
 set reach(INP) {}
 set reach(INN) {}
-foreach net {DA DB FA FB} {
-    set reach($net) {}
-}
 lappend reach(DA) $x_da
 lappend reach(DB) [expr {-$x_da}]
-lappend reach(FA) $x_fa
-lappend reach(FB) [expr {-$x_fa}]
+lappend reach(FB) $x_fa
+lappend reach(FA) [expr {-$x_fa}]
 foreach name $input_units {
     set d $device($name)
     set x [dict get $d x]
@@ -569,13 +574,26 @@ foreach name $input_units {
     via $x $bus($gate) 1 2
     lappend reach($gate) $x
 }
-foreach net {DA DB FA FB INP INN} {
+
+# The buses of each pair reach as far on both sides, each to the mirror
+# image of the other's ends, so that the two halves are loaded alike.
+foreach {left right} {DA DB FB FA} {
+    set xs [concat $reach($left) [lmap x $reach($right) {expr {-$x}}]]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    path metal2 $x1 $bus($left) $x2 $bus($left)
+    path metal2 [expr {-$x2}] $bus($right) [expr {-$x1}] $bus($right)
+}
+foreach net {INP INN} {
     set xs [lsort -real $reach($net)]
     path metal2 [lindex $xs 0] $bus($net) [lindex $xs end] $bus($net)
 }
 
-# resistor heads; the segments of each resistor run in series, turning
-# at alternate ends, R1 (A) joined on level 1 and R2 (B) on level 2
+# Resistor heads. Each resistor starts at its innermost segment on its own
+# side (R1 on the left, R2 on the right), runs outwards, crosses under the
+# array to the far end and comes back inwards, so that DA, DB and both CM
+# ends lie at the centre on top. R1 (A) is joined on the odd levels, R2 (B)
+# on the even ones, and the long crossings below take levels 3 and 4.
 proc head_y {end} {
     return [expr {$::y_r + $end * ($::segment_length / 2.0 + 0.24)}]
 }
@@ -585,40 +603,48 @@ proc bar_wire {i end to} {
     path metal1 $x [head_y $end] $x $level
     via $x $level 1 2
 }
-foreach kind {A B} level {1 2} {
-    set chain {}
+foreach kind {A B} side {-1 1} level {1 2} {
+    set own {}
+    set other {}
     for {set i 0} {$i < $bars} {incr i} {
-        if {[lindex $bar_kind $i] eq $kind} {
-            lappend chain $i
+        if {[lindex $bar_kind $i] ne $kind} continue
+        if {[lindex $bar_x $i] * $side > 0} {
+            lappend own $i
+        } else {
+            lappend other $i
         }
+    }
+    if {$side < 0} {
+        set chain [concat [lreverse $own] $other]
+    } else {
+        set chain [concat $own [lreverse $other]]
     }
     set terminal($kind) [list [lindex $chain 0] [lindex $chain end]]
     for {set m 0} {$m < [llength $chain] - 1} {incr m} {
-        set end [expr {$m % 2 ? -1 : 1}]
+        set end [expr {$m % 2 ? 1 : -1}]
+        set to [expr {$m == [llength $own] - 1 ? $level + 2 : $level}]
         set i [lindex $chain $m]
         set j [lindex $chain [expr {$m + 1}]]
-        bar_wire $i $end $level
-        bar_wire $j $end $level
-        set y [expr {$end > 0 ? $above($level) : $below($level)}]
+        bar_wire $i $end $to
+        bar_wire $j $end $to
+        set y [expr {$end > 0 ? $above($to) : $below($to)}]
         path metal2 [lindex $bar_x $i] $y [lindex $bar_x $j] $y
     }
 }
 
-# R1 from DA to CM, R2 from CM to DB
+# R1 from DA to CM, R2 from DB to CM
 lassign $terminal(A) da_bar cm_bar_a
-lassign $terminal(B) cm_bar_b db_bar
-bar_wire $da_bar -1 4
-path metal2 [lindex $bar_x $da_bar] $below(4) $x_da $below(4)
-via $x_da $below(4) 2 3
-bar_wire $db_bar -1 4
-path metal2 [lindex $bar_x $db_bar] $below(4) [expr {-$x_da}] $below(4)
-via [expr {-$x_da}] $below(4) 2 3
-bar_wire $cm_bar_a -1 3
-bar_wire $cm_bar_b -1 3
-path metal2 [lindex $bar_x $cm_bar_b] $below(3) [lindex $bar_x $cm_bar_a] $below(3)
-via 0 $below(3) 2 3
-path metal3 0 $below(3) 0 $y_a
-via 0 $y_a 1 3
+lassign $terminal(B) db_bar cm_bar_b
+foreach i [list $da_bar $db_bar] x [list $x_da [expr {-$x_da}]] {
+    bar_wire $i 1 4
+    path metal2 [lindex $bar_x $i] $above(4) $x $above(4)
+}
+bar_wire $cm_bar_a 1 3
+bar_wire $cm_bar_b 1 3
+path metal2 [lindex $bar_x $cm_bar_b] $above(3) [lindex $bar_x $cm_bar_a] $above(3)
+via 0 $above(3) 2 3
+path metal3 0 $above(3) 0 [gate_y M3B]
+via 0 [gate_y M3B] 1 3
 
 # dummy bars and the VSS lines that also take the input dummies
 foreach i [list 0 [expr {$bars - 1}]] {
@@ -627,7 +653,7 @@ foreach i [list 0 [expr {$bars - 1}]] {
     foreach end {1 -1} {
         path metal1 $x [head_y $end] $outside [head_y $end]
     }
-    path metal1 $outside [head_y 1] $outside [expr {$vss_rail + 0.25}]
+    path metal1 $outside [gate_y D1] $outside [expr {$vss_rail + 0.25}]
 }
 
 # ports
@@ -635,7 +661,7 @@ label_port VDD metal1 [column M3B 1] [expr {([edge M3B below] + $vdd_rail) / 2.0
 label_port VSS metal1 [column M7 1] [expr {([edge M7 below] + $ring_bottom + $strip) / 2.0}]
 label_port INP metal2 0 $bus(INP)
 label_port INN metal2 0 $bus(INN)
-label_port OUT metal3 [expr {-$x_na}] [expr {([even_y M10] + [odd_y M6]) / 2.0}]
+label_port OUT metal3 $x_na [expr {([even_y M10] + [odd_y M6]) / 2.0}]
 label_port VBN metal1 0 [gate_y M0]
 label_port VCN metal1 0 [gate_y M9]
 label_port VCP metal1 0 [expr {$gate_2 + 0.15}]
