@@ -203,7 +203,9 @@ proc gate_strap {name} {
         $x2 [level $name [dict get $d above]]
 }
 
-# metal2 over the even columns, stretched to a wire landing at x = reach
+# A metal2 bar across the even columns at mid-height, stretched to a wire
+# landing at x = reach. The generator already runs metal2 down each even
+# column, and a bar keeps the overlap with the odd columns small.
 proc even_strap {name {reach ""}} {
     set d $::device($name)
     set nf [dict get $d nf]
@@ -212,8 +214,8 @@ proc even_strap {name {reach ""}} {
         set x1 [expr {min($x1, $reach - 0.15)}]
         set x2 [expr {max($x2, $reach + 0.15)}]
     }
-    rect metal2 $x1 [level $name [expr {[dict get $d bottom] + 0.03}]] \
-        $x2 [level $name [expr {[dict get $d top] - 0.03}]]
+    set y [even_y $name]
+    rect metal2 $x1 [expr {$y - $::wire / 2.0}] $x2 [expr {$y + $::wire / 2.0}]
 }
 
 proc odd_span {name} {
@@ -472,14 +474,14 @@ set x_da [column M3B 0]
 set x_na [column M6 $k_na]
 set x_fa [nearest M3A 0 [expr {-2 * $unit_pitch}]]
 
-# follower and output drains down to the cascode sources
+# Output drains down to the cascode sources. The drop turns onto the
+# nearest source column between the rows, since a wire landing beside a
+# column leaves a metal2 notch.
 foreach {upper lower} {M4A M5 M3A M6} {
     set x [nearest $upper 0 [dict get $device($lower) x]]
-    lassign [span $lower 0 [dict get $device($lower) nf] 0] x1 x2
-    if {$x < $x1 || $x > $x2} {
-        error "$upper drain cannot reach $lower"
-    }
-    path metal2 $x [even_y $upper] $x [even_y $lower]
+    set x_low [nearest $lower 0 $x]
+    set y_turn [expr {$gate_2 + 0.88}]
+    path metal2 $x [even_y $upper] $x $y_turn $x_low $y_turn $x_low [even_y $lower]
 }
 
 foreach side {1 -1} {
