@@ -101,8 +101,9 @@ proc label_port {name layer x y} {
 # The generator draws the fingers centred on the origin with the gate
 # contacted on top only, which shifts the diffusion down by 0.095 um. Even
 # columns (both ends included) carry via1 and a metal2 pad, odd columns
-# metal1 alone. Three straps are added: metal1 over the gate contacts, metal2
-# over the even columns and a metal1 bar below that the odd columns reach.
+# metal1 alone. Three straps are added: metal1 over the gate contacts, a
+# metal2 bar across the even columns and a metal1 bar below that the odd
+# columns reach.
 
 set diffusion_shift 0.095
 set gate_contact 0.22
