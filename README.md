@@ -161,13 +161,33 @@ size table at the top of the script, so a size change is an edit of that table
 and of the schematic source that LVS compares with it.
 
 The input devices are split into single-finger units in common-centroid order
-with a dummy at each end. R1 and R2 are interdigitated rppd segments (ABBA)
-with a dummy segment at each end. The matched pairs are mirrored about the
-centre line, and a ptap ring with a VSS rail across the middle surrounds the
-whole. The reset switch MS sits on the centre line between the resistors and
-the PMOS well, with DA on its left and DB on its right. Each output branch
-(M4A, M5, M9 and M7, and its mirror image) is stacked in one column, so FA,
-NA and SC drop straight down. The cell is 29.3 x 58.1 um.
+with a dummy at each end, M1a and M2a innermost. R1 and R2 are interdigitated
+rppd segments (ABBA) with a dummy segment at each end. The matched pairs are
+mirrored about the centre line, and a ptap ring with a VSS rail across the
+middle surrounds the whole. The cell is 29.3 x 60.5 um.
+
+The floor plan keeps DA and DB short, because their capacitance with R1 sets
+the follower pole and with it the tightest phase margin of the integrator.
+The input row sits just below the PMOS well, with R1 and R2 below it. Each
+resistor starts at its innermost segment and crosses once under the array, so
+the DA, DB and CM ends all lie at the top centre beside the drain buses. Each
+follower sits beside the output device that its drain drives (M3B beside M3A,
+M4B beside M4A), so DA and DB each rise on one metal3 track of 16 um on their
+own side. The drain buses are 1 um apart and ordered so that DA and DB, and
+FA and FB, see like neighbours. Each output branch (M3A, M6, M10 and M8 on
+the left, M4A, M5, M9 and M7 on the right) is stacked in one column, so its
+drain, cascode and mirror nets drop straight down.
+
+The wiring capacitance of each inner net is the sum of every capacitor on it,
+ground and coupling, in the netlist that `signoff extract` writes.
+
+| net | wiring (fF) |
+|---|---|
+| DA | 6.5 |
+| DB | 6.5 |
+| FA | 8.2 |
+| FB | 8.5 |
+| OUT | 6.9 |
 
 A finger must be a multiple of 10 nm, so M3A and M4A are drawn as six
 1.33 um fingers, 7.98 um in all against the schematic's 8 um. LVS accepts this
@@ -175,10 +195,10 @@ within its 1% size tolerance, and the script refuses any width that it would
 have to draw more than 0.5% off.
 
 `signoff run signoff/lift_ota.toml` checks DRC, LVS and the open-loop gain of
-the extracted netlist at every corner (bench `ota_gain`, RST held low), and
+the extracted netlist at every corner (bench `ota_gain`), and
 `make layout-png` draws the picture below from the built GDS.
 
-![lift_ota layout: follower inputs and outputs at the top, the folded cascodes, the reset switch, R1 and R2, the input row, the tail, the NMOS mirror at the bottom](doc/lift_ota_layout.png)
+![lift_ota layout: followers and outputs at the top, the folded cascodes, the input row, R1 and R2, the tail, the NMOS mirror at the bottom](doc/lift_ota_layout.png)
 
 ## Timing
 
