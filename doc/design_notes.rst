@@ -210,10 +210,12 @@ open fell to 32.6 degrees at fast. The DA pole (R1 with M3A's gate, about
 (8/0.2 um) instead of 0.35 um, M5 and M6 at 12/0.5 um, M9 and M10 at 8/1 um,
 and a MIM load on OUT in lift_feedback (39 to 47.6 degrees at fast in steps,
 with 0.17 pF). On the extracted core the margin fell to 43.4 degrees, because
-DA and DB carry about 15 fF of wiring, and the load went to 0.26 pF (46.8
+DA and DB then carried about 15 fF of wiring, and the load went to 0.26 pF (46.8
 degrees, slew_up at slow 8.40 V/us). To reach 9.5 V/us at slow the tail then
-went to 10.4 um (32.8 uW at typ) and the load to 0.4 pF, and the mirror
-cascodes to 12/1.5 um, which keeps the gain at fast_hot above 58 dB.
+went to 10.4 um (32.8 uW at typ) and the mirror
+cascodes to 12/1.5 um, which keeps the gain at fast_hot above 58 dB. With
+the layout redrawn for short DA and DB tracks (6.5 fF instead of 15 fF), the
+load is 0.32 pF: 47.0 degrees at fast and 9.51 V/us at slow.
 
 Offset with short followers
 ---------------------------

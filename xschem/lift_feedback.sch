@@ -12,7 +12,7 @@ T {reset switch, long channel,
 4.9 kOhm at slow_cold} 700 130 0 0 0.2 0.2 {}
 T {Cf 0.8 pF,
 top plate on INN} 1060 -70 0 0 0.2 0.2 {}
-T {0.4 pF load, holds
+T {0.32 pF load, holds
 the hold-open margin
 at fast} 1195 200 0 0 0.2 0.2 {}
 T {bottom plate
@@ -109,8 +109,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 1180 130 0 0 {name=CL
 model=cap_cmim
-w=16.3e-6
-l=16.3e-6
+w=14.6e-6
+l=14.6e-6
 m=1
 spiceprefix=X
 }

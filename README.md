@@ -118,7 +118,7 @@ project's list of figures not yet met and parts not yet built.
 | lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input | VDD VSS INP INN OUT VBN VCN VCP |
 | lift_ota_rfc | the same OTA without LCMFB, the slew baseline | as lift_ota |
 | lift_bias | tail mirror and diode-referenced VCP and VCN from IREF | VDD VSS IREF VBN VCN VCP |
-| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, half-size dummy on INN and the inverter that drives it, 0.4 pF load on OUT, 1.5 pF reset load switched onto OUT by RST | INN OUT RST VDD VSS |
+| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, half-size dummy on INN and the inverter that drives it, 0.32 pF load on OUT, 1.5 pF reset load switched onto OUT by RST | INN OUT RST VDD VSS |
 | lift_sample | transmission gate with half-size dummies, its inverter, 0.5 pF hold capacitor | VDD VSS IN SMP HOLD |
 | lift_integrator_rfc | SPICE top with lift_ota_rfc | as lift_integrator |
 
