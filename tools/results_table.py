@@ -4,6 +4,7 @@ run (build/signoff/liftslew/spec/values.csv) and the rows' limits."""
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -20,6 +21,28 @@ def rows_of(config):
     for name in [data["include"]] if "include" in data else []:
         rows += rows_of(ROOT / name)
     return rows + data.get("spec", [])
+
+
+def benches_of(config):
+    data = tomllib.loads(config.read_text())
+    benches = {}
+    for name in [data["include"]] if "include" in data else []:
+        benches.update(benches_of(ROOT / name))
+    for bench in data.get("bench", []):
+        benches[bench["name"]] = bench.get("deck")
+    return benches
+
+
+def view_of(row, benches):
+    # signoff marks a run schematic while any cell in it is, so the view is
+    # read from whether the deck holds the drawn core
+    deck = benches.get(row["figure"].split(".")[0])
+    if deck is None:
+        return ""
+    text = (ROOT / deck).read_text()
+    if re.search(r"\blift_ota\b|lift_integrator", text):
+        return "lift_ota extracted, rest schematic"
+    return "schematic"
 
 
 def limit_text(row):
@@ -67,6 +90,7 @@ def main(argv=None):
         "| row | limit | unit | view | " + " | ".join(CORNERS) + " |",
         "|---|---|---|---|" + "---|" * len(CORNERS),
     ]
+    benches = benches_of(args.config)
     for row in rows_of(args.config):
         cells = []
         for corner in CORNERS:
@@ -88,7 +112,7 @@ def main(argv=None):
         if not any(cells):
             cells[0] = "not measured"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        view = ", ".join(sorted(views.get(row["name"], ())))
+        view = view_of(row, benches) if row["name"] in views else ""
         lines.append(
             f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {view} | " + " | ".join(cells) + " |"
         )
