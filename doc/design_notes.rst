@@ -182,8 +182,8 @@ margins at fast to 43.3 and 39.6 degrees. The class-AB peak, not Gm, set the
 slew: the fixed VCP from the triode replica left M3A about 60 mV at the peak.
 VCP now comes from a long diode (MP3), which gives M3A about 0.3 V at rest,
 the follower cascodes M3C and M4C are gone, so M3B and M4B saturate as
-diodes through R1 and R2, and the tail carries 10.8 uA. The slow corner then
-slews 8.7 V/us rising and 11.9 V/us falling.
+diodes through R1 and R2, and the tail carried 10.8 uA. The slow corner then
+slewed 8.7 V/us rising and 11.9 V/us falling (see below for the final sizes).
 
 Reset margins at fast
 ---------------------
@@ -254,14 +254,16 @@ VCP diode L   gain at 0.83 V    slew_up at slow
 The first cut reached 48.3 dB (47.0 dB with rppd at bcs) only because its
 follower outputs sat in triode, which capped the slew at 6.5 V/us. The slew
 row is the specification's, so it wins, and the gain row stays listed with
-its best figure. The DC gain at 0.6 V (60.4 dB worst, fast_hot) and BL minus
-VREF (1.36 mV worst) are met.
+its best figure. The DC gain at 0.6 V (61.3 dB worst, fast_hot) and BL minus
+VREF (1.24 mV worst) are met.
 
 Mirror below its saturation budget at fast_hot
 ----------------------------------------------
 
 The NMOS mirror M7, M8 and its cascodes share VGS(M7), which must hold two
 saturation voltages. At ff and 85 C the threshold is low, and M7, M8 and M9
-sit 12 to 24 mV inside triode at rest (operating-point table). Longer mirror
-devices raise VGS but also their own VDSAT, and take the bottom of the output
-range. This is listed.
+sit 13 to 23 mV inside triode at rest (operating-point table). A mirror of
+2/2 um raised VGS(M7) but its own VDSAT more: M7 went to -68 mV at fast_hot,
+and -40 mV with the VCN diode 5 um long, while the hold-open margin at fast
+lost 2 to 3 degrees to the slower NA node. The 3/1.5 um mirror stays, and
+this is listed.

@@ -149,8 +149,8 @@ Review of the first cut at the five corners
 
 The first cut was read again at every locked corner, under mismatch and with
 a large-signal follower test. Cases C1 to C10 were found there. Their figures
-are from ``signoff run signoff/liftslew.toml`` of 2026-12-25 on the reworked
-schematic unless a record is named.
+are from ``signoff run signoff/liftslew.toml`` of 2026-12-25 with lift_ota
+extracted and the other cells on the schematic, unless a record is named.
 
 .. list-table::
    :header-rows: 1
@@ -166,55 +166,60 @@ schematic unless a record is named.
        V/us rising and 6.5 V/us falling.
      - high
      - VCP from a long diode gives M3A room for the class-AB peak, the
-       follower cascodes are gone, and the tail carries 10.8 uA (power 27.9
-       uW at typ). Slow now slews 8.40 and 11.0 V/us on the extracted core. The binding 8 V/us is
-       met at every corner, the 9.5 V/us margin at slow is not (listed), and
-       the 12 V/us stretch row is missed at slow alone.
+       follower cascodes are gone, the tail carries 13.0 uA (power
+       32.5 uW at typ), and DA and DB were redrawn with 6.5 fF of wiring.
+       Slow slews 9.51 and 11.96 V/us, so the 9.5 V/us margin is met with
+       almost nothing to spare, and the 12 V/us stretch row is missed at
+       slow alone.
      - slew testbench at every corner (rows slew_up, slew_down and their
        stretch rows)
    * - C2
      - Reset with the hold open gave 43.7 degrees at fast.
      - high
-     - XMS shorts DA to DB while RST is high, so Gm halves in reset. The
-       reset margins are 79.4 degrees or more at every corner and 80.2 or
-       more over 20 samples. The hold-open integrating margin is 46.8
-       degrees at fast on the extracted core and 53.2 or more over 20 samples at typ.
-     - loop testbench at every corner and its four mismatch rows
+     - A 1.5 pF MIM is switched onto OUT while RST is high, which lowers the
+       reset crossovers and leaves the OTA as it is in integration. The
+       reset margins are 55.9 degrees or more at every corner and 63.1 or
+       more over 20 samples. The hold-open integrating margin is 47.0
+       degrees at fast and 53.1 or more over 20 samples. A switch across DA
+       and DB was tried first and dropped, because it spread the reset step
+       under mismatch (design notes).
+     - loop testbench at every corner and its four mismatch rows; make
+       mismatch, recorded
    * - C3
      - Top headroom at 1.08 V: the gain at OUT 0.83 V was 48.3 dB at slow,
        and at fast_hot BL minus VREF was -2.0 mV and the offset-settling
        rows missed.
      - high
-     - Partly fixed. BL minus VREF is -1.36 mV worst (fast_hot), settle_up
-       432.5 ns there, and the offset-settling rows read 420.7 ns worst. The
-       gain at 0.83 V is 41.7 dB at slow, out of reach after three recorded
-       attempts (design notes), and listed. The gain at 0.88 V prints as a
-       stretch row (34.2 dB at fast_hot).
+     - Partly fixed. BL minus VREF is -1.24 mV worst (fast_hot), settle_up
+       408 ns there, and the offset-settling rows read 420.5 ns worst. The
+       gain at 0.83 V is 42.5 dB worst (fast_hot), out of reach after three
+       recorded attempts (design notes), and listed. The gain at 0.88 V
+       prints as a stretch row (34.3 dB at fast_hot).
      - openloop testbench (rows gain_high_output, gain_full_scale_top); cycle
        testbench (row bitline_error)
    * - C4
      - VCN too high and M9 in triode, M3B and M4B inside triode, and the VCP
        replica in triode.
      - high
-     - Partly fixed. The bias is now three saturated diodes and a copy
-       (MP3, MP4, MN3), and M3B, M4B saturate as diodes through R1 and R2.
-       The mirror M7, M8 stays 8 to 34 mV over triode, and at fast_hot M7,
-       M8 and M9 sit 12 to 24 mV inside it and M3A, M4A keep 23 mV. Listed.
+     - Partly fixed. The bias is three saturated diodes and a copy (MP3,
+       MP4, MN3), and M3B, M4B saturate as diodes through R1 and R2. The
+       mirror M7, M8 stays under 30 mV at every corner and sits inside
+       triode at fast_hot, with M9 and M3A short of 30 mV there. Listed.
      - make op (operating-point table)
    * - C5
      - Reset charge left 12.7 mV at typ and 21.4 mV at fast.
      - high
      - Half-size dummy on INN driven by RST's complement from an inverter in
-       lift_feedback. The step is 1.52 mV worst (fast_hot) and the held
-       centre 1.57 mV worst (fast).
+       lift_feedback. The step is 0.79 mV worst (fast) and the held centre
+       1.43 mV worst (fast).
      - cycle testbench (rows reset_step, hold_center) at every corner; make
        mismatch, recorded
    * - C6
      - The class-AB peak was capped near 40 uA, and as 5.5 pF followers the
        two amplifiers slewed only 1.26 and 1.41 times apart.
      - high
-     - M3A now keeps about 0.3 V at rest. The large-signal ratios are 1.79
-       (rising) and 1.37 (falling) in slew and 1.64 and 1.23 in peak current,
+     - M3A now keeps about 0.3 V at rest. The large-signal ratios are 1.69
+       (rising) and 1.28 (falling) in slew and 1.54 and 1.18 in peak current,
        so the stretch rows at 1.8 and 2 are missed. The falling edge is set
        by the NMOS mirror, which has no class-AB path.
      - largesignal testbench (four stretch rows at typ)
@@ -222,8 +227,7 @@ schematic unless a record is named.
      - The leaf schematics were grids of devices joined only by labels.
      - medium
      - Drawn schematics with wires are the netlisted source.
-     - make schematic-png, which exports each schematic to build/png and
-       renews doc/lift_ota_schematic.png
+     - make schematic-png; the lift_ota picture in the README
    * - C8
      - Tail and sizes differed from their comments, XRF filtered nothing,
        and M3B, M4B broke the 4 um2 offset budget.
@@ -232,15 +236,15 @@ schematic unless a record is named.
        series element between the reference pin and the tail gate, because
        IREF and VBN are separate ports, and it filters nothing in band.
        M3B and M4B are 1.8 um2, under the 4 um2 budget, and the measured
-       sigma is 3.46 mV.
+       sigma is 3.40 mV.
      - make op; offset testbench (row offset_sigma)
    * - C9
      - The in-use sample edge at 780 ns had no margin.
      - medium
      - The in-use edge is 700 ns. The offset-settling rows and the settling
        rows over 20 samples are held to 440 ns there, which asks for 10 ns
-       inside the band before the edge. Worst figures are 420.7 ns
-       (offset-settling) and under 440 ns over the samples.
+       inside the band before the edge. The worst figures are 420.5 ns
+       (offset-settling) and 360.1 ns (20 samples).
      - cycle_offset testbench; cycle testbench over 20 samples
    * - C10
      - The dummy's gate follows VDD after release, so a VDD step reaches OUT.

@@ -33,7 +33,7 @@ def main(argv=None):
     bottom.set_ylabel("BL - VREF (mV)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    figure.suptitle("liftslew integration cycles at typ, schematic (cycle testbench)", fontsize=9)
+    figure.suptitle("liftslew integration cycles at typ, lift_ota extracted (cycle testbench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}")

@@ -4,38 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {6.9 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
-T {cascode 4.0 uA, small gate
+T {8.4 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
+T {cascode 4.9 uA, small gate
 keeps the FA pole high} -1270 -490 0 0 0.2 0.2 {}
-T {mirror cascode 4.0 uA} -1270 -330 0 0 0.2 0.2 {}
-T {mirror input 4.0 uA,
+T {mirror cascode 4.9 uA} -1270 -330 0 0 0.2 0.2 {}
+T {mirror input 4.9 uA,
 4.5 um2 for offset} -1270 130 0 0 0.2 0.2 {}
-T {6.9 uA, short L keeps the
+T {8.4 uA, short L keeps the
 DA pole above the light-load
 crossover} 1110 -650 0 0 0.2 0.2 {}
-T {cascode 4.0 uA, small gate
+T {cascode 4.9 uA, small gate
 keeps the FB pole high} 1110 -490 0 0 0.2 0.2 {}
-T {mirror cascode 4.0 uA} 1110 -330 0 0 0.2 0.2 {}
+T {mirror cascode 4.9 uA} 1110 -330 0 0 0.2 0.2 {}
 T {mirror output,
 matched to M7} 1110 130 0 0 0.2 0.2 {}
-T {follower input 2.5 uA,
+T {follower input 3.0 uA,
 matched to M3B} -510 -650 0 0 0.2 0.2 {}
-T {follower input 2.5 uA, L 0.5 um
+T {follower input 3.0 uA, L 0.5 um
 for offset, W sets K = 3} 370 -650 0 0 0.2 0.2 {}
 T {66 kOhm,
 matched to R1} -240 -340 0 0 0.2 0.2 {}
 T {66 kOhm,
-gm3A R near 6.5} 95 -340 0 0 0.2 0.2 {}
+gm3A R near 9.7} 95 -340 0 0 0.2 0.2 {}
 T {input half, 4 um2
-for offset, 2.9 uA} -640 0 0 0 0.2 0.2 {}
+for offset, 3.4 uA} -640 0 0 0 0.2 0.2 {}
 T {input half, 4 um2
-for offset, 2.5 uA} -260 0 0 0 0.2 0.2 {}
+for offset, 3.0 uA} -260 0 0 0 0.2 0.2 {}
 T {input half, 4 um2
-for offset, 2.5 uA} 150 0 0 0 0.2 0.2 {}
+for offset, 3.0 uA} 150 0 0 0 0.2 0.2 {}
 T {input half, 4 um2
-for offset, 2.9 uA} 500 0 0 0 0.2 0.2 {}
-T {tail 10.8 uA,
-4.5x the bias diode} 20 90 0 0 0.2 0.2 {}
+for offset, 3.4 uA} 500 0 0 0 0.2 0.2 {}
+T {tail 13.0 uA,
+6.2x the reference} 20 90 0 0 0.2 0.2 {}
 N -1280 -720 1280 -720 {}
 N -1280 260 1280 260 {}
 N -920 -650 -920 -720 {}

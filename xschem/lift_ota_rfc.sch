@@ -5,33 +5,33 @@ V {}
 S {}
 E {}
 T {as in lift_ota,
-6.9 uA} -1270 -650 0 0 0.2 0.2 {}
+8.4 uA} -1270 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.0 uA} -1270 -490 0 0 0.2 0.2 {}
+4.9 uA} -1270 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.0 uA} -1270 -330 0 0 0.2 0.2 {}
+4.9 uA} -1270 -330 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.0 uA} -1270 130 0 0 0.2 0.2 {}
+4.9 uA} -1270 130 0 0 0.2 0.2 {}
 T {as in lift_ota,
-6.9 uA} 1110 -650 0 0 0.2 0.2 {}
+8.4 uA} 1110 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.0 uA} 1110 -490 0 0 0.2 0.2 {}
+4.9 uA} 1110 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.0 uA} 1110 -330 0 0 0.2 0.2 {}
+4.9 uA} 1110 -330 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.0 uA} 1110 130 0 0 0.2 0.2 {}
+4.9 uA} 1110 130 0 0 0.2 0.2 {}
 T {plain mirror input,
-as in lift_ota, 2.5 uA} -510 -650 0 0 0.2 0.2 {}
+as in lift_ota, 3.0 uA} -510 -650 0 0 0.2 0.2 {}
 T {plain mirror input,
-as in lift_ota, 2.5 uA} 370 -650 0 0 0.2 0.2 {}
+as in lift_ota, 3.0 uA} 370 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
-2.9 uA} -640 0 0 0 0.2 0.2 {}
+3.4 uA} -640 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
-2.5 uA} -260 0 0 0 0.2 0.2 {}
+3.0 uA} -260 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
-2.5 uA} 150 0 0 0 0.2 0.2 {}
+3.0 uA} 150 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
-2.9 uA} 500 0 0 0 0.2 0.2 {}
+3.4 uA} 500 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
 10.8 uA} 20 90 0 0 0.2 0.2 {}
 T {Slew baseline: lift_ota without R1 and R2, each mirror gate on its own DA or DB} -1280 -780 0 0 0.3 0.3 {}

@@ -85,11 +85,10 @@ A row on mismatch samples gives the least and the greatest sample.
 
 Every binding row of the specification is met at the five corners. One row
 of the project's own is out of reach and stands in `signoff/pending` with its
-best figure and reason: the gain at OUT 0.83 V at slow. The same list holds the
-slew margin at slow, the mirror's saturation margin at fast_hot and the reset
-step under mismatch, and the parts not built yet. The model rows are not
+best figure and reason: the gain at OUT 0.83 V at slow and fast_hot. The same
+list holds the mirror's saturation margin and the parts not built yet. The model rows are not
 measured because the Verilog-A model is not built yet. The typical cycle looks
-as follows (`make cycle`, schematic).
+as follows (`make cycle`, lift_ota extracted).
 
 ![OUT, HOLD and BL - VREF over the four cycles of the cycle testbench at typ](doc/cycle_typ.png)
 
@@ -224,7 +223,7 @@ the extracted netlist at every corner (bench `ota_gain`), and
 
 The settling rows are judged with SMP falling at 950 ns and no mismatch. With
 an untrimmed offset, the column's 2 MOhm turns BL minus VREF into a drift of
-OUT, and 20 of 40 mismatch samples then read settling above 500 ns (make
+OUT, and 25 of 40 mismatch samples then read settling above 500 ns (make
 mismatch). SMP must therefore fall by 700 ns in use, where none of them does. The offset-settling testbench (parts with
 12 mV of offset) and the mismatch settling rows judge OUT just before that
 edge.
