@@ -115,6 +115,8 @@ fs_error_pct    -0.3624    -0.3560    0.0064
 CI time
 -------
 
-``bash .ci/run`` in a fresh clone, with the Python packages already installed,
-took 39 s on the 8 cores of this machine (2026-12-25): netlisting, the pytest
-suite and the whole sign-off run of every testbench at every corner.
+``bash .ci/run`` in a fresh clone, with HOME unwritable and the Python
+packages already installed, took 117 s on the 8 cores of this machine
+(2026-12-25): netlisting, the layout build, the pytest suite (297 tests), and
+the whole sign-off runs of both configurations (lift_ota SIGNOFF PASS,
+liftslew SIGNOFF OPEN with every failing item in the pending list).
