@@ -180,7 +180,7 @@ at slow, under the 8 V/us of the specification. More tail current alone (10
 instead of 8 um of tail width) gave 9.9 and 8.7 V/us but took the hold-open
 margins at fast to 43.3 and 39.6 degrees. The class-AB peak, not Gm, set the
 slew: the fixed VCP from the triode replica left M3A about 60 mV at the peak.
-VCP now comes from a long diode (MP3), which gives M3A about 0.3 V at rest,
+VCP now comes from a long diode (MP3), which leaves M3A 0.17 V at rest (typ),
 the follower cascodes M3C and M4C are gone, so M3B and M4B saturate as
 diodes through R1 and R2, and the tail carried 10.8 uA. The slow corner then
 slewed 8.7 V/us rising and 11.9 V/us falling (see below for the final sizes).

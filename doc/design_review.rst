@@ -218,7 +218,7 @@ extracted and the other cells on the schematic, unless a record is named.
      - The class-AB peak was capped near 40 uA, and as 5.5 pF followers the
        two amplifiers slewed only 1.26 and 1.41 times apart.
      - high
-     - M3A now keeps about 0.3 V at rest. The large-signal ratios are 1.69
+     - M3A now keeps 0.17 V at rest (typ). The large-signal ratios are 1.69
        (rising) and 1.28 (falling) in slew and 1.54 and 1.18 in peak current,
        so the stretch rows at 1.8 and 2 are missed. The falling edge is set
        by the NMOS mirror, which has no class-AB path.

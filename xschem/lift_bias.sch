@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {reference diode, 2.1 uA,
-the tail mirrors it 4.5x} -190 290 0 0 0.2 0.2 {}
+the tail mirrors it 6.2x} -190 290 0 0 0.2 0.2 {}
 T {10 kOhm, keeps tail-gate
 kicks off the reference pin} 250 50 0 0 0.2 0.2 {}
 T {1.1 uA into the VCP diode} 440 290 0 0 0.2 0.2 {}
-T {VCP diode, gives M3A about
-0.3 V for the class-AB peak,
+T {VCP diode, leaves M3A about
+0.17 V for the class-AB peak,
 1.1 uA} 170 -160 0 0 0.2 0.2 {}
 T {copy of MP3, 1.1 uA
 into the VCN diode} 920 -200 0 0 0.2 0.2 {}
 T {VCN diode, M7 and M8
-keep about 0.2 V} 920 220 0 0 0.2 0.2 {}
+keep about 0.17 V} 920 220 0 0 0.2 0.2 {}
 T {estimated wire loads
 1 fF for each device terminal on the net, at least 2 fF} -40 510 0 0 0.25 0.25 {}
 N -200 -300 1160 -300 {}
