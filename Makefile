@@ -29,7 +29,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages netlists schematic-png layouts layout-png test cycle op signoff tolerance mismatch crossings supply-step review clean
+.PHONY: all python-packages netlists schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings supply-step review clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -93,16 +93,20 @@ $(GDS_DIR)/lift_ota.gds: layout/lift_ota.tcl tools/rppd_extblock.py
 	@grep '^lift_ota:' $(@:.gds=.log)
 	@$(KLAYOUT_PYTHON) tools/rppd_extblock.py $(@:.gds=_magic.gds) --cell lift_ota --out $@
 
+# LU.b and the wide-metal spacing rules, measured apart from the kit's deck
+rules: $(GDS_DIR)/lift_ota.gds
+	$(KLAYOUT_PYTHON) tools/rules.py $< --cell lift_ota
+
 layout-png: $(GDS_DIR)/lift_ota.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) tools/layout_png.py $< doc/lift_ota_layout.png
 
 # the measurement and plotting packages, installed only when one is missing
-PYTHON_PACKAGES = numpy scipy pytest matplotlib
+PYTHON_PACKAGES = numpy scipy pytest matplotlib klayout
 python-packages:
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib" 2>/dev/null \
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, klayout.db" 2>/dev/null \
 		|| $(PYTHON) -m pip install -q --no-cache-dir $(PYTHON_PACKAGES)
 
-test: all python-packages
+test: all python-packages rules
 	$(PYTHON) -m pytest -q tests
 
 # signoff sim exits 1 while any row of the bench is missed, so the run's own
@@ -114,6 +118,33 @@ cycle: all python-packages
 	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ
 	$(PYTHON) -m liftslew.post cycle --dir $(CYCLE_RUN) --vdd 1.2
 	PYTHONPATH=. $(PYTHON) tools/plot_cycle.py $(CYCLE_RUN)/cycle.dat doc/cycle_typ.png
+
+# datasheet plots, each read from its own run folder, which is emptied first.
+# The loop plot takes the corner of least margin from the run's own figures.
+PLOT_RUN = build/plots
+OFFSET_SAMPLES = 40
+plots: plot-loop plot-largesignal plot-offset
+
+# each run takes two cores already, so make -j must not start them together
+.NOTPARALLEL: plots
+
+plot-loop: all python-packages
+	rm -rf $(PLOT_RUN)/loop
+	-$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNERS) --samples 0 -j 2 --out $(PLOT_RUN)/loop
+	PYTHONPATH=. $(PYTHON) tools/plot_loop.py $(PLOT_RUN)/loop/spec/loop doc/loop_gain.png \
+		--corners $(CORNERS)
+
+plot-largesignal: all python-packages
+	rm -rf $(PLOT_RUN)/largesignal
+	-$(SIGNOFF) sim $(CONFIG) largesignal --corner typ --samples 0 --out $(PLOT_RUN)/largesignal
+	PYTHONPATH=. $(PYTHON) tools/plot_largesignal.py $(PLOT_RUN)/largesignal/spec/largesignal/typ \
+		doc/largesignal.png
+
+plot-offset: all python-packages
+	rm -rf $(PLOT_RUN)/offset
+	-$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples $(OFFSET_SAMPLES) -j 2 --out $(PLOT_RUN)/offset
+	PYTHONPATH=. $(PYTHON) tools/plot_offset.py $(PLOT_RUN)/offset/spec/offset doc/offset_histogram.png \
+		--samples $(OFFSET_SAMPLES)
 
 # operating points of the OTA and its bias at every corner, device probes
 # need the schematic's own device names
@@ -138,7 +169,7 @@ MISMATCH_SAMPLES = 40
 mismatch: all python-packages
 	rm -rf $(MISMATCH_RUN)
 	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_RUN)
-	$(PYTHON) tools/mismatch_summary.py $(MISMATCH_RUN)/spec/cycle --samples $(MISMATCH_SAMPLES)
+	PYTHONPATH=. $(PYTHON) tools/mismatch_summary.py $(MISMATCH_RUN)/spec/cycle --samples $(MISMATCH_SAMPLES)
 
 # each block's shortest testbench at the crossing that no locked corner covers
 CROSSING_RUN = build/crossings

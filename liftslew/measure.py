@@ -306,7 +306,7 @@ def phase_margin(freq, loop_gain, inverted=False):
     freq, gain = _response(freq, loop_gain)
     if inverted:
         gain = -gain
-    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase = phase_deg(gain)
     lowest, highest = LOW_FREQUENCY_PHASE
     if not lowest <= phase[0] <= highest:
         raise MeasurementError(
@@ -316,6 +316,11 @@ def phase_margin(freq, loop_gain, inverted=False):
     index, fraction, crossover = _unity_crossing(freq, np.abs(gain))
     angle = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     return crossover, float(180 + angle)
+
+
+def phase_deg(gain):
+    """Phase in degrees, unwrapped from the first point."""
+    return np.degrees(np.unwrap(np.angle(np.asarray(gain, dtype=complex))))
 
 
 def _response(freq, gain):

@@ -3,15 +3,16 @@
 
 import argparse
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+from liftslew.errors import MeasurementError
+from liftslew.figures import sample_folders
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "liftslew.toml"
 BENCH = "cycle"
-SAMPLE_FOLDER = re.compile(r"typ_sample_(\d+)")
 
 FIGURES = (
     "settle_up_ns",
@@ -88,23 +89,11 @@ def read_figures(path):
 
 
 def read_samples(runs, count):
-    runs = Path(runs)
-    found = {}
-    if runs.is_dir():
-        for folder in runs.iterdir():
-            match = SAMPLE_FOLDER.fullmatch(folder.name)
-            if match:
-                found[int(match.group(1))] = folder
-    expected = set(range(1, count + 1))
-    if set(found) != expected:
-        missing = sorted(expected - set(found))
-        extra = sorted(set(found) - expected)
-        raise SummaryError(
-            f"{runs}: {len(found)} sample runs, samples 1 to {count} expected"
-            + (f" (missing {', '.join(map(str, missing[:5]))})" if missing else "")
-            + (f" (beyond the count: {', '.join(map(str, extra[:5]))})" if extra else "")
-        )
-    return [read_figures(found[number] / "post.log") for number in sorted(found)]
+    try:
+        folders = sample_folders(runs, count)
+    except MeasurementError as error:
+        raise SummaryError(str(error)) from None
+    return [read_figures(folder / "post.log") for folder in folders]
 
 
 # summary

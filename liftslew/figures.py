@@ -1,0 +1,63 @@
+import math
+import re
+from pathlib import Path
+
+from liftslew.errors import MeasurementError
+
+FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
+
+
+def read_figures(path, names):
+    """The named figures that a run printed as 'name = number', read from its
+    log. Other lines are passed over, because ngspice writes its own."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        match = FIGURE_LINE.fullmatch(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in values:
+            raise MeasurementError(f"{path}: line {number}: {name} is printed a second time")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}: line {number}: {name} is not a number ({text!r})") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: line {number}: {name} is not finite")
+        values[name] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def sample_folders(runs, count, corner="typ"):
+    """The run folders of mismatch samples 1 to count of one corner, in
+    order. signoff names them CORNER_sample_N beside the nominal run."""
+    runs = Path(runs)
+    pattern = re.compile(rf"{re.escape(corner)}_sample_(\d+)")
+    found = {}
+    if runs.is_dir():
+        for folder in runs.iterdir():
+            match = pattern.fullmatch(folder.name)
+            if match:
+                found[int(match.group(1))] = folder
+    expected = set(range(1, count + 1))
+    if set(found) != expected:
+        missing = sorted(expected - set(found))
+        extra = sorted(set(found) - expected)
+        raise MeasurementError(
+            f"{runs}: {len(found)} sample runs, samples 1 to {count} expected"
+            + (f" (missing {', '.join(map(str, missing[:5]))})" if missing else "")
+            + (f" (beyond the count: {', '.join(map(str, extra[:5]))})" if extra else "")
+        )
+    return [found[number] for number in sorted(found)]

@@ -92,6 +92,17 @@ as follows (`make cycle`, lift_ota extracted).
 
 ![OUT, HOLD and BL - VREF over the four cycles of the cycle testbench at typ](doc/cycle_typ.png)
 
+The loop gain, the large-signal step and the offset spread are drawn by
+`make plots` from runs of their own, with lift_ota extracted. The loop gain is
+shown while integrating with the hold tracking, at typ and at the corner whose
+least margin over the four phase states is the smallest in that run.
+
+![Loop gain magnitude and phase at typ and at the corner of least phase margin, with crossover and margin marked](doc/loop_gain.png)
+
+![OUT and load current of lift_ota and lift_ota_rfc as unity-gain followers with 5.5 pF loads at typ](doc/largesignal.png)
+
+![Histogram of the untrimmed input offset over 40 fixed-seed mismatch samples at typ](doc/offset_histogram.png)
+
 ## Use
 
 Two commands do all the set-up once the tools below are on PATH, and install
@@ -100,7 +111,7 @@ the Python packages where one is missing:
 | command | what it does |
 |---|---|
 | `make cycle` | builds the netlists, runs the typical integration cycle, prints its figures and writes `doc/cycle_typ.png` |
-| `make test` | builds the netlists and passes the measurement and netlist tests (pytest) |
+| `make test` | builds the netlists and the layout, measures the layout rules below (`make rules`) and passes the measurement and netlist tests (pytest) |
 
 Longer runs are make targets whose results are recorded in `doc/records.rst`.
 
@@ -113,6 +124,8 @@ Longer runs are make targets whose results are recorded in `doc/records.rst`.
 | `make supply-step` | a 10 mV VDD step during integration at typ, fast and slow_cold, with the OUT shift before the in-use sample edge |
 
 `make op` writes the operating-point tables of `doc/operating_point.rst`.
+`make plots` writes `doc/loop_gain.png`, `doc/largesignal.png` and
+`doc/offset_histogram.png`, each from its own run folder under `build/plots`.
 
 The project needs ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`
 (default `/opt/pdk`), Python 3 with numpy, scipy, pytest and matplotlib, and
@@ -210,6 +223,16 @@ the extracted netlist at every corner (bench `ota_gain`), and
 `make layout-png` draws the picture below from the built GDS.
 
 ![lift_ota layout: followers and outputs at the top, the folded cascodes, the input row, R1 and R2, the tail, the NMOS mirror at the bottom](doc/lift_ota_layout.png)
+
+`make rules` measures two of the kit's rules on the built GDS again, apart
+from the kit's deck. LU.b wants every part of an N+ area outside the N-well
+within 20 um of a substrate tie, which is contacted P+ diffusion outside the
+N-well. This is stricter than the kit's deck, which flags an N+ area only when
+no part of it is in reach and also counts P+ diffusion without contacts. The
+wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) are measured as
+the deck measures them. The script prints each rule's worst figure and every
+violation with its place in um, and exits non-zero on a violation or on an
+input that it cannot read.
 
 ## Timing
 
