@@ -13,6 +13,8 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KLAYOUT_PATH ?= $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 GDS_DIR = build/gds
+OPENVAF ?= openvaf
+MODEL_DIR = build/model
 
 SCHEMATICS = $(wildcard $(SCH_DIR)/*.sch)
 NETLISTS = $(SCHEMATICS:$(SCH_DIR)/%.sch=$(SPICE_DIR)/%.spice)
@@ -29,11 +31,11 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages netlists schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings supply-step review clean
+.PHONY: all python-packages netlists model schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings supply-step review clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: netlists layouts
+all: netlists layouts model
 
 netlists: $(NETLISTS)
 
@@ -51,6 +53,17 @@ $(SPICE_DIR)/%.spice: $(SCH_DIR)/%.sch $$(wildcard $(SCH_DIR)/$$*.sym)
 	@grep -Eq '^\.subckt $*( |$$)' $@.part && awk '$(NETLIST_COMPLETE)' $@.part \
 		|| { rm -f $@.part; echo "$@: netlist is empty or cut short" >&2; exit 1; }
 	@mv $@.part $@
+
+# the Verilog-A OTA, compiled for ngspice's OSDI
+model: $(MODEL_DIR)/lift_ota.osdi
+
+$(MODEL_DIR)/lift_ota.osdi: model/lift_ota.va
+	@echo "openvaf $< -> $@"
+	@mkdir -p $(@D)
+	@rm -f $@
+	@$(OPENVAF) $< -o $@ > $(@:.osdi=.log) 2>&1 \
+		|| { cat $(@:.osdi=.log) >&2; echo "$<: openvaf failed" >&2; exit 1; }
+	@test -s $@ || { echo "$@: openvaf wrote nothing" >&2; exit 1; }
 
 # schematic pictures
 # ImageMagick's own svg renderer gives up ("vector graphics nested too deeply")
