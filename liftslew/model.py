@@ -326,12 +326,16 @@ def model_netlist(netlist, parameters, cell="lift_ota"):
     ports = lines[first].split()[2:]
     if ports != ["VDD", "VSS", "INP", "INN", "OUT", "VBN", "VCN", "VCP"]:
         raise MeasurementError(f"{cell} has the ports {' '.join(ports)}")
-    end = next(
-        (index for index in range(first + 1, len(lines)) if lines[index].split()[:1] == [".ends"]),
-        None,
-    )
+    end = None
+    for index in range(first + 1, len(lines)):
+        word = lines[index].split()[:1]
+        if word and word[0].lower() == ".subckt":
+            break
+        if word and word[0].lower() == ".ends":
+            end = index
+            break
     if end is None:
-        raise MeasurementError(f"{cell} has no .ends")
+        raise MeasurementError(f"{cell} has no .ends before the next subcircuit or the end")
     model = [
         f"* {cell}: the Verilog-A model",
         f".subckt {cell} VDD VSS INP INN OUT VBN VCN VCP",

@@ -1,5 +1,3 @@
-// liftslew OTA, behavioural: gm stage with the follower's pole-zero pair, one
-// non-dominant pole, a single-pole output with separate current limits
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -29,11 +27,18 @@ module lift_ota_va(inp, inn, out, vdd, vss);
     parameter real isink = 30e-6 from (0:inf);
 
     // swing: the output conductance doubles at vdd - headroom_top and at
-    // vss + headroom_bottom and grows e-fold every vsoft beyond, which holds
-    // the output inside the supply and sets the gain's fall near either end
+    // vss + headroom_bottom and grows e-fold every vsoft beyond, which sets
+    // the gain's fall near either end
     parameter real headroom_top = 0.2 from (0:inf);
     parameter real headroom_bottom = 0.2 from (0:inf);
     parameter real vsoft = 0.05 from (0:inf);
+
+    // The rails clamp the output through 10 mS with a 10 mV knee. This
+    // holds a saturated output 4 to 11 mV inside the supply for current
+    // limits of 50 to 30 uA, and draws about 1 fA with the output 0.25 V
+    // from a rail.
+    parameter real grail = 10e-3 from (0:inf);
+    parameter real vrail = 10e-3 from (0:inf);
 
     real vid, drive, iout, vtop, vbottom;
 
@@ -47,6 +52,18 @@ module lift_ota_va(inp, inn, out, vdd, vss);
                 bounded_exp = exp(x);
             else
                 bounded_exp = exp(20) * (1 + x - 20);
+        end
+    endfunction
+
+    // ln(1 + exp(x)), without overflow
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 30)
+                softplus = x;
+            else
+                softplus = ln(1 + exp(x));
         end
     endfunction
 
@@ -72,6 +89,7 @@ module lift_ota_va(inp, inn, out, vdd, vss);
         I(out, vss) <+ (V(out, vss) - vout0) / rout;
         I(out, vss) <+ vsoft / rout * (bounded_exp((V(out, vss) - vtop) / vsoft) - bounded_exp((vout0 - vtop) / vsoft));
         I(out, vss) <+ -vsoft / rout * (bounded_exp((vbottom - V(out, vss)) / vsoft) - bounded_exp((vbottom - vout0) / vsoft));
+        I(out, vss) <+ grail * vrail * (softplus(V(out, vdd) / vrail) - softplus(-V(out, vss) / vrail));
         I(out, vss) <+ ddt(cout * V(out, vss));
 
         I(inp, vss) <+ ibias + ddt(cin * V(inp, vss));
