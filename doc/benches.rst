@@ -6,7 +6,10 @@ as ``name = number``, some through a post script in ``liftslew.post``. The
 sign-off command runs them at the corners of the rows that read them. Rows
 marked (mismatch) run on 20 or 40 fixed-seed samples at typ, and testbenches
 that no row reads run from make targets. ota_gain belongs to the drawn core's
-own configuration.
+own configuration. The model testbench is a command, ``python3 -m
+liftslew.model``, which runs model_ac and model_limits on the transistors,
+fits the Verilog-A OTA to them and runs cycle twice, with the transistors and
+with the model in their place.
 
 .. list-table::
    :header-rows: 1
@@ -111,3 +114,11 @@ own configuration.
      - lift_ota alone from lift_bias's netlist, 1.5 pF, OUT held at 0.6 V
      - dc gain
      - dc_gain of the drawn core, extracted, every corner
+   * - model
+     - command
+     - model_ac: OTA and bias into 0.5 and 2 pF with OUT at 0.6 V, and OUT
+       swept from 0.3 to 0.9 V by a dc servo; model_limits: OUT held at 0.6 V,
+       input swept over 0.4 V either way; then cycle
+     - fitted parameters and fit errors, settling of transistors and model,
+       with and without the pole-zero pair, and their errors
+     - model_settle_up, model_settle_down, every corner

@@ -267,3 +267,50 @@ sit 13 to 23 mV inside triode at rest (operating-point table). A mirror of
 and -40 mV with the VCN diode 5 um long, while the hold-open margin at fast
 lost 2 to 3 degrees to the slower NA node. The 3/1.5 um mirror stays, and
 this is listed.
+
+Model settling at fast, rising (unmet)
+--------------------------------------
+
+The Verilog-A model must settle within 15% of the transistors at every
+corner. It does so falling at every corner and rising at four of them, but
+rising at fast it reads 28.7% (106.0 ns against 82.3 ns). Every figure below
+is from the model testbench at fast on the extracted lift_ota (``signoff sim
+signoff/liftslew.toml model``) and from plain ngspice reruns of its decks
+with changed model cards, whose decks were not kept.
+
+The two waveforms differ by less than 7 uV on OUT from 100 ns after the start
+of integration, which is 0.003% of the step. The figure is ill-conditioned
+there, because the drift through the 2 MOhm column brings OUT to 0.245 mV
+from its value at 940 ns just as the last ring of the loop dies. The
+transistors' ring peaks at 0.248 mV (2 uV inside the 0.25 mV band) and the
+model's at 0.254 mV, so the last exit moves by 24 ns. The transistors' own
+figure was rerun with ten times tighter tolerances and moved by 0.04 ns, so it
+is not numerical.
+
+=================================================== ================
+attempt                                             settle_up error
+=================================================== ================
+pair and second pole fitted on 0.5 and 2 pF loads   +32.3%
+input bias current added (5.6 pA of gate leakage)   +28.7%
+pair pole and second pole moved by output current   +30.0%
+third pole, fit bands of 60 to 250 MHz              +28.3 to +30.5%
+load of the integrator in the fit                   +28.6 to +28.8%
+=================================================== ================
+
+The input bias current fixed a real error. The input pair's gate leakage
+drifts OUT by 8 uV/us at fast, and the model now carries it (``ibias``). The
+other attempts did not help, and they were not kept.
+
+Most of the remaining difference comes from the cascode bias, which the
+model does not load. The output step kicks VCN by 17 mV during the charge and
+by -25 mV after it, and VCN recovers with a time constant near 7 ns, which
+shapes the last ring of the transistors' output. With 2 pF of decoupling on
+VCN the transistors' ring follows the model's within 25 uV from 85 ns on, and
+their figure becomes 104.3 ns, 1.6% from the model. The figure is bimodal,
+though. With 0.2, 0.5 or 1 pF on VCN, or 2 pF on VCN and 1 pF on VCP, it
+stays between 83.3 and 83.6 ns. A few microvolts decide on which side of the
+band the ring ends, and no fit can hold the model within 15% of a figure that
+jumps by 25% for such a change. The decoupling was not kept, because it did
+not make the figure robust. These runs were plain ngspice reruns of the
+cycle deck at fast with the route capacitor on VCN enlarged. The row stays listed with
+its best figure.

@@ -108,9 +108,13 @@ reworked for the five corners.
    * - R12
      - A one-pole model misses the follower's pole-zero pair.
      - medium
-     - The model will carry the pole-zero pair and separate current limits.
-       It is not built yet.
-     - listed in signoff/pending (model rows)
+     - The model carries the pole-zero pair, a second pole, separate current
+       limits and the input pair's gate leakage. Without the pair the
+       settling error grows to 22.4% at typ and 38.2% at fast (rising), and
+       to 14.0% at fast_hot (falling). With the pair it is 12.1% at typ and
+       within 5% at slow, slow_cold and fast_hot. Rising at fast it is
+       28.7%, which is listed (design notes).
+     - model testbench at every corner, which prints both errors
    * - S1
      - After the 10 ns pulse the input error is only tens of millivolts, so
        the pair is never fully steered and slewing is set by Gm, not by the

@@ -9,7 +9,8 @@ ADC. The amplifier is a recycling folded-cascode OTA whose current followers
 use local common-mode feedback (LCMFB): two matched rppd resistors feed the
 common mode of the follower drains to the shared mirror gate, so a large input
 step drives the followers class AB and the output slews faster than the
-quiescent current alone allows.
+quiescent current alone allows. The datasheet (`doc/datasheet.rst`) gives the
+pins, timing, operating conditions and electrical characteristics.
 
 ```
              VDD  IREF                  RST
@@ -127,9 +128,9 @@ Longer runs are make targets whose results are recorded in `doc/records.rst`.
 `make plots` writes `doc/loop_gain.png`, `doc/largesignal.png` and
 `doc/offset_histogram.png`, each from its own run folder under `build/plots`.
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT`
-(default `/opt/pdk`), Python 3 with numpy, scipy, pytest and matplotlib, and
-the sign-off command `signoff`. Sign-off is `signoff run
+The project needs ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 PDK under
+`PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, scipy, pytest,
+matplotlib and the klayout module, and the sign-off command `signoff`. Sign-off is `signoff run
 signoff/liftslew.toml`, and only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the
 project's list of figures not yet met and parts not yet built.
@@ -234,6 +235,18 @@ the deck measures them. The script prints each rule's worst figure and every
 violation with its place in um, and exits non-zero on a violation or on an
 input that it cannot read.
 
+## Model
+
+`model/lift_ota.va` is a Verilog-A model of lift_ota for system simulation:
+an input offset, bias current and capacitance, a transconductance through a
+pole-zero pair and a second pole, separate source and sink current limits
+reached smoothly, an output resistance and capacitance, and a swing that
+holds the output inside the supply. `make` compiles it with OpenVAF into
+`build/model/lift_ota.osdi`. The model testbench (`python3 -m
+liftslew.model`, a command bench) fits it at each corner to testbenches of the
+extracted lift_ota and runs the integration cycle once with the transistors
+and once with the model in their place. The datasheet gives the agreement.
+
 ## Timing
 
 | phase | time in each 1 us cycle |
@@ -255,6 +268,7 @@ edge.
 
 | document | contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: description, pins, timing, operating conditions, electrical characteristics, the model and the layout |
 | `doc/design_review.rst` | the review findings, their fixes and the test or run that covers each |
 | `doc/design_notes.rst` | failures met in the design, with cause and fix |
 | `doc/records.rst` | results of the runs too long for CI |
