@@ -31,7 +31,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages netlists model schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings supply-step review clean
+.PHONY: all python-packages netlists model schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings supply-step review linearity model-corners clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -203,6 +203,23 @@ review: all
 	$(SIGNOFF) sim $(CONFIG) follower --corner typ
 	$(SIGNOFF) sim $(CONFIG) follower --corner slow_cold
 	$(SIGNOFF) sim $(CONFIG) follower --corner fast
+
+# the column charge swept from -200 to +200 fC with the model, fitted at
+# each corner, in the OTA's stead; the summary fails on a corner without figures
+LINEARITY_RUN = build/linearity
+LINEARITY_CORNERS = typ,slow,fast
+linearity: all python-packages
+	rm -rf $(LINEARITY_RUN)
+	-$(SIGNOFF) sim $(CONFIG) linearity --corner $(LINEARITY_CORNERS) -j 2 --out $(LINEARITY_RUN)
+	PYTHONPATH=. $(PYTHON) tools/linearity_table.py $(LINEARITY_RUN)/spec/linearity --corners $(LINEARITY_CORNERS)
+
+# the model's parameters at every corner. signoff sim exits 1 while
+# model_settle_up is missed at fast, so the table decides from the run's figures.
+MODEL_RUN = build/model-corners
+model-corners: all python-packages
+	rm -rf $(MODEL_RUN)
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) -j 2 --out $(MODEL_RUN)
+	PYTHONPATH=. $(PYTHON) tools/model_table.py $(MODEL_RUN)/spec/model --corners $(CORNERS)
 
 clean:
 	rm -rf build

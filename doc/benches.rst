@@ -99,6 +99,13 @@ with the model in their place.
        twin
      - OUT shift before the in-use edge
      - none (make supply-step)
+   * - linearity
+     - tran, 42 us
+     - the integrator with the Verilog-A OTA fitted at the corner, a warm-up
+       cycle and 41 cycles from -200 to +200 fC in 10 fC steps, with SMP falling
+       at the in-use edge
+     - INL of HOLD at 990 ns and of OUT before the edge, gain, offset
+     - none (make linearity at typ, slow and fast)
    * - currentlimit
      - dc
      - OTA with OUT held at 0.40 and 0.80 V, input overdriven

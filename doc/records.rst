@@ -112,6 +112,78 @@ settle_down_ns  84.94      84.91      -0.04
 fs_error_pct    -0.3624    -0.3560    0.0064
 =============== ========== ========== ===========
 
+Linearity
+---------
+
+``make linearity`` (2026-12-25) sweeps the column charge from -200 to
++200 fC in 41 steps of 10 fC at typ, slow and fast. The Verilog-A OTA, fitted
+at each corner to the extracted lift_ota's block testbenches, stands in
+lift_ota's place, and the other cells are simulated from their schematics.
+Each 1 us cycle resets, integrates one column pulse and holds the result,
+with SMP falling at the in-use edge of 700 ns. HOLD is read at 990 ns and OUT
+just before the edge. The INL is the largest deviation from the least-squares
+line through the 41 points, in percent of that line's span over the sweep.
+Every corner completed.
+
+====== ======= ======= =========== ============== =========== ========= ===========
+corner INL (%) at (fC) gain (V/pC) gain error (%) offset (mV) span (mV) OUT INL (%)
+====== ======= ======= =========== ============== =========== ========= ===========
+typ    0.0362  200     -1.2450     -0.323         0.603       498.0     0.0042
+slow   0.0747  -200    -1.1303     -0.477         0.243       452.1     0.0893
+fast   0.0651  200     -1.3821     -0.369         1.324       552.8     0.0016
+====== ======= ======= =========== ============== =========== ========= ===========
+
+The gain error is taken against the simulated Cf of each corner, and the
+offset is the line's HOLD at zero charge minus VREF. At typ and fast OUT is
+straight within 0.005 %, so the INL of HOLD comes from lift_sample, whose
+pedestal changes with the level. At slow the model's upper knee lies at
+0.72 V (1.08 V less headroom_top), and OUT departs from its line by 0.089 %
+at -200 fC, the top of the range. HOLD departs by 0.075 % there.
+
+Model parameters
+----------------
+
+``make model-corners`` (2026-12-25) runs the model bench at every corner and
+prints the fitted parameters with ``tools/model_table.py``, which reads each
+corner's printed figures. signoff sim exits 1 because model_settle_up is
+missed at fast, which the pending list holds, and every corner printed its
+figures. The names are those of the model's parameters, and gm rout is its DC
+gain. A figure outside its row is marked with an asterisk.
+
+======================= ==== ========= ====== ====== ========= ====== ========
+figure                  unit row       typ    slow   slow_cold fast   fast_hot
+======================= ==== ========= ====== ====== ========= ====== ========
+vos                     mV             -0.091 -0.134 -0.060    -0.076 -0.262
+ibias                   pA             2.77   1.27   1.14      5.63   9.49
+gm                      uS             451.1  316.6  453.0     580.9  376.2
+rout                    MOhm           6.303  5.951  8.298     18.216 3.312
+gm rout                 dB             69.08  65.50  71.50     80.49  61.91
+cin                     fF             43.76  42.57  45.09     45.28  44.46
+cout                    fF             24.55  25.28  24.63     24.18  25.00
+fz                      MHz            1017.2 976.4  920.1     1024.8 998.4
+fp                      MHz            101.7  97.6   92.0      102.5  99.8
+f2                      MHz            84.6   81.8   75.6      83.9   83.8
+isource                 uA             45.9   41.8   39.7      49.6   45.9
+isink                   uA             36.0   29.7   31.7      40.9   33.1
+headroom_top            mV             319.0  363.3  303.4     636.5  340.1
+headroom_bottom         mV             216.8  318.2  0.0       550.0  318.2
+vsoft                   mV             61.0   45.8   33.0      377.7  43.7
+open-loop fit error     dB             0.711  0.716  0.627     0.724  0.529
+open-loop fit error     deg            8.03   10.20  9.05      6.11   6.86
+static fit error        uV             0.75   32.85  5.23      0.49   28.45
+settling error, rising  %    -15 to 15 12.1   -4.3   -3.7      28.7 * -0.8
+settling error, falling %    -15 to 15 1.9    -4.0   1.0       -0.3   -4.9
+======================= ==== ========= ====== ====== ========= ====== ========
+
+fz is ten times fp at every corner, which is the bound that the fit puts on
+the pair, so the pair acts as a further pole near 100 MHz with its zero a
+decade above. The knees are fitted to the static transfer from 0.3 to 0.9 V
+alone. At slow_cold headroom_bottom sits at its bound of 0 V, because no lower
+knee shows within that range. At fast the lower knee sits at its bound of
+0.55 V, 50 mV below vout0, and vsoft grows to 378 mV, so the two
+exponential terms bend the whole range instead of marking knees. The static
+fit still holds within 0.5 uV there.
+
 CI time
 -------
 

@@ -61,3 +61,36 @@ def sample_folders(runs, count, corner="typ"):
             + (f" (beyond the count: {', '.join(map(str, extra[:5]))})" if extra else "")
         )
     return [found[number] for number in sorted(found)]
+
+
+def corner_figures(runs, corners, names, log="command.log"):
+    """The named figures of each corner's run folder, as {corner: figures},
+    and {corner: reason} for each corner whose figures cannot be read."""
+    found, failed = {}, {}
+    for corner in corners:
+        path = Path(runs) / corner / log
+        try:
+            found[corner] = read_figures(path, names)
+        except MeasurementError as error:
+            failed[corner] = str(error) + _last_words(path)
+    return found, failed
+
+
+def _last_words(path):
+    # a command that fails says why on its last line
+    try:
+        lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.strip()]
+    except OSError:
+        return ""
+    return f" (the log ends: {lines[-1]})" if lines else ""
+
+
+def simple_table(header, rows):
+    """An RST simple table of text cells, the first row being the header."""
+    widths = [max(len(line[index]) for line in [header, *rows]) for index in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+
+    def line(cells):
+        return " ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule])

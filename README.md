@@ -123,6 +123,8 @@ Longer runs are make targets whose results are recorded in `doc/records.rst`.
 | `make mismatch` | the same, with the minimum, mean and maximum of the settling, centring, reset-step and bitline figures and the samples that miss their rows |
 | `make crossings` | each block's shortest testbench at ss, 1.32 V, 0 C with the passives at wcs, the crossing that no corner covers |
 | `make supply-step` | a 10 mV VDD step during integration at typ, fast and slow_cold, with the OUT shift before the in-use sample edge |
+| `make linearity` | the column charge swept from -200 to +200 fC at typ, slow and fast with the fitted Verilog-A OTA in lift_ota's place, with the INL of HOLD and OUT |
+| `make model-corners` | the model bench at every corner, with the Verilog-A OTA's fitted parameters as a table |
 
 `make op` writes the operating-point tables of `doc/operating_point.rst`.
 `make plots` writes `doc/loop_gain.png`, `doc/largesignal.png` and
