@@ -150,30 +150,30 @@ missed at fast, which the pending list holds, and every corner printed its
 figures. The names are those of the model's parameters, and gm rout is its DC
 gain. A figure outside its row is marked with an asterisk.
 
-======================= ==== ========= ====== ====== ========= ====== ========
-figure                  unit row       typ    slow   slow_cold fast   fast_hot
-======================= ==== ========= ====== ====== ========= ====== ========
-vos                     mV             -0.091 -0.134 -0.060    -0.076 -0.262
-ibias                   pA             2.77   1.27   1.14      5.63   9.49
-gm                      uS             451.1  316.6  453.0     580.9  376.2
-rout                    MOhm           6.303  5.951  8.298     18.216 3.312
-gm rout                 dB             69.08  65.50  71.50     80.49  61.91
-cin                     fF             43.76  42.57  45.09     45.28  44.46
-cout                    fF             24.55  25.28  24.63     24.18  25.00
-fz                      MHz            1017.2 976.4  920.1     1024.8 998.4
-fp                      MHz            101.7  97.6   92.0      102.5  99.8
-f2                      MHz            84.6   81.8   75.6      83.9   83.8
-isource                 uA             45.9   41.8   39.7      49.6   45.9
-isink                   uA             36.0   29.7   31.7      40.9   33.1
-headroom_top            mV             319.0  363.3  303.4     636.5  340.1
-headroom_bottom         mV             216.8  318.2  0.0       550.0  318.2
-vsoft                   mV             61.0   45.8   33.0      377.7  43.7
-open-loop fit error     dB             0.711  0.716  0.627     0.724  0.529
-open-loop fit error     deg            8.03   10.20  9.05      6.11   6.86
-static fit error        uV             0.75   32.85  5.23      0.49   28.45
-settling error, rising  %    -15 to 15 12.1   -4.3   -3.7      28.7 * -0.8
-settling error, falling %    -15 to 15 1.9    -4.0   1.0       -0.3   -4.9
-======================= ==== ========= ====== ====== ========= ====== ========
+======================= ==== ============= ====== ====== ========= ====== ========
+figure                  unit row           typ    slow   slow_cold fast   fast_hot
+======================= ==== ============= ====== ====== ========= ====== ========
+vos                     mV                 -0.091 -0.134 -0.060    -0.076 -0.262
+ibias                   pA                 2.77   1.27   1.14      5.63   9.49
+gm                      uS                 451.1  316.6  453.0     580.9  376.2
+rout                    MOhm               6.303  5.951  8.298     18.216 3.312
+gm rout                 dB                 69.08  65.50  71.50     80.49  61.91
+cin                     fF                 43.76  42.57  45.09     45.28  44.46
+cout                    fF                 24.55  25.28  24.63     24.18  25.00
+fz                      MHz                1017.2 976.4  920.1     1024.8 998.4
+fp                      MHz                101.7  97.6   92.0      102.5  99.8
+f2                      MHz                84.6   81.8   75.6      83.9   83.8
+isource                 uA                 45.9   41.8   39.7      49.6   45.9
+isink                   uA   at least 19.8 36.0   29.7   31.7      40.9   33.1
+headroom_top            mV                 319.0  363.3  303.4     636.5  340.1
+headroom_bottom         mV                 216.8  318.2  0.0       550.0  318.2
+vsoft                   mV                 61.0   45.8   33.0      377.7  43.7
+open-loop fit error     dB                 0.711  0.716  0.627     0.724  0.529
+open-loop fit error     deg                8.03   10.20  9.05      6.11   6.86
+static fit error        uV                 0.75   32.85  5.23      0.49   28.45
+settling error, rising  %    -15 to 15     12.1   -4.4   -3.7      28.7 * -0.8
+settling error, falling %    -15 to 15     1.9    -4.0   1.0       -0.3   -4.9
+======================= ==== ============= ====== ====== ========= ====== ========
 
 fz is ten times fp at every corner, which is the bound that the fit puts on
 the pair, so the pair acts as a further pole near 100 MHz with its zero a
