@@ -109,7 +109,9 @@ reworked for the five corners.
      - A one-pole model misses the follower's pole-zero pair.
      - medium
      - The model carries the pole-zero pair, a second pole, separate current
-       limits and the input pair's gate leakage. Without the pair the
+       limits and the input pair's gate leakage. The fit puts the pair's zero
+       at its bound a decade above its pole near 100 MHz at every corner, so
+       the pair acts as a further pole and no doublet shows. Without it the
        settling error grows to 22.4% at typ and 38.2% at fast (rising), and
        to 14.0% at fast_hot (falling). With the pair it is 12.1% at typ and
        within 5% at slow, slow_cold and fast_hot. Rising at fast it is

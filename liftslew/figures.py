@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 from pathlib import Path
 
 from liftslew.errors import MeasurementError
@@ -94,3 +95,13 @@ def simple_table(header, rows):
         return " ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip()
 
     return "\n".join([rule, line(header), rule, *map(line, rows), rule])
+
+
+def config_rows(config, root):
+    """The [[spec]] rows of a sign-off configuration and of the file it
+    includes, paths taken from the project root."""
+    data = tomllib.loads(Path(config).read_text())
+    rows = []
+    if "include" in data:
+        rows += config_rows(Path(root) / data["include"], root)
+    return rows + data.get("spec", [])

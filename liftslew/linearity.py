@@ -1,6 +1,3 @@
-import argparse
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -148,29 +145,12 @@ def run(directory, header, netlist, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m liftslew.linearity",
-        description="Sweep the column charge through the integrator with the fitted Verilog-A OTA at one corner "
+    return model.command_main(
+        "liftslew.linearity",
+        "Sweep the column charge through the integrator with the fitted Verilog-A OTA at one corner "
         "and print the integral nonlinearity.",
+        run, argv,
     )
-    parser.parse_args(argv)
-    try:
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise MeasurementError(f"{', '.join(missing)} not set, run under signoff")
-        vdd = post.parse_number(os.environ["SIGNOFF_VDD"])
-        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is not finite")
-    except (MeasurementError, OSError) as error:
-        print(f"liftslew.linearity: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -29,6 +29,7 @@ INPUT_CAPACITANCE_AT = 1e6
 
 # the offset and the output's zero current are taken at this level
 OUT_LEVEL = 0.6
+KNEE_INSIDE = 5e-3
 
 # The pair's zero is kept within a decade of its pole. A response with no
 # pair in the band then takes it as a pole with a zero a decade above.
@@ -213,9 +214,10 @@ def fit_static(level, difference, gm, vdd, vss=0.0, vout0=OUT_LEVEL):
     def residual(values):
         return (static_error(level, gm, *unpack(values), vout0=vout0) - difference) / scale
 
+    # the model takes both knees strictly inside the supply
     start = [vos_start, math.log(rout_start), vss + vdd - 0.1, vss + 0.1, math.log(0.05)]
-    lower = [-0.1, math.log(1e3), vout0 + 0.05, vss, math.log(0.003)]
-    upper = [0.1, math.log(1e12), vdd + 0.5, vout0 - 0.05, math.log(1.0)]
+    lower = [-0.1, math.log(1e3), vout0 + 0.05, vss + KNEE_INSIDE, math.log(0.003)]
+    upper = [0.1, math.log(1e12), vss + vdd - KNEE_INSIDE, vout0 - 0.05, math.log(1.0)]
     start = np.clip(start, np.array(lower) + 1e-9, np.array(upper) - 1e-9)
     result = least_squares(residual, start, bounds=(lower, upper))
     if not result.success:
@@ -453,11 +455,10 @@ def run(directory, header, netlist, vdd):
     ] + fit_figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m liftslew.model",
-        description="Fit the Verilog-A OTA to the transistors at one corner and compare the integrator's settling.",
-    )
+def command_main(prog, description, run_corner, argv=None):
+    """Shared entry of the command benches: run one corner from signoff's
+    environment and print its figures, or exit 1."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {prog}", description=description)
     parser.parse_args(argv)
     try:
         names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
@@ -465,17 +466,25 @@ def main(argv=None):
         if missing:
             raise MeasurementError(f"{', '.join(missing)} not set, run under signoff")
         vdd = post.parse_number(os.environ["SIGNOFF_VDD"])
-        figures = run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
+        figures = run_corner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd)
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is not finite")
     except (MeasurementError, OSError) as error:
-        print(f"liftslew.model: {error}", file=sys.stderr)
+        print(f"{prog}: {error}", file=sys.stderr)
         return 1
 
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return command_main(
+        "liftslew.model",
+        "Fit the Verilog-A OTA to the transistors at one corner and compare the integrator's settling.",
+        run, argv,
+    )
 
 
 if __name__ == "__main__":

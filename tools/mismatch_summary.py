@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from liftslew.errors import MeasurementError
-from liftslew.figures import sample_folders
+from liftslew.figures import config_rows, sample_folders
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "liftslew.toml"
@@ -36,11 +36,7 @@ class SummaryError(Exception):
 # limits
 
 def rows_of(config):
-    data = tomllib.loads(Path(config).read_text())
-    rows = []
-    if "include" in data:
-        rows += rows_of(ROOT / data["include"])
-    return rows + data.get("spec", [])
+    return config_rows(config, ROOT)
 
 
 def limits(config=CONFIG):

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from liftslew.figures import corner_figures, simple_table
+from liftslew.figures import config_rows, corner_figures, simple_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "liftslew.toml"
@@ -44,11 +44,7 @@ class TableError(Exception):
 
 
 def rows_of(config):
-    data = tomllib.loads(Path(config).read_text())
-    rows = []
-    if "include" in data:
-        rows += rows_of(ROOT / data["include"])
-    return rows + data.get("spec", [])
+    return config_rows(config, ROOT)
 
 
 def limits(config=CONFIG):
