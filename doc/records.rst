@@ -166,7 +166,7 @@ f2                      MHz                84.6   81.8   75.6      83.9   83.8
 isource                 uA                 45.9   41.8   39.7      49.6   45.9
 isink                   uA   at least 19.8 36.0   29.7   31.7      40.9   33.1
 headroom_top            mV                 319.0  363.3  303.4     636.5  340.1
-headroom_bottom         mV                 216.8  318.2  0.0       550.0  318.2
+headroom_bottom         mV                 216.8  318.2  5.0       550.0  318.2
 vsoft                   mV                 61.0   45.8   33.0      377.7  43.7
 open-loop fit error     dB                 0.711  0.716  0.627     0.724  0.529
 open-loop fit error     deg                8.03   10.20  9.05      6.11   6.86
@@ -178,10 +178,11 @@ settling error, falling %    -15 to 15     1.9    -4.0   1.0       -0.3   -4.9
 fz is ten times fp at every corner, which is the bound that the fit puts on
 the pair, so the pair acts as a further pole near 100 MHz with its zero a
 decade above. The knees are fitted to the static transfer from 0.3 to 0.9 V
-alone. At slow_cold headroom_bottom sits at its bound of 0 V, because no lower
-knee shows within that range. At fast the lower knee sits at its bound of
-0.55 V, 50 mV below vout0, and vsoft grows to 378 mV, so the two
-exponential terms bend the whole range instead of marking knees. The static
+alone. At slow_cold headroom_bottom sits at its bound of 5 mV, which keeps
+the knee inside the supply, because no lower knee shows within that range. At
+fast the lower knee sits at its bound of 0.55 V, 50 mV below vout0, and vsoft
+grows to 378 mV, so the two exponential terms bend the whole range instead of
+marking knees. The static
 fit still holds within 0.5 uV there.
 
 CI time

@@ -19,7 +19,7 @@ SHEET_END = ".. end of characteristics"
 
 # command benches have no deck to read the view from
 COMMAND_VIEWS = {
-    "model": "Verilog-A model against lift_ota extracted, rest schematic",
+    "model": "lift_ota extracted and the Verilog-A model fitted to it, rest schematic",
 }
 
 
@@ -154,6 +154,10 @@ def sheet_rows(config, values, prefix=""):
             typical = at_corners["typ"][0] if "typ" in at_corners else None
             where = at_corners.get("typ", next(iter(at_corners.values())))[1]
             over = where if "sigma" in where else f"{len(at_corners)} corners"
+
+            # a statistic over samples has no spread of its own
+            if "sigma" in where:
+                low = high = None
         else:
             low = typical = high = None
             over = "not measured"
@@ -171,15 +175,20 @@ def sheet_rows(config, values, prefix=""):
     return lines
 
 
+def _literal(text):
+    # markdown's inline code is a literal in reStructuredText with doubled marks
+    return re.sub(r"`([^`]+)`", r"``\1``", text)
+
+
 def _number(value):
     return "" if value is None else f"{value:.4g}"
 
 
-def sheet_table(parts, run):
+def sheet_table(parts, run, core_run):
     lines = [
         SHEET_BEGIN,
         "",
-        f"Every figure is from {run}.",
+        f"Every figure is from {_literal(run)}, and the rows of lift_ota alone from {_literal(core_run)}.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -221,13 +230,16 @@ def main(argv=None):
     parser.add_argument("--core-values", type=Path, default=ROOT / "build/signoff/lift_ota/spec/values.csv")
     parser.add_argument("--core-config", type=Path, default=ROOT / "signoff/lift_ota.toml")
     parser.add_argument("--run", required=True, help="words naming the run, printed above the table")
+    parser.add_argument("--core-run", help="words naming the run of lift_ota alone, for the datasheet")
     args = parser.parse_args(argv)
 
     replace_between(args.readme, BEGIN, END, readme_table(args.config, args.values, args.run))
     print(f"wrote the results table into {args.readme}")
     if args.datasheet is not None:
+        if not args.core_run:
+            parser.error("--datasheet needs --core-run")
         parts = [(args.config, args.values, ""), (args.core_config, args.core_values, "lift_ota alone: ")]
-        replace_between(args.datasheet, SHEET_BEGIN, SHEET_END, sheet_table(parts, args.run))
+        replace_between(args.datasheet, SHEET_BEGIN, SHEET_END, sheet_table(parts, args.run, args.core_run))
         print(f"wrote the electrical characteristics into {args.datasheet}")
     return 0
 

@@ -55,8 +55,8 @@ A row on mismatch samples gives the least and the greatest sample.
 | function_typ | ≥ -2 and ≤ 2 | % | lift_ota extracted, rest schematic | -0.3624 |  |  |  |  |
 | function | ≥ -3 and ≤ 3 | % | lift_ota extracted, rest schematic | -0.3624 | -0.5878 | -0.2677 | -0.3904 | -0.9614 |
 | startup | ≤ 2000 | ns | lift_ota extracted, rest schematic | 102.8 | 104.2 | 100 | 101.2 | 102.6 |
-| model_settle_up | ≥ -15 and ≤ 15 | % |  | not measured |  |  |  |  |
-| model_settle_down | ≥ -15 and ≤ 15 | % |  | not measured |  |  |  |  |
+| model_settle_up | ≥ -15 and ≤ 15 | % | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 12.09 | -4.359 | -3.71 | 28.75 * | -0.8354 |
+| model_settle_down | ≥ -15 and ≤ 15 | % | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 1.92 | -3.982 | 1.013 | -0.2585 | -4.866 |
 | noise_1mhz (stretch) | ≤ 40 | nV/rtHz | lift_ota extracted, rest schematic | 43.55 * |  |  |  |  |
 | slew_up_stretch (stretch) | ≥ 12 | V/us | lift_ota extracted, rest schematic | 18.16 | 9.513 * | 12.96 | 24.97 | 17.21 |
 | slew_down_stretch (stretch) | ≥ 12 | V/us | lift_ota extracted, rest schematic | 16.2 | 11.96 * | 12.76 | 19.8 | 16.62 |
@@ -77,6 +77,7 @@ A row on mismatch samples gives the least and the greatest sample.
 | reset_switch_resistance | ≤ 5 | kOhm | schematic |  |  | 4.889 |  |  |
 | sample_switch_resistance | ≤ 10 | kOhm | schematic |  |  | 7.31 |  |  |
 | sample_pedestal | ≥ -2.5 and ≤ 2.5 | mV | schematic | 1.03 | 0.9904 | 1.165 | 0.8678 | 1.243 |
+| model_sink_limit | ≥ 19.8 | uA | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 35.97 | 29.66 | 31.69 | 40.85 | 33.05 |
 | large_signal_current_up (stretch) | ≥ 2 |  | lift_ota extracted, rest schematic | 1.545 * |  |  |  |  |
 | large_signal_current_down (stretch) | ≥ 2 |  | lift_ota extracted, rest schematic | 1.185 * |  |  |  |  |
 | large_signal_slew_ratio_up (stretch) | ≥ 1.8 |  | lift_ota extracted, rest schematic | 1.686 * |  |  |  |  |
@@ -84,12 +85,13 @@ A row on mismatch samples gives the least and the greatest sample.
 
 <!-- end of results -->
 
-Every binding row of the specification is met at the five corners. One row
-of the project's own is out of reach and stands in `signoff/pending` with its
-best figure and reason: the gain at OUT 0.83 V at slow and fast_hot. The same
-list holds the mirror's saturation margin and the parts not built yet. The model rows are not
-measured because the Verilog-A model is not built yet. The typical cycle looks
-as follows (`make cycle`, lift_ota extracted).
+Every binding row of the specification is met at the five corners. Two rows
+stand in `signoff/pending` with their best figures and reasons: the gain at
+OUT 0.83 V at slow and fast_hot, a row of the project's own that is out of
+reach, and model_settle_up at fast, where the transistors' own settling
+figure jumps between 83 and 104 ns for microvolt changes of their last ring
+(design notes). The same list holds the mirror's saturation margin. The
+typical cycle looks as follows (`make cycle`, lift_ota extracted).
 
 ![OUT, HOLD and BL - VREF over the four cycles of the cycle testbench at typ](doc/cycle_typ.png)
 
