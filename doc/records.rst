@@ -188,8 +188,12 @@ fit still holds within 0.5 uV there.
 CI time
 -------
 
-``bash .ci/run`` in a fresh clone, with HOME unwritable and the Python
-packages already installed, took 117 s on the 8 cores of this machine
-(2026-12-25): netlisting, the layout build, the pytest suite (297 tests), and
-the whole sign-off runs of both configurations (lift_ota SIGNOFF PASS,
-liftslew SIGNOFF OPEN with every failing item in the pending list).
+``bash .ci/run`` in a fresh clone beside the shared folder, with HOME
+unwritable and the Python packages already installed, took 234 s on the 8
+cores of this machine (2026-12-25). It covers netlisting, the layout build,
+the model's compilation, the project's rule script (no violation), the pytest
+suite (457 tests), and the whole sign-off runs of both configurations with
+their planted faults. lift_ota ended SIGNOFF PASS with its layout fault
+caught, and liftslew SIGNOFF OPEN, with its three faults caught and every
+failing item in the pending list. The model testbench and the three faults
+account for most of the rise from the 117 s of the corner work.
