@@ -195,5 +195,5 @@ the model's compilation, the project's rule script (no violation), the pytest
 suite (457 tests), and the whole sign-off runs of both configurations with
 their planted faults. lift_ota ended SIGNOFF PASS with its layout fault
 caught, and liftslew SIGNOFF OPEN, with its three faults caught and every
-failing item in the pending list. The model testbench and the three faults
-account for most of the rise from the 117 s of the corner work.
+failing item in the pending list. In that run liftslew's rows took 147 s and
+its faults 46 s.
