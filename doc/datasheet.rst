@@ -683,10 +683,12 @@ doublet shows in the band. Left without it, the model settles up to 38.2%
 away. The fitted parameters at every corner are recorded by ``make
 model-corners``.
 
-The model reproduces small-signal settling, slewing, offset and the drift that
-the input bias current causes. It has no noise, no mismatch, no supply
-current and no dependence on the bias inputs, and it does not model the
-output current's effect on the second pole.
+The comparison covers the integrator's settling, including the drift that
+the offset and the input bias current cause through the column. The model's
+slew was not compared with the transistors'. It has no noise, no mismatch,
+no supply current and no dependence on the bias inputs. It does not model the
+output current's effect on the second pole, nor the kick that the output
+gives the cascode bias VCN.
 
 Layout
 ------
