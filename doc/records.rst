@@ -125,19 +125,19 @@ just before the edge. The INL is the largest deviation from the least-squares
 line through the 41 points, in percent of that line's span over the sweep.
 Every corner completed.
 
-====== ======= ======= =========== ============== =========== ========= ===========
-corner INL (%) at (fC) gain (V/pC) gain error (%) offset (mV) span (mV) OUT INL (%)
-====== ======= ======= =========== ============== =========== ========= ===========
-typ    0.0362  200     -1.2450     -0.323         0.603       498.0     0.0042
-slow   0.0747  -200    -1.1303     -0.477         0.243       452.1     0.0893
-fast   0.0651  200     -1.3821     -0.369         1.324       552.8     0.0016
-====== ======= ======= =========== ============== =========== ========= ===========
+====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
+corner INL (%) at (fC) highest (%) lowest (%) gain (V/pC) gain error (%) offset (mV) span (mV) OUT INL (%)
+====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
+typ    0.0362  200     0.0362      -0.0171    -1.2450     -0.322         0.603       498.0     0.0045
+slow   0.0750  -200    0.0224      -0.0750    -1.1303     -0.477         0.243       452.1     0.0897
+fast   0.0653  200     0.0653      -0.0333    -1.3821     -0.369         1.325       552.8     0.0019
+====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
 
 The gain error is taken against the simulated Cf of each corner, and the
 offset is the line's HOLD at zero charge minus VREF. At typ and fast OUT is
 straight within 0.005 %, so the INL of HOLD comes from lift_sample, whose
 pedestal changes with the level. At slow the model's upper knee lies at
-0.72 V (1.08 V less headroom_top), and OUT departs from its line by 0.089 %
+0.72 V (1.08 V less headroom_top), and OUT departs from its line by 0.090 %
 at -200 fC, the top of the range. HOLD departs by 0.075 % there.
 
 Model parameters
