@@ -16,7 +16,9 @@ current followers use local common-mode feedback (LCMFB): two matched rppd
 resistors feed the common mode of the follower drains to the shared mirror
 gate. A large input step therefore drives the followers class AB, and the
 output slews faster than its quiescent current alone allows. At equal current
-it slews 2.6 times as fast as the plain recycling folded cascode. A wide-swing
+it slews 2.6 times as fast as the plain recycling folded cascode (baseline
+testbench at typ, lift_ota extracted, in the sign-off run of the electrical
+characteristics). A wide-swing
 bias generator sets the tail and both cascode biases from a 2 uA reference
 current.
 
@@ -65,7 +67,7 @@ hold the result. In use SMP must fall by 700 ns (the in-use sample edge). The
 untrimmed input offset appears across the column's 2 MOhm as a current, which
 drifts OUT after the charge has settled, and 25 of 40 mismatch samples read a
 settling time above 500 ns against OUT at 940 ns, but none before the 700 ns
-edge (mismatch record).
+edge (``make mismatch``, lift_ota extracted, in the records).
 
 ========================================== ======================
 phase                                      time in each cycle
@@ -673,8 +675,9 @@ at 1 MHz (cin), the input difference and INN current that hold OUT from 0.3 to
 0.9 V (vos, rout and the swing, ibias), and the output current with OUT held
 at 0.6 V and the input overdriven by 0.4 V (isource, isink). It then runs the
 cycle testbench with the transistors and again with the model in their place.
-The model settles within 5% of the transistors at slow, slow_cold and
-fast_hot, within 12.1% at typ, and falling within 0.3% at fast. Rising at fast
+In the sign-off run of the electrical characteristics (lift_ota extracted
+against the model fitted to it), the model settles within 5% of the
+transistors at slow, slow_cold and fast_hot, within 12.1% at typ, and falling within 0.3% at fast. Rising at fast
 it settles 28.7% later (106.0 ns against 82.3 ns), although the two outputs
 differ by less than 7 uV from 100 ns on, because the transistors' own figure
 rests on a ring that peaks 2 uV inside the 0.25 mV band (design notes). At every corner the fit puts the pair's zero at its bound, a decade above its
