@@ -280,8 +280,11 @@ with changed model cards, whose decks were not kept.
 
 The two waveforms differ by less than 7 uV on OUT from 100 ns after the start
 of integration, which is 0.003% of the step. The figure is ill-conditioned
-there, because the drift through the 2 MOhm column brings OUT to 0.245 mV
-from its value at 940 ns just as the last ring of the loop dies. The
+there, because OUT drifts by 0.42 mV/us after the charge and the drift brings
+it to 0.245 mV from its value at 940 ns just as the last ring of the loop
+dies. About a quarter of that drift is the offset through the 2 MOhm column
+and the input's gate leakage, and the rest, by the same arithmetic, leakage of
+the reset switch and its dummy into BL. The
 transistors' ring peaks at 0.248 mV (2 uV inside the 0.25 mV band) and the
 model's at 0.254 mV, so the last exit moves by 24 ns. The transistors' own
 figure was rerun with ten times tighter tolerances and moved by 0.04 ns, so it
