@@ -22,12 +22,18 @@ def table(text):
 
 @pytest.fixture
 def case(tmp_path):
-    shutil.copytree(CASE, tmp_path / "cycle")
-    return tmp_path / "cycle"
+    # each case file becomes the post.log of a run folder named after it,
+    # as signoff sim lays out a mismatch run
+    runs = tmp_path / "cycle"
+    for figures in sorted(CASE.glob("*.figures")):
+        folder = runs / figures.stem
+        folder.mkdir(parents=True)
+        shutil.copy(figures, folder / "post.log")
+    return runs
 
 
-def test_case_summary(capsys):
-    assert mismatch_summary.main([str(CASE), "--samples", "3"]) == 0
+def test_case_summary(case, capsys):
+    assert mismatch_summary.main([str(case), "--samples", "3"]) == 0
     text = capsys.readouterr().out
     rows = table(text)
 
@@ -49,8 +55,8 @@ def test_limits_come_from_the_rows():
     assert bounds["hold_center_mv"] == (-10, 10)
 
 
-def test_wrong_sample_count_fails(capsys):
-    assert mismatch_summary.main([str(CASE), "--samples", "4"]) == 1
+def test_wrong_sample_count_fails(case, capsys):
+    assert mismatch_summary.main([str(case), "--samples", "4"]) == 1
     assert "missing 4" in capsys.readouterr().err
 
 
