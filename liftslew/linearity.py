@@ -40,7 +40,9 @@ def integral_nonlinearity(charges, levels):
 
     slope, intercept = np.polyfit(charges, levels, 1)
     span = abs(slope) * np.ptp(charges)
-    if not span > 0:
+
+    # a fit through equal levels can keep a slope of rounding size
+    if not np.ptp(levels) > 0 or not span > 0:
         raise MeasurementError("the level does not change with the charge")
     deviation = (levels - (slope * charges + intercept)) / span * 100
     worst = int(np.argmax(np.abs(deviation)))
