@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK = ihp-sg13g2
-PYTHON ?= python3
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
 XSCHEM ?= xschem
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
@@ -11,7 +12,7 @@ CONFIG = signoff/liftslew.toml
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 KLAYOUT_PATH ?= $(PDK_ROOT)/$(PDK)/libs.tech/klayout
-KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 GDS_DIR = build/gds
 OPENVAF ?= openvaf
 MODEL_DIR = build/model
@@ -95,7 +96,7 @@ doc/lift_ota_schematic.png: $(PNG_DIR)/lift_ota.png
 # script writes last is the proof that it ran to the end
 layouts: $(GDS_DIR)/lift_ota.gds
 
-$(GDS_DIR)/lift_ota.gds: layout/lift_ota.tcl tools/rppd_extblock.py
+$(GDS_DIR)/lift_ota.gds: layout/lift_ota.tcl tools/rppd_extblock.py | $(if $(PYTHON_EXE),,python-packages)
 	@echo "layout $< -> $@"
 	@mkdir -p $(@D)
 	@rm -f $@ $(@:.gds=_magic.gds)
@@ -113,11 +114,21 @@ rules: $(GDS_DIR)/lift_ota.gds
 layout-png: $(GDS_DIR)/lift_ota.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT_PYTHON) tools/layout_png.py $< doc/lift_ota_layout.png
 
-# the measurement and plotting packages, installed only when one is missing
+# The measurement and plotting packages live in a virtual environment under
+# build/, because a distribution's own python3 refuses pip installs. Its bin
+# folder leads PATH in every recipe, so the posts that signoff starts as
+# python3 run there too.
 PYTHON_PACKAGES = numpy scipy pytest matplotlib klayout
-python-packages:
-	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, klayout.db" 2>/dev/null \
-		|| $(PYTHON) -m pip install -q --no-cache-dir $(PYTHON_PACKAGES)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+python-packages: $(VENV)/installed
+
+$(VENV)/installed:
+	@rm -rf $(VENV)
+	/usr/bin/env python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check $(PYTHON_PACKAGES)
+	$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, klayout.db"
+	@touch $@
 
 test: all python-packages rules
 	$(PYTHON) -m pytest -q tests
@@ -167,12 +178,12 @@ op: all python-packages
 	$(SIGNOFF) sim $(CONFIG) op --corner $(CORNERS) --schematic -j 2 --out $(OP_RUN)
 	$(PYTHON) tools/op_table.py $(OP_RUN)/spec/op --out doc/operating_point.rst
 
-signoff: all
+signoff: all python-packages
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/lift_ota.toml
 
 # runs too long for ci, with their results recorded in doc/
-tolerance: all
+tolerance: all python-packages
 	$(PYTHON) tools/tolerance_check.py
 
 # the cycle on fixed-seed mismatch samples, summarized from each sample's
@@ -197,7 +208,7 @@ supply-step: all python-packages
 	$(SIGNOFF) sim $(CONFIG) supplystep --corner typ,fast,slow_cold -j 2 --out build/supplystep
 
 # review benches that no locked row reads
-review: all
+review: all python-packages
 	$(SIGNOFF) sim $(CONFIG) currentlimit --corner typ
 	$(SIGNOFF) sim $(CONFIG) currentlimit --corner slow
 	$(SIGNOFF) sim $(CONFIG) follower --corner typ
