@@ -32,7 +32,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages netlists model schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings supply-step review linearity model-corners clean
+.PHONY: all python-packages netlists model schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings crossings-slow-cold-high crossings-leakage supply-step review linearity model-corners clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -195,13 +195,25 @@ mismatch: all python-packages
 	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_RUN)
 	PYTHONPATH=. $(PYTHON) tools/mismatch_summary.py $(MISMATCH_RUN)/spec/cycle --samples $(MISMATCH_SAMPLES)
 
-# each block's shortest testbench at the crossing that no locked corner covers
+# the crossings that no locked corner covers: each block's shortest testbench
+# at ss, 1.32 V, 0 C, and the leakage testbenches at ff, 1.32 V, 85 C
 CROSSING_RUN = build/crossings
 CROSSING_BENCHES = openloop loop slew switches pedestal startup cycle
-crossings: all python-packages
-	$(PYTHON) tools/crossing_config.py $(CROSSING_RUN)/liftslew.toml
+LEAKAGE_BENCHES = cycle droop inl
+crossings: crossings-slow-cold-high crossings-leakage
+
+$(CROSSING_RUN)/liftslew.toml: tools/crossing_config.py signoff/liftslew.toml | python-packages
+	$(PYTHON) tools/crossing_config.py $@
+
+crossings-slow-cold-high: all python-packages $(CROSSING_RUN)/liftslew.toml
+	rm -rf $(CROSSING_RUN)/run
 	$(SIGNOFF) sim $(CROSSING_RUN)/liftslew.toml $(CROSSING_BENCHES) --corner slow_cold_high \
 		--samples 0 -j 2 --out $(CROSSING_RUN)/run
+
+crossings-leakage: all python-packages $(CROSSING_RUN)/liftslew.toml
+	rm -rf $(CROSSING_RUN)/leakage
+	$(SIGNOFF) sim $(CROSSING_RUN)/liftslew.toml $(LEAKAGE_BENCHES) --corner leakage \
+		--samples 0 -j 2 --out $(CROSSING_RUN)/leakage
 
 # a 10 mV VDD step during integration against a steady twin
 supply-step: all python-packages

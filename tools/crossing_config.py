@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the project's configuration with the remaining crossing corner added."""
+"""Write the project's configuration with the crossing corners added."""
 
 import argparse
 import sys
@@ -8,19 +8,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "liftslew.toml"
-CORNER_NAME = "slow_cold_high"
 
-# slow devices and passives with the highest supply, cold
-CORNER = f"""
-[[corner]]
-name = "{CORNER_NAME}"
-process = "ss"
-vdd = 1.32
-temp = 0
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-"""
+# slow devices and passives with the highest supply, cold; and the leakage
+# corner, fast devices at the highest supply and hot with the passives at bcs
+CORNERS = {
+    "slow_cold_high": {"process": "ss", "vdd": 1.32, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "leakage": {"process": "ff", "vdd": 1.32, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+
+
+def corner_table(name, corner):
+    lines = ["", "[[corner]]", f'name = "{name}"']
+    for key, value in corner.items():
+        lines.append(f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}")
+    return "\n".join(lines) + "\n"
 
 
 def crossing_config(config=CONFIG):
@@ -28,11 +29,13 @@ def crossing_config(config=CONFIG):
     data = tomllib.loads(text)
     if "name" in data:
         sys.exit(f"{config}: already sets a name, the derived configuration cannot take the project's")
-    if any(corner.get("name") == CORNER_NAME for corner in data.get("corner", [])):
-        sys.exit(f"{config}: already has a corner {CORNER_NAME}")
+    taken = {corner.get("name") for corner in data.get("corner", [])} & set(CORNERS)
+    if taken:
+        sys.exit(f"{config}: already has a corner {sorted(taken)[0]}")
 
     # named as the project so that it includes the same limits
-    return 'name = "liftslew"\n' + text.rstrip("\n") + "\n" + CORNER
+    added = "".join(corner_table(name, corner) for name, corner in CORNERS.items())
+    return 'name = "liftslew"\n' + text.rstrip("\n") + "\n" + added
 
 
 def main(argv=None):
@@ -43,7 +46,7 @@ def main(argv=None):
     tomllib.loads(text)
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(text)
-    print(f"wrote {args.out} with corner {CORNER_NAME}")
+    print(f"wrote {args.out} with corners {', '.join(CORNERS)}")
     return 0
 
 
