@@ -108,8 +108,10 @@ least margin over the four phase states is the smallest in that run.
 
 ## Use
 
-Two commands do all the set-up once the tools below are on PATH, and install
-the Python packages where one is missing:
+Two commands do all the set-up once the tools below are on PATH. The first
+of them makes a virtual environment in `build/venv` and installs the Python
+packages into it, and every make target puts its `bin` folder first on PATH,
+so the post scripts that signoff starts as `python3` run there too.
 
 | command | what it does |
 |---|---|
@@ -133,9 +135,11 @@ Longer runs are make targets whose results are recorded in `doc/records.rst`.
 `doc/offset_histogram.png`, each from its own run folder under `build/plots`.
 
 The project needs ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 PDK under
-`PDK_ROOT` (default `/opt/pdk`), Python 3 with numpy, scipy, pytest,
-matplotlib and the klayout module, and the sign-off command `signoff`. Sign-off is `signoff run
-signoff/liftslew.toml`, and only a last line of SIGNOFF PASS is signed off.
+`PDK_ROOT` (default `/opt/pdk`), Python 3 with its venv module (numpy, scipy,
+pytest, matplotlib and klayout are installed from PyPI into `build/venv`), and
+the sign-off command `signoff`, a tool that the project needs. Sign-off is
+`signoff run signoff/liftslew.toml` with `build/venv/bin` first on PATH, and
+only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item stands in `signoff/pending`, the
 project's list of figures not yet met and parts not yet built.
 
