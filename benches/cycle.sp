@@ -27,10 +27,11 @@ xdut vdd 0 iref vref bl rst smp out hold lift_integrator
 
 .options reltol=1e-5 chgtol=1e-17 method=gear
 .control
+save v(out) v(hold) v(bl) v(vref) i(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vcn) v(xdut.xcore.vcp)
 tran 0.1n 4u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata cycle.dat v(out) v(hold) v(bl) v(vref) i(vdd)
+wrdata cycle.dat v(out) v(hold) v(bl) v(vref) i(vdd) v(xdut.xcore.vbn) v(xdut.xcore.vcn) v(xdut.xcore.vcp)
 let cf = @c.xdut.xcore.xfeedback.xcf.c1[capacitance]
 echo "$&cf" > cycle.cf
 .endc

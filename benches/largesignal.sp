@@ -33,10 +33,10 @@ rgrid1 grid1 0 1meg
 
 .options reltol=1e-5 chgtol=1e-17 method=gear
 .control
-save v(out) v(out_rfc) i(vload) i(vload_rfc)
+save v(out) v(out_rfc) i(vload) i(vload_rfc) v(vbn) v(vcn) v(vcp)
 tran 0.1n 2.2u 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata largesignal.dat v(out) v(out_rfc) i(vload) i(vload_rfc)
+wrdata largesignal.dat v(out) v(out_rfc) i(vload) i(vload_rfc) v(vbn) v(vcn) v(vcp)
 .endc
 .end

@@ -17,12 +17,18 @@ vdrive drive 0 dc 0 ac 1
 
 * The input source's own 1 kOhm is left in: it adds 4 nV/rtHz, which the
 * integrator's VREF driver also has.
+* The last argument of noise (one point per summary) makes ngspice keep each
+* device's output noise. The post groups the devices by the nets in the
+* expanded listing, because the extracted OTA numbers them afresh.
 .control
-noise v(out) vdrive dec 20 1k 100meg
+noise v(out) vdrive dec 20 1k 100meg 1
 setplot noise1
 let vn = inoise_spectrum
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat vn
+set filetype=ascii
+write noise_contributions.raw
+listing expand > noise_devices.txt
 .endc
 .end

@@ -153,6 +153,30 @@ def full_scale_error_pct(hold_minus, hold_plus, charge, cf):
     return ((hold_minus - hold_plus) - ideal) / ideal * 100
 
 
+def kick(t, y, rest, start, stop):
+    """Largest deviation of y over start to stop from its value at rest, with
+    its sign."""
+    _, values = window(t, y, start, stop)
+    deviation = values - sample(t, y, rest)
+    return float(deviation[int(np.argmax(np.abs(deviation)))])
+
+
+def straight_line(x, y):
+    """Least-squares line through the points, and each point's residual from it."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or y.shape != x.shape:
+        raise MeasurementError(f"{x.size} abscissae for {y.size} ordinates")
+    if x.size < 3:
+        raise MeasurementError("a straight line with residuals needs at least 3 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a point is NaN or infinite")
+    if not np.ptp(x) > 0:
+        raise MeasurementError("every point has the same abscissa")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept), y - (slope * x + intercept)
+
+
 def worst(values, key=abs):
     items = list(values)
     if not items:

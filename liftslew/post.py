@@ -7,11 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from liftslew.errors import MeasurementError
+from liftslew import noise as contributors
 from liftslew import review
 from liftslew.measure import (
     dc_gain_db,
     first_crossing,
     full_scale_error_pct,
+    kick,
     mean_power,
     overshoot_pct,
     parse_number,
@@ -20,6 +22,7 @@ from liftslew.measure import (
     settling_time,
     slew_rate,
     step_across,
+    straight_line,
     unity_gain_frequency,
     worst,
 )
@@ -47,11 +50,30 @@ SLEW_FULL_SCALE = 0.25
 # supplystep bench, VDD step at 500 ns
 SUPPLY_BEFORE = 499e-9
 
-# largesignal bench, input edges at 200 and 1200 ns, record to 2200 ns
+# largesignal bench, input edges at 200 and 1200 ns, record to 2200 ns, and
+# the bias lines' residual read 490 ns after each edge
 FOLLOWER_BEFORE = (199e-9, 1199e-9)
 FOLLOWER_FINAL = (1199e-9, 2199e-9)
+FOLLOWER_LATE = (690e-9, 1690e-9)
+
+# Bias lines. In the cycle their rest is read before RST falls, because
+# RST's own edge kicks VCN by 8 mV at typ and 2.3 mV of it are left at the
+# column step. The residual is read 10 ns ahead of the in-use edge.
+BIAS_LINES = ("vbn", "vcn", "vcp")
+LINE_REST = RESET_END - 1e-9
+LINE_READ_LEAD = 10e-9
+
+# inl bench: the deck's column charges in the order of its cycles
+INL_CHARGES = tuple(value * 1e-15 for value in (0, 200, -160, 40, -120, 120, -40, -200, 80, -80, 160))
+RESET_HIGH_READ = 100e-9
+
+# the column current is piecewise linear with a breakpoint at every corner,
+# so its integral over a cycle is exact up to the printed digits
+CHARGE_TOLERANCE = 1e-18
 
 NOISE_FREQUENCY = 1e6
+NOISE_OTA = "xota"
+NOISE_INSTANCES = {"xbias": "bias", "rinp": "source", "riref": "reference"}
 OPENLOOP_LEVELS = ("mid", "lo", "hi", "top")
 LOOP_STATES = ("int_track", "int_hold", "reset_track", "reset_hold")
 
@@ -110,9 +132,10 @@ def in_use_edge(path=SAMPLE_EDGE_FILE):
 # benches
 
 def cycle(args):
+    lines = {line: f"v(xdut.xcore.{line})" for line in BIAS_LINES}
     table = load(
         args.dir, "cycle.dat",
-        ("time", "v(out)", "v(hold)", "v(bl)", "v(vref)", "i(vdd)"),
+        ("time", "v(out)", "v(hold)", "v(bl)", "v(vref)", "i(vdd)", *lines.values()),
     )
     capacitance = read_capacitance(args.dir / "cycle.cf")
     vdd = supply_voltage(args)
@@ -143,6 +166,13 @@ def cycle(args):
         for offset in (rising, quiet)
     ]
 
+    # bias lines from the column step to the sample edge
+    edges = [
+        (direction, offset + LINE_REST, offset + PULSE_BEFORE, offset + BL_CHECK, offset + edge - LINE_READ_LEAD)
+        for direction, offset in (("down", falling), ("up", rising))
+    ]
+    kicks = _line_kicks(t, {line: table[column] for line, column in lines.items()}, edges)
+
     return [
         ("power_uw", mean_power(t, table["i(vdd)"], vdd, falling, rising + CYCLE) * 1e6),
         ("settle_down_ns", _settling(t, out, falling) * 1e9),
@@ -154,7 +184,7 @@ def cycle(args):
         ("reset_step_mv", reset_step * 1e3),
         ("hold_center_mv", hold_center * 1e3),
         ("reset_overshoot_pct", max(overshoots)),
-    ]
+    ] + kicks
 
 
 def cycle_offset(args):
@@ -173,6 +203,51 @@ def cycle_offset(args):
         ]
         figures.append((name, max(times) * 1e9))
     return figures
+
+
+def inl(args):
+    table = load(args.dir, "inl.dat", ("time", "v(out)", "v(rst)", "v(smp)", "i(vsense)"))
+    capacitance = read_capacitance(args.dir / "inl.cf")
+    edge = in_use_edge()
+    t = table["time"]
+
+    charges = []
+    levels = []
+    for index, nominal in enumerate(INL_CHARGES):
+        start = index * CYCLE
+        read = start + edge - EDGE_LEAD
+        what = f"inl.dat cycle {index}"
+        _check_sample_edge(t, table["v(smp)"], start + edge, what)
+        resetting = sample(t, table["v(rst)"], start + RESET_HIGH_READ)
+        integrating = sample(t, table["v(rst)"], read)
+        if not (resetting > 0.5 and integrating < 0.1 * resetting):
+            raise MeasurementError(
+                f"{what}: RST is {resetting:.4g} V in reset and {integrating:.4g} V at the read, "
+                "it must be high, then low"
+            )
+        times, current = window(t, table["i(vsense)"], start, start + CYCLE)
+        charge = float(np.trapezoid(current, times))
+        if abs(charge - nominal) > CHARGE_TOLERANCE:
+            raise MeasurementError(
+                f"{what}: the column delivers {charge * 1e15:.6g} fC, the sweep expects {nominal * 1e15:.6g} fC"
+            )
+        charges.append(charge)
+        levels.append(sample(t, table["v(out)"], read))
+
+    slope, _, residuals = straight_line(charges, levels)
+    if not slope < 0:
+        raise MeasurementError("inl.dat: OUT rises with the charge into BL, it must fall")
+    worst_point = int(np.argmax(np.abs(residuals)))
+    lowest = int(np.argmin(charges))
+    highest = int(np.argmax(charges))
+    return [
+        ("inl_mv", abs(residuals[worst_point]) * 1e3),
+        ("inl_at_fc", charges[worst_point] * 1e15),
+        ("gain_error_pct", (-slope * capacitance - 1) * 100),
+        ("out_at_lowest_charge_v", levels[lowest]),
+        ("out_at_highest_charge_v", levels[highest]),
+        ("cf_pf", capacitance * 1e12),
+    ]
 
 
 def slew(args):
@@ -211,13 +286,16 @@ def baseline(args):
 
 
 def largesignal(args):
+    lines = {line: f"v({line})" for line in BIAS_LINES}
     table = load(
         args.dir, "largesignal.dat",
-        ("time", "v(out)", "v(out_rfc)", "i(vload)", "i(vload_rfc)"),
+        ("time", "v(out)", "v(out_rfc)", "i(vload)", "i(vload_rfc)", *lines.values()),
     )
     t = table["time"]
     lcmfb = _follower_edges(t, table["v(out)"], table["i(vload)"], "v(out)")
     rfc = _follower_edges(t, table["v(out_rfc)"], table["i(vload_rfc)"], "v(out_rfc)")
+    edges = list(zip(("up", "down"), FOLLOWER_BEFORE, FOLLOWER_BEFORE, FOLLOWER_FINAL, FOLLOWER_LATE))
+    kicks = _line_kicks(t, {line: table[column] for line, column in lines.items()}, edges)
     return [
         ("sr_up_vus", lcmfb["sr_up"]),
         ("sr_down_vus", lcmfb["sr_down"]),
@@ -231,7 +309,7 @@ def largesignal(args):
         ("slew_ratio_down", lcmfb["sr_down"] / rfc["sr_down"]),
         ("current_ratio_up", lcmfb["ipeak_up"] / rfc["ipeak_up"]),
         ("current_ratio_down", lcmfb["ipeak_down"] / rfc["ipeak_down"]),
-    ]
+    ] + kicks
 
 
 def supplystep(args):
@@ -295,7 +373,15 @@ def noise(args):
 
     # log-log interpolation between the two nearest points
     value = np.exp(np.interp(np.log(NOISE_FREQUENCY), np.log(freq), np.log(density)))
-    return [("vn_1mhz_nv", float(value) * 1e9)]
+
+    groups = contributors.contributions(
+        contributors.read_raw(args.dir / "noise_contributions.raw"),
+        contributors.read_devices(args.dir / "noise_devices.txt"),
+        NOISE_FREQUENCY, NOISE_INSTANCES, NOISE_OTA,
+    )
+    return [("vn_1mhz_nv", float(value) * 1e9)] + [
+        (f"vn_{group}_nv", density * 1e9) for group, density in groups.items()
+    ]
 
 
 def startup(args):
@@ -311,6 +397,7 @@ def startup(args):
 BENCHES = {
     "cycle": cycle,
     "cycle_offset": cycle_offset,
+    "inl": inl,
     "slew": slew,
     "baseline": baseline,
     "largesignal": largesignal,
@@ -335,6 +422,21 @@ def _check_sample_edge(t, smp, edge, what):
             f"{what}: SMP is {tracking:.4g} V before and {holding:.4g} V after the in-use edge "
             f"at {edge:.6g} s, it must fall between them"
         )
+
+
+def _line_kicks(t, lines, edges):
+    # each edge is (direction, rest read, kick window start and end, late read)
+    figures = []
+    for line, values in lines.items():
+        kicks = {}
+        residuals = {}
+        for direction, rest, start, stop, late in edges:
+            kicks[direction] = kick(t, values, rest, start, stop)
+            residuals[direction] = sample(t, values, late) - sample(t, values, rest)
+        figures.append((f"{line}_kick_mv", max(abs(value) for value in kicks.values()) * 1e3))
+        figures += [(f"{line}_kick_{direction}_mv", value * 1e3) for direction, value in kicks.items()]
+        figures += [(f"{line}_residual_{direction}_mv", value * 1e3) for direction, value in residuals.items()]
+    return figures
 
 
 def _slew_rates(t, out):

@@ -10,6 +10,7 @@ from liftslew.measure import (
     dc_gain_db,
     first_crossing,
     full_scale_error_pct,
+    kick,
     mean_power,
     parse_number,
     parse_pwl,
@@ -19,6 +20,7 @@ from liftslew.measure import (
     settling_time,
     slew_rate,
     step_across,
+    straight_line,
     unity_gain_frequency,
     worst,
 )
@@ -213,6 +215,61 @@ def test_full_scale_error():
 def test_full_scale_bad_inputs_raise(charge, cf):
     with pytest.raises(MeasurementError):
         full_scale_error_pct(0.85, 0.35, charge, cf)
+
+
+# kicks and straight lines
+
+KICK_TIME = np.arange(0, 2001) * 0.5e-9
+
+
+def line_with_bump(height, center=400e-9, rest=0.45):
+    return rest + height * np.clip(1 - np.abs(KICK_TIME - center) / 20e-9, 0, None)
+
+
+@pytest.mark.parametrize("height", [25e-3, -76e-3])
+def test_kick_keeps_its_sign(height):
+    assert kick(KICK_TIME, line_with_bump(height), 100e-9, 300e-9, 900e-9) == pytest.approx(height, rel=1e-9)
+
+
+def test_kick_is_taken_from_the_rest_read():
+    # a 3 mV offset held from 250 to 300 ns must not move the reference
+    line = line_with_bump(-20e-3) + 3e-3 * ((KICK_TIME > 250e-9) & (KICK_TIME < 300e-9))
+    assert kick(KICK_TIME, line, 240e-9, 310e-9, 900e-9) == pytest.approx(-20e-3, rel=1e-9)
+    assert kick(KICK_TIME, line, 299e-9, 310e-9, 900e-9) == pytest.approx(-23e-3, rel=1e-9)
+
+
+def test_kick_outside_the_window_does_not_count():
+    line = line_with_bump(-20e-3) + line_with_bump(50e-3, center=950e-9) - 0.45
+    assert kick(KICK_TIME, line, 100e-9, 300e-9, 900e-9) == pytest.approx(-20e-3, rel=1e-9)
+
+
+def test_kick_window_outside_the_record_raises():
+    with pytest.raises(MeasurementError, match="outside the record"):
+        kick(KICK_TIME, line_with_bump(0.01), 100e-9, 300e-9, 2e-6)
+
+
+def test_straight_line_residuals_of_a_known_bow():
+    charge = np.linspace(-200e-15, 200e-15, 11)
+    bow = 1e24 * (charge ** 2 - np.mean(charge ** 2))
+    slope, intercept, residuals = straight_line(charge, 0.6 - charge / 0.8e-12 + bow)
+    assert slope == pytest.approx(-1 / 0.8e-12, rel=1e-9)
+    assert intercept == pytest.approx(0.6, abs=1e-12)
+    np.testing.assert_allclose(residuals, bow, atol=1e-12)
+    assert np.max(np.abs(residuals)) == pytest.approx(1e24 * 2.4e-26, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "x, y, message",
+    [
+        ([1, 2], [1, 2], "at least 3"),
+        ([1, 2, 3], [1, 2], "abscissae"),
+        ([1, 1, 1], [1, 2, 3], "same abscissa"),
+        ([1, 2, 3], [1, float("nan"), 3], "NaN"),
+    ],
+)
+def test_straight_line_refusals(x, y, message):
+    with pytest.raises(MeasurementError, match=message):
+        straight_line(x, y)
 
 
 # worst

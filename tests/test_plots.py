@@ -165,6 +165,7 @@ def write_step(folder):
     current = 40e-6 * (np.abs(t - 230e-9) < 20e-9) - 30e-6 * (np.abs(t - 1.25e-6) < 20e-9)
     write_table(folder / "largesignal.dat", {
         "time": t, "v(out)": out, "v(out_rfc)": out, "i(vload)": current, "i(vload_rfc)": 0.5 * current,
+        "v(vbn)": np.full(t.size, 0.33), "v(vcn)": np.full(t.size, 0.45), "v(vcp)": np.full(t.size, 0.59),
     })
 
 

@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 from liftslew import post
 from liftslew.errors import MeasurementError
 from liftslew.waveform import read_table
-from synthetic import two_pole_loop, write_table
+from synthetic import two_pole_loop, write_raw, write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -70,7 +70,35 @@ def cycle_out(cycle, local, pedestal, overshoot=0.0):
     return np.where(local < 260e-9, early, settling)
 
 
-def write_cycle(directory, bl_errors, pedestals, overshoots=(0.0, 0.0), capacitance="8.0e-13"):
+# rest level, then for the falling and the rising cycle the kick after the
+# column step and the level left from 400 ns on
+LINES = {
+    "vbn": (0.33, (0.2e-3, -0.15e-3), (0.0, 0.0)),
+    "vcn": (0.45, (-27e-3, 12e-3), (0.4e-3, -0.3e-3)),
+    "vcp": (0.59, (-3e-3, 6.5e-3), (-0.1e-3, 0.05e-3)),
+}
+
+
+def bias_line(t, rest, kicks, residuals, tail=0.1e-3):
+    local = t % 1e-6
+    cycle = np.minimum((t // 1e-6).astype(int), 3)
+    line = np.full(t.size, rest)
+    for number, height, residual in zip((1, 2), kicks, residuals):
+        here = cycle == number
+        line[here] += height * np.clip(1 - np.abs(local[here] - 300e-9) / 10e-9, 0, None)
+        line[here] += residual * (local[here] > 400e-9)
+
+    # RST's edge leaves a tail, smaller than any kick, that is gone 1 ns
+    # after the column step and must not move the rest level, and SMP's edge
+    # kicks 9 mV after the window
+    line += tail * np.clip((260e-9 - local) / 1e-9, 0, 1) * (local > 250.2e-9)
+    line += 9e-3 * np.clip(1 - np.abs(local - 970e-9) / 5e-9, 0, None)
+    return line
+
+
+def write_cycle(
+    directory, bl_errors, pedestals, overshoots=(0.0, 0.0), capacitance="8.0e-13", lines=LINES, tail=0.1e-3,
+):
     index = np.arange(8001)
     cycle = np.minimum(index // 2000, 3)
     local = (index - cycle * 2000) * 0.5e-9
@@ -83,14 +111,17 @@ def write_cycle(directory, bl_errors, pedestals, overshoots=(0.0, 0.0), capacita
         out[here] = cycle_out(number, local[here], steps[here], swings[here])
         hold[here] = cycle_out(number, np.minimum(local[here], 950e-9), steps[here], swings[here])
     vref = np.full(index.size, RESET_LEVEL)
-    write_table(directory / "cycle.dat", {
+    columns = {
         "time": index * 0.5e-9,
         "v(out)": out,
         "v(hold)": hold,
         "v(bl)": vref + np.array((0.0, *bl_errors, 0.0))[cycle],
         "v(vref)": vref,
         "i(vdd)": np.array(CURRENTS)[cycle],
-    })
+    }
+    for line, shape in lines.items():
+        columns[f"v(xdut.xcore.{line})"] = bias_line(index * 0.5e-9, *shape, tail=tail)
+    write_table(directory / "cycle.dat", columns)
     (directory / "cycle.cf").write_text(capacitance + "\n")
 
     hold_plus = float(cycle_out(1, 950e-9, pedestals[0]))
@@ -131,6 +162,7 @@ def test_cycle_figures(tmp_path, bl_errors, pedestals, overshoots, bl_worst, vdd
     assert list(measured) == [
         "power_uw", "settle_down_ns", "settle_up_ns", "settle_down_use_ns", "settle_up_use_ns",
         "fs_error_pct", "bl_err_mv", "reset_step_mv", "hold_center_mv", "reset_overshoot_pct",
+        *line_figures(("down", "up")),
     ]
     # the sampled current edge into the quiet cycle at 3 us adds 0.1 uW
     assert measured["power_uw"] == pytest.approx(60.0, rel=2e-3)
@@ -143,6 +175,52 @@ def test_cycle_figures(tmp_path, bl_errors, pedestals, overshoots, bl_worst, vdd
     assert measured["reset_step_mv"] == pytest.approx(expected["reset_step_mv"], rel=1e-3)
     assert measured["hold_center_mv"] == pytest.approx(expected["hold_center_mv"], abs=1e-4)
     assert measured["reset_overshoot_pct"] == pytest.approx(expected["reset_overshoot_pct"], rel=1e-3)
+
+
+def line_figures(directions):
+    names = []
+    for line in ("vbn", "vcn", "vcp"):
+        names.append(f"{line}_kick_mv")
+        names += [f"{line}_kick_{direction}_mv" for direction in directions]
+        names += [f"{line}_residual_{direction}_mv" for direction in directions]
+    return names
+
+
+def expected_lines(lines, directions):
+    expected = {}
+    for line, (_, kicks, residuals) in lines.items():
+        expected[f"{line}_kick_mv"] = max(abs(value) for value in kicks) * 1e3
+        for direction, value, residual in zip(directions, kicks, residuals):
+            expected[f"{line}_kick_{direction}_mv"] = value * 1e3
+            expected[f"{line}_residual_{direction}_mv"] = residual * 1e3
+    return expected
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_cycle_bias_line_kicks(tmp_path, sign):
+    lines = {
+        line: (rest, tuple(sign * value for value in kicks), residuals)
+        for line, (rest, kicks, residuals) in LINES.items()
+    }
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3, 4.0e-3), lines=lines)
+    measured = figures(run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2"))
+    expected = expected_lines(lines, ("down", "up"))
+    assert {name: measured[name] for name in expected} == pytest.approx(expected, rel=1e-6, abs=1e-9)
+
+
+def test_cycle_kick_of_the_rising_cycle_is_read_as_up(tmp_path):
+    lines = dict(LINES, vcn=(0.45, (0.0, -40e-3), (0.0, 0.0)))
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3, 4.0e-3), lines=lines, tail=0.0)
+    measured = figures(run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2"))
+    assert measured["vcn_kick_down_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert measured["vcn_kick_up_mv"] == pytest.approx(-40.0, rel=1e-6)
+    assert measured["vcn_kick_mv"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_cycle_missing_bias_line_fails(tmp_path):
+    lines = {line: shape for line, shape in LINES.items() if line != "vcp"}
+    write_cycle(tmp_path, (0.3e-3, -0.5e-3), (-2.0e-3, 1.5e-3, 4.0e-3), lines=lines)
+    assert_fails(run_post("cycle", "--dir", tmp_path, SIGNOFF_VDD="1.2"), "v(xdut.xcore.vcp)")
 
 
 def test_cycle_use_settling_is_judged_before_the_in_use_edge(tmp_path):
@@ -261,7 +339,24 @@ def load_current(t, peak_up, peak_down):
     return bump(t, 230e-9, peak_up) - bump(t, 1.23e-6, peak_down) + bump(t, 1.5e-6, 0.5 * peak_down)
 
 
-def write_largesignal(directory, lcmfb, rfc, columns=None):
+# rest level, kicks after the rising and the falling input edge, and the
+# level left 490 ns after each edge
+FOLLOWER_LINES = {
+    "vbn": (0.33, (24e-3, -3.6e-3), (0.1e-3, 0.0)),
+    "vcn": (0.45, (42e-3, 107e-3), (0.0, -0.2e-3)),
+    "vcp": (0.59, (22e-3, -48e-3), (0.3e-3, -0.4e-3)),
+}
+
+
+def follower_line(t, rest, kicks, residuals):
+    line = np.full(t.size, rest)
+    for edge, height, residual in zip((200e-9, 1200e-9), kicks, residuals):
+        line += height * np.clip(1 - np.abs(t - edge - 80e-9) / 20e-9, 0, None)
+        line += residual * ((t > edge + 300e-9) & (t < edge + 900e-9))
+    return line
+
+
+def write_largesignal(directory, lcmfb, rfc, columns=None, lines=FOLLOWER_LINES):
     t = FOLLOWER_TIME
     table = {
         "time": t,
@@ -270,13 +365,16 @@ def write_largesignal(directory, lcmfb, rfc, columns=None):
         "i(vload)": load_current(t, *lcmfb[2:]),
         "i(vload_rfc)": load_current(t, *rfc[2:]),
     }
+    for line, shape in lines.items():
+        table[f"v({line})"] = follower_line(t, *shape)
     write_table(directory / "largesignal.dat", {name: table[name] for name in columns or table})
 
 
 def test_largesignal_figures(tmp_path):
     write_largesignal(tmp_path, (10e6, 8e6, 60e-6, 50e-6), (5e6, 2e6, 20e-6, 40e-6))
     measured = figures(run_post("largesignal", "--dir", tmp_path))
-    assert measured == pytest.approx({
+    assert list(measured)[12:] == line_figures(("up", "down"))
+    assert {name: measured[name] for name in list(measured)[:12]} == pytest.approx({
         "sr_up_vus": 10.0, "sr_down_vus": 8.0,
         "sr_up_rfc_vus": 5.0, "sr_down_rfc_vus": 2.0,
         "ipeak_up_ua": 60.0, "ipeak_down_ua": 50.0,
@@ -284,6 +382,24 @@ def test_largesignal_figures(tmp_path):
         "slew_ratio_up": 2.0, "slew_ratio_down": 4.0,
         "current_ratio_up": 3.0, "current_ratio_down": 1.25,
     }, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largesignal_bias_line_kicks(tmp_path, sign):
+    lines = {
+        line: (rest, tuple(sign * value for value in kicks), residuals)
+        for line, (rest, kicks, residuals) in FOLLOWER_LINES.items()
+    }
+    write_largesignal(tmp_path, (10e6, 8e6, 60e-6, 50e-6), (5e6, 2e6, 20e-6, 40e-6), lines=lines)
+    measured = figures(run_post("largesignal", "--dir", tmp_path))
+    expected = expected_lines(lines, ("up", "down"))
+    assert {name: measured[name] for name in expected} == pytest.approx(expected, rel=1e-6, abs=1e-9)
+
+
+def test_largesignal_missing_bias_line_fails(tmp_path):
+    lines = {line: shape for line, shape in FOLLOWER_LINES.items() if line != "vbn"}
+    write_largesignal(tmp_path, (10e6, 8e6, 60e-6, 50e-6), (5e6, 2e6, 20e-6, 40e-6), lines=lines)
+    assert_fails(run_post("largesignal", "--dir", tmp_path), "v(vbn)")
 
 
 def test_largesignal_inverted_output_fails(tmp_path):
@@ -294,6 +410,7 @@ def test_largesignal_inverted_output_fails(tmp_path):
         "v(out_rfc)": follower_out(t, 5e6, 2e6),
         "i(vload)": load_current(t, 60e-6, 50e-6),
         "i(vload_rfc)": load_current(t, 20e-6, 40e-6),
+        **{f"v({line})": follower_line(t, *shape) for line, shape in FOLLOWER_LINES.items()},
     })
     assert_fails(run_post("largesignal", "--dir", tmp_path), "v(out) does not go up")
 
@@ -461,22 +578,178 @@ def test_openloop_missing_level_fails(tmp_path):
 
 # noise bench
 
-def white_and_flicker(freq):
-    return 30e-9 * np.sqrt(1 + 1e5 / freq)
+# input-referred density of each device in tests/cases/noise_devices.txt at
+# 1 MHz, in nV/rtHz, with its group
+DEVICE_NOISE = {
+    "n.xota.x10.nsg13_lv_nmos": ("input", 1.0),
+    "n.xota.x11.nsg13_lv_nmos": ("input", 10.0),
+    "n.xota.x30.nsg13_lv_nmos": ("input", 10.0),
+    "n.xota.x48.nsg13_lv_nmos": ("input", 10.0),
+    "n.xota.x53.nsg13_lv_nmos": ("input", 10.0),
+    "n.xota.x0.nsg13_lv_pmos": ("followers", 5.0),
+    "n.xota.x5.nsg13_lv_pmos": ("followers", 15.0),
+    "n.xota.x20.nsg13_lv_pmos": ("followers", 15.0),
+    "n.xota.x6.nsg13_lv_pmos": ("followers", 5.0),
+    "n.xota.x17.nr1": ("followers", 4.0),
+    "n.xota.x50.nr1": ("followers", 4.0),
+    "n.xota.x13.nr1": ("followers", 4.0),
+    "n.xota.xr2.nr1": ("followers", 6.0),
+    "n.xota.x15.nsg13_lv_pmos": ("cascodes", 2.0),
+    "n.xota.x16.nsg13_lv_pmos": ("cascodes", 2.0),
+    "n.xota.x2.nsg13_lv_nmos": ("cascodes", 1.0),
+    "n.xota.x35.nsg13_lv_nmos": ("cascodes", 1.0),
+    "n.xota.x3.nsg13_lv_nmos": ("mirror", 3.0),
+    "n.xota.x59.nsg13_lv_nmos": ("mirror", 3.0),
+    "n.xbias.xmn1.nsg13_lv_nmos": ("bias", 0.5),
+    "n.xbias.xrf.nr1": ("bias", 0.3),
+    "rinp": ("source", 4.0),
+    "riref": ("reference", 0.01),
+    "n.xota.x21.nsg13_lv_nmos": ("dummies", 1e-3),
+    "n.xota.x1.nr1": ("dummies", 2e-3),
+    "r.xota.rfloat0": ("dummies", 1e-6),
+}
+FLICKER = ("n.xota.x5.nsg13_lv_pmos", "n.xota.x20.nsg13_lv_pmos")
+NOISE_GROUPS = ("input", "followers", "cascodes", "mirror", "bias", "source", "reference", "dummies")
+
+
+def device_density(density, name, freq):
+    density = density * 1e-9 * np.ones(freq.size)
+    return density * np.sqrt(1 + 1e5 / freq) if name in FLICKER else density
+
+
+def expected_noise(devices=DEVICE_NOISE):
+    powers = dict.fromkeys(NOISE_GROUPS, 0.0)
+    for name, (group, density) in devices.items():
+        powers[group] += density ** 2 * (1.1 if name in FLICKER else 1.0)
+    groups = {f"vn_{group}_nv": math.sqrt(power) for group, power in powers.items()}
+    return math.sqrt(sum(powers.values())), groups
+
+
+def write_noise(directory, freq, devices=DEVICE_NOISE, extra=(), spectrum_scale=1.0, order=None, listing=()):
+    # the gain falls from 60 at low frequency, so the input must be referred
+    # at 1 MHz itself
+    gain = 60 / np.sqrt(1 + (freq / 3e6) ** 2)
+    outputs = {name: gain * device_density(density, name, freq) for name, (_, density) in devices.items()}
+    total = np.sqrt(sum(values ** 2 for values in outputs.values()))
+
+    # each device's own sources, which the total must not be confused with
+    vectors = [("frequency", freq), ("inoise_spectrum", total / gain)]
+    for name in order or outputs:
+        vectors.append((f"onoise_{name}", outputs[name]))
+        if name.startswith("n."):
+            vectors += [(f"onoise_{name}_flicker", 0 * freq), (f"onoise_{name}_flicker", 0.3 * outputs[name])]
+            vectors.append((f"onoise_{name}_idid", 0.9 * outputs[name]))
+        else:
+            vectors.append((f"onoise_{name}_thermal", outputs[name]))
+    vectors += list(extra)
+    vectors.append(("onoise_spectrum", spectrum_scale * total))
+    write_raw(directory / "noise_contributions.raw", vectors)
+    write_table(directory / "noise.dat", {"frequency": freq, "vn": total / gain})
+    text = (CASES / "noise_devices.txt").read_text()
+    (directory / "noise_devices.txt").write_text(text + "".join(line + "\n" for line in listing))
+
+
+NOISE_GRID = np.logspace(3, 8, 5 * 20 + 1)
 
 
 def test_noise_at_1_mhz(tmp_path):
-    freq = np.logspace(3, 8, 5 * 20 + 1)
-    write_table(tmp_path / "noise.dat", {"frequency": freq, "vn": white_and_flicker(freq)})
+    write_noise(tmp_path, NOISE_GRID)
+    total, groups = expected_noise()
     measured = figures(run_post("noise", "--dir", tmp_path))
-    assert measured["vn_1mhz_nv"] == pytest.approx(30 * math.sqrt(1.1), rel=1e-3)
+    assert list(measured) == ["vn_1mhz_nv", *groups]
+    assert measured["vn_1mhz_nv"] == pytest.approx(total, rel=1e-5)
+    assert {name: measured[name] for name in groups} == pytest.approx(groups, rel=1e-5)
 
 
 def test_noise_between_grid_points(tmp_path):
-    freq = np.logspace(3, 8, 5 * 7 + 1)
-    write_table(tmp_path / "noise.dat", {"frequency": freq, "vn": white_and_flicker(freq)})
+    write_noise(tmp_path, np.logspace(3, 8, 5 * 7 + 1))
+    total, groups = expected_noise()
     measured = figures(run_post("noise", "--dir", tmp_path))
-    assert measured["vn_1mhz_nv"] == pytest.approx(30 * math.sqrt(1.1), rel=2e-3)
+    assert measured["vn_1mhz_nv"] == pytest.approx(total, rel=5e-3)
+    assert {name: measured[name] for name in groups} == pytest.approx(groups, rel=5e-3)
+
+
+def test_noise_groups_follow_the_nets_not_the_order(tmp_path):
+    # the devices in reverse, with two quarters of the input doubled
+    devices = dict(DEVICE_NOISE)
+    devices["n.xota.x11.nsg13_lv_nmos"] = ("input", 20.0)
+    devices["n.xota.x53.nsg13_lv_nmos"] = ("input", 20.0)
+    write_noise(tmp_path, NOISE_GRID, devices=devices, order=list(reversed(devices)))
+    _, groups = expected_noise(devices)
+    measured = figures(run_post("noise", "--dir", tmp_path))
+    assert measured["vn_input_nv"] == pytest.approx(math.sqrt(1 + 2 * 100 + 2 * 400), rel=1e-5)
+    assert {name: measured[name] for name in groups} == pytest.approx(groups, rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "line, name, fragment",
+    [
+        (
+            "   516 : n.xota.x99.nsg13_lv_pmos xota.fa out xota.fb vdd xota.x99:sg13g2_lv_pmos_psp w=1e-06 l=1e-06",
+            "n.xota.x99.nsg13_lv_pmos", "n.xota.x99.nsg13_lv_pmos touches fa, fb, out, vdd and lies in no group",
+        ),
+        ("  2470 : rload out 0 1meg", "rload", "device rload lies in no group"),
+    ],
+)
+def test_noise_device_in_no_group_fails(tmp_path, line, name, fragment):
+    # the stray device is in the total, so only the grouping can refuse it
+    devices = dict(DEVICE_NOISE, **{name: ("none", 3.0)})
+    write_noise(tmp_path, NOISE_GRID, devices=devices, listing=[line])
+    assert_fails(run_post("noise", "--dir", tmp_path), fragment)
+
+
+def test_noise_renamed_net_fails(tmp_path):
+    write_noise(tmp_path, NOISE_GRID)
+    path = tmp_path / "noise_devices.txt"
+    path.write_text(path.read_text().replace("xota.tail", "xota.net_7_75_37_335"))
+    assert_fails(run_post("noise", "--dir", tmp_path), "no net tail")
+
+
+def test_noise_empty_group_fails(tmp_path):
+    mirror = ("n.xota.x3.nsg13_lv_nmos", "n.xota.x59.nsg13_lv_nmos")
+    devices = {name: value for name, value in DEVICE_NOISE.items() if name not in mirror}
+    write_noise(tmp_path, NOISE_GRID, devices=devices)
+    path = tmp_path / "noise_devices.txt"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not any(name in line for name in mirror)))
+    assert_fails(run_post("noise", "--dir", tmp_path), "no device in the group mirror")
+
+
+def test_noise_without_device_contributions_fails(tmp_path):
+    devices = {name: value for name, value in DEVICE_NOISE.items() if name != "n.xota.x11.nsg13_lv_nmos"}
+    write_noise(tmp_path, NOISE_GRID, devices=devices)
+    assert_fails(run_post("noise", "--dir", tmp_path), "no contribution of n.xota.x11.nsg13_lv_nmos")
+
+
+def test_noise_vector_of_no_device_fails(tmp_path):
+    write_noise(tmp_path, NOISE_GRID, extra=[("onoise_n.xota.x77.nsg13_lv_nmos", 0 * NOISE_GRID)])
+    assert_fails(run_post("noise", "--dir", tmp_path), "belongs to no listed device")
+
+
+def test_noise_contributions_must_add_up(tmp_path):
+    write_noise(tmp_path, NOISE_GRID, spectrum_scale=1.1)
+    assert_fails(run_post("noise", "--dir", tmp_path), "add up")
+
+
+@pytest.mark.parametrize("name", ["noise_contributions.raw", "noise_devices.txt"])
+def test_noise_missing_file_fails(tmp_path, name):
+    write_noise(tmp_path, NOISE_GRID)
+    (tmp_path / name).unlink()
+    assert_fails(run_post("noise", "--dir", tmp_path), "no such file")
+
+
+@pytest.mark.parametrize(
+    "old, new, fragment",
+    [
+        ("\t1.", "\t1.2.", "not a number"),
+        ("Values:", "Binary:", "ascii"),
+        ("No. Points: 101", "No. Points: 102", "values for"),
+    ],
+)
+def test_noise_garbled_contributions_fail(tmp_path, old, new, fragment):
+    write_noise(tmp_path, NOISE_GRID)
+    path = tmp_path / "noise_contributions.raw"
+    path.write_text(path.read_text().replace(old, new, 1))
+    assert_fails(run_post("noise", "--dir", tmp_path), fragment)
 
 
 @pytest.mark.parametrize(
@@ -485,7 +758,7 @@ def test_noise_between_grid_points(tmp_path):
 )
 def test_noise_bad_spectrum_fails(tmp_path, start, stop, scale, fragment):
     freq = np.logspace(start, stop, 41)
-    write_table(tmp_path / "noise.dat", {"frequency": freq, "vn": scale * white_and_flicker(freq)})
+    write_table(tmp_path / "noise.dat", {"frequency": freq, "vn": scale * 30e-9 * np.sqrt(1 + 1e5 / freq)})
     assert_fails(run_post("noise", "--dir", tmp_path), fragment)
 
 
@@ -571,6 +844,119 @@ def test_cycle_offset_missing_part_fails(tmp_path):
         "time": t, "v(out_pos)": offset_out(t, (20e-9, 20e-9)), "v(smp)": sample_phase(t),
     })
     assert_fails(run_post("cycle_offset", "--dir", tmp_path), "v(out_neg)")
+
+
+# inl bench
+
+INL_FC = (0, 200, -160, 40, -120, 120, -40, -200, 80, -80, 160)
+
+
+def column_pulse(local, charge):
+    # 1 ns ramps with half-amplitude points at 260 and 310 ns
+    current = charge / 50e-9
+    rise = np.clip((local - 259.5e-9) / 1e-9, 0, 1)
+    fall = np.clip((local - 309.5e-9) / 1e-9, 0, 1)
+    return current * (rise - fall)
+
+
+def write_inl(directory, levels, charges=INL_FC, current_sign=1.0, capacitance="8.0e-13", columns=None):
+    t = np.arange(len(charges) * 2000 + 1) * 0.5e-9
+    cycle = np.minimum((t // 1e-6).astype(int), len(charges) - 1)
+    local = t - cycle * 1e-6
+    charge = np.array(charges)[cycle] * 1e-15
+    level = np.array([levels[value] for value in charges])[cycle]
+    ramp = np.clip((local - 260e-9) / 50e-9, 0, 1)
+    table = {
+        "time": t,
+        "v(out)": 0.6 + (level - 0.6) * ramp,
+        "v(rst)": np.where(local < 250e-9, 1.2, 0.0),
+        "v(smp)": sample_phase(t),
+        "i(vsense)": current_sign * column_pulse(local, charge),
+    }
+    write_table(directory / "inl.dat", {name: table[name] for name in columns or table})
+    (directory / "inl.cf").write_text(capacitance + "\n")
+
+
+def inl_levels(gain_error=0.0, bow=0.0, stray=None):
+    # bow is the residual at the ends of a parabola in charge, stray a
+    # (charge, error) pair on top of the line
+    levels = {}
+    for value in INL_FC:
+        charge = value * 1e-15
+        level = 0.6 - (1 + gain_error) * charge / 0.8e-12
+        level += bow * (value ** 2 - 16000) / 24000
+        if stray and value == stray[0]:
+            level += stray[1]
+        levels[value] = level
+    return levels
+
+
+@pytest.mark.parametrize("gain_error, bow", [(0.02, 0.4e-3), (-0.01, -0.25e-3)])
+def test_inl_of_a_known_bow(tmp_path, gain_error, bow):
+    levels = inl_levels(gain_error, bow)
+    write_inl(tmp_path, levels)
+    measured = figures(run_post("inl", "--dir", tmp_path))
+    assert list(measured) == [
+        "inl_mv", "inl_at_fc", "gain_error_pct", "out_at_lowest_charge_v", "out_at_highest_charge_v", "cf_pf",
+    ]
+    assert measured["inl_mv"] == pytest.approx(abs(bow) * 1e3, rel=1e-4)
+    assert abs(measured["inl_at_fc"]) == pytest.approx(200)
+    assert measured["gain_error_pct"] == pytest.approx(gain_error * 100, abs=1e-4)
+    assert measured["out_at_lowest_charge_v"] == pytest.approx(levels[-200], abs=1e-6)
+    assert measured["out_at_highest_charge_v"] == pytest.approx(levels[200], abs=1e-6)
+    assert measured["cf_pf"] == pytest.approx(0.8)
+
+
+def test_inl_of_one_stray_point(tmp_path):
+    # a point off the line pulls the fit by its leverage, 1/11 + 120^2/176000
+    write_inl(tmp_path, inl_levels(stray=(120, 0.3e-3)))
+    measured = figures(run_post("inl", "--dir", tmp_path))
+    assert measured["inl_mv"] == pytest.approx(0.3 * (1 - 1 / 11 - 14400 / 176000), rel=1e-4)
+    assert measured["inl_at_fc"] == pytest.approx(120)
+    assert measured["gain_error_pct"] == pytest.approx(-100 * 0.3e-3 * 120e-15 * 0.8e-12 / 176000e-30, rel=1e-3)
+
+
+def test_inl_rising_output_fails(tmp_path):
+    levels = {value: 1.2 - level for value, level in inl_levels().items()}
+    write_inl(tmp_path, levels)
+    assert_fails(run_post("inl", "--dir", tmp_path), "must fall")
+
+
+@pytest.mark.parametrize(
+    "charges, current_sign, fragment",
+    [
+        (tuple(sorted(INL_FC)), 1.0, "cycle 0: the column delivers -200 fC, the sweep expects 0 fC"),
+        (INL_FC, -1.0, "cycle 1: the column delivers -200 fC, the sweep expects 200 fC"),
+        (INL_FC[:10], 1.0, "outside the record"),
+    ],
+)
+def test_inl_other_sweep_fails(tmp_path, charges, current_sign, fragment):
+    write_inl(tmp_path, inl_levels(), charges=charges, current_sign=current_sign)
+    assert_fails(run_post("inl", "--dir", tmp_path), fragment)
+
+
+def test_inl_sample_edge_elsewhere_fails(tmp_path):
+    write_inl(tmp_path, inl_levels())
+    table = read_table(tmp_path / "inl.dat")
+    table["v(smp)"] = sample_phase(table["time"], 780e-9)
+    write_table(tmp_path / "inl.dat", table)
+    assert_fails(run_post("inl", "--dir", tmp_path), "in-use edge")
+
+
+def test_inl_missing_inputs_fail(tmp_path):
+    write_inl(tmp_path, inl_levels(), columns=("time", "v(out)", "v(rst)", "i(vsense)"))
+    assert_fails(run_post("inl", "--dir", tmp_path), "v(smp)")
+    write_inl(tmp_path, inl_levels())
+    (tmp_path / "inl.cf").unlink()
+    assert_fails(run_post("inl", "--dir", tmp_path), "inl.cf")
+
+
+def test_inl_garbled_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "inl.dat")
+    (tmp_path / "inl.cf").write_text("8e-13\n")
+    result = run_post("inl", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 # in-use sample edge

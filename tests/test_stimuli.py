@@ -1,8 +1,10 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from liftslew.measure import parse_pwl, pwl_charge
+from liftslew.post import INL_CHARGES
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CHARGE = 200e-15
@@ -57,3 +59,23 @@ def test_cycle_step_is_4_ua_for_50_ns(deck, source):
     assert max(abs(value) for _, value in steps) == pytest.approx(4e-6)
     # 1 ns ramp to 4 uA at 259.5 ns, then 0.5 ns flat
     assert pwl_charge(steps, 259e-9, 261e-9) == pytest.approx(4e-15, rel=1e-6, abs=0)
+
+
+def test_inl_steps_carry_the_charges_that_the_post_expects():
+    steps = points("inl.sp", "icol")
+    charges = [pwl_charge(steps, cycle * 1e-6, (cycle + 1) * 1e-6) for cycle in range(len(INL_CHARGES))]
+    assert charges == pytest.approx(INL_CHARGES, rel=1e-9, abs=1e-24)
+
+    # 1 ns ramps, half-amplitude points at 260 and 310 ns of each cycle
+    rising = [time % 1e-6 for (time, value), (_, after) in zip(steps, steps[1:]) if value == 0 and after != 0]
+    assert rising == pytest.approx([259.5e-9] * 10, abs=1e-15)
+    assert pwl_charge(steps, 11e-6 - 1e-9, 11e-6) == 0
+
+
+def test_inl_order_keeps_a_drift_out_of_the_line():
+    # the cycle number is orthogonal to the charge and to its square
+    cycle = np.arange(len(INL_CHARGES)) - (len(INL_CHARGES) - 1) / 2
+    charge = np.array(INL_CHARGES) * 1e15
+    assert sorted(charge) == pytest.approx(np.arange(-200, 201, 40))
+    assert np.dot(cycle, charge) == pytest.approx(0, abs=1e-9)
+    assert np.dot(cycle, charge ** 2 - np.mean(charge ** 2)) == pytest.approx(0, abs=1e-6)
