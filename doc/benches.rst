@@ -25,10 +25,17 @@ with the model in their place.
      - a settling cycle, +4 uA and -4 uA for 50 ns (200 fC), a quiet cycle;
        RST 0 to 250 ns, SMP falling at 950 ns
      - power, settling against 940 ns and against the in-use edge, function
-       error, BL minus VREF, reset step, held centre
+       error, BL minus VREF, reset step, held centre, bias-line kicks
      - power (typ), settle_up, settle_down, function_typ (typ), function,
        reset_step, hold_center, bitline_error at every corner;
        settle_up_mismatch, settle_down_mismatch (mismatch)
+   * - inl
+     - tran, 11 us
+     - eleven column charges from -200 to +200 fC in 40 fC steps, one a
+       cycle in the order 0, 200, -160, 40, -120, 120, -40, -200, 80, -80 and
+       160 fC; SMP falling at the in-use edge
+     - INL of OUT before the in-use edge, gain error, OUT at the end charges
+     - inl, every corner
    * - slew
      - tran, 2 us
      - +20 uA and -20 uA for 10 ns
@@ -43,7 +50,7 @@ with the model in their place.
      - tran
      - both amplifiers as unity-gain followers with 5.5 pF, INP stepped 0.35
        to 0.85 V and back through 1 kOhm
-     - slew and peak output current of both, their ratios
+     - slew and peak output current of both, their ratios, bias-line kicks
      - four stretch rows (typ)
    * - loop
      - ac, 100 kHz to 3 GHz
@@ -65,7 +72,7 @@ with the model in their place.
    * - noise
      - noise
      - OTA and bias, input-referred
-     - noise density at 1 MHz
+     - noise density at 1 MHz, in all and by device group
      - noise_1mhz (stretch, typ)
    * - startup
      - tran
@@ -129,3 +136,103 @@ with the model in their place.
      - fitted parameters and fit errors, settling of transistors and model,
        with and without the pole-zero pair, and their errors
      - model_settle_up, model_settle_down, every corner
+
+INL
+---
+
+The inl testbench runs lift_integrator on transistors with the sources,
+loads and phases of the cycle testbench, and SMP falls at the in-use edge.
+Each 1 us cycle carries one charge as a column current pulse with
+half-amplitude points at 260 and 310 ns. The order of the charges keeps a
+drift out of the figures, because the cycle number is orthogonal to both the
+charge and its square, so a drift linear in time moves neither the fitted
+slope nor the bow. The post checks each cycle's charge from the current in
+the column, OUT is read 1 ns before the in-use edge, and a straight line is
+fitted to the eleven points by least squares.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - meaning
+   * - inl_mv
+     - largest residual of OUT from the fitted line, as a magnitude in mV
+   * - inl_at_fc
+     - charge of that point in fC
+   * - gain_error_pct
+     - fitted slope against the ideal -1/Cf in %, with Cf read from the
+       simulation at the corner's MIM density
+   * - out_at_lowest_charge_v, out_at_highest_charge_v
+     - OUT at -200 fC and at +200 fC in V
+   * - cf_pf
+     - the simulated Cf in pF
+
+Bias-line kicks
+---------------
+
+The cycle and largesignal testbenches print how far VBN, VCN and VCP move
+after a full-scale edge. The cycle testbench reads the lines inside
+lift_integrator (xdut.xcore.vbn, vcn and vcp) after the column steps of its
+falling and rising cycles. The largesignal testbench reads the LCMFB
+amplifier's own bias lines after its rising and falling input edges. No row
+reads them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure (LINE is vbn, vcn or vcp)
+     - meaning
+   * - LINE_kick_mv
+     - the larger magnitude of the two kicks below
+   * - LINE_kick_down_mv, LINE_kick_up_mv
+     - largest deviation from the rest level, with its sign, after the edge
+       that moves OUT down or up
+   * - LINE_residual_down_mv, LINE_residual_up_mv
+     - deviation from the rest level at 690 ns of the cycle, 10 ns before the
+       in-use edge, and in the largesignal testbench 490 ns after each input
+       edge (690 and 1690 ns)
+
+In the cycle testbench the rest level is read at 249 ns, just before RST
+falls, and the kick is sought from 259 ns, just before the column step, to
+949 ns, just before SMP falls. RST's own edge kicks VCN by 8 mV at typ, and
+2.3 mV of it are left at 259 ns, so a rest level read there would show as a
+residual that the column step did not cause. In the largesignal testbench
+the rest level is read 1 ns before each input edge, and the kick is sought
+until 1 ns before the next one or the end of the record.
+
+Noise groups
+------------
+
+The noise analysis keeps each device's output noise (one point per summary),
+and the post refers each group's sum to the input at 1 MHz. The OTA's devices
+are grouped by the nets they touch, which hold their names in the schematic
+and in the extracted netlist alike. The first group that matches takes a
+device, and resistor segments joined by unnamed nets count as one device. A
+device that matches no group, a group left empty, or contributions that do
+not add up to the total within 0.1% fail the post.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - devices
+   * - vn_input_nv
+     - every device on TAIL: M1a, M1b, M2a, M2b and M0
+   * - vn_followers_nv
+     - every other device on DA, DB or CM: M3A, M4A, M3B, M4B, R1 and R2
+   * - vn_cascodes_nv
+     - every other device on VCP or VCN: M5, M6, M9 and M10
+   * - vn_mirror_nv
+     - every other device on NA, SC or SD: M7 and M8
+   * - vn_bias_nv
+     - every device of lift_bias
+   * - vn_source_nv
+     - the 1 kOhm at INP
+   * - vn_reference_nv
+     - the 10 MOhm beside the IREF source
+   * - vn_dummies_nv
+     - devices on supplies and nets of their own only: the drawn dummies and
+       the ties that ngspice puts on floating nets

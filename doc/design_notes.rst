@@ -317,3 +317,124 @@ jumps by 25% for such a change. The decoupling was not kept, because it did
 not make the figure robust. These runs were plain ngspice reruns of the
 cycle deck at fast with the route capacitor on VCN enlarged. The row stays listed with
 its best figure.
+
+Linearity, bias lines and noise
+===============================
+
+The entries below come from the inl testbench, the bias-line figures of the
+cycle and largesignal testbenches and the noise groups. Every figure is from
+``signoff sim signoff/liftslew.toml BENCH --corner CORNER --samples 0`` with
+lift_ota extracted, unless the view is named.
+
+INL at the top of the range (still open)
+----------------------------------------
+
+The inl testbench sweeps eleven charges from -200 to +200 fC through the
+integrator on transistors and fits a straight line to OUT just before the
+in-use edge (run of the inl testbench at all five corners). The worst point
+lies at -200 fC at every corner, where OUT is highest.
+
+========== ========= ================ ============== ===============
+corner     INL (mV)  gain error (%)   OUT at -200 fC OUT at +200 fC
+========== ========= ================ ============== ===============
+typ        0.029     -0.360           0.849 V        0.351 V
+slow       0.339     -0.589           0.826 V        0.374 V
+slow_cold  0.068     -0.341           0.827 V        0.374 V
+fast       0.006     -0.287           0.877 V        0.324 V
+fast_hot   1.276     -0.781           0.874 V        0.324 V
+========== ========= ================ ============== ===============
+
+fast_hot misses the 0.5 mV row. The MIM at bcs takes OUT to 0.874 V at
+1.08 V, where the gain is 34.3 dB (gain_full_scale_top), so the end point
+falls short of the line. The cure is the cascode bias at the top of the range
+(see the gain at OUT 0.83 V above), and the row stays listed with this
+figure until that bias changes. Each corner's simulation took 32 to 57 s
+with two running at once, and the five corners took 1 min 52 s and
+2 min 25 s in two runs on a shared machine.
+
+Bias-line rest read after RST's edge
+------------------------------------
+
+The cycle testbench first read each bias line's rest level just before the
+column step, at 259 ns. VCN then read -2.32 mV at 690 ns in the falling and
+the rising cycle alike, and the same in the quiet cycle, which has no column
+step. RST's falling edge kicks VCN by +7.8 mV at typ, and 2.3 mV of it are
+left at 259 ns, so the figure showed the reset edge and not the column step.
+The rest level is now read at 249 ns, before RST falls, where it matches VCN
+at 690 ns of the quiet cycle within 5 uV. The kick is still sought from
+259 ns, so RST's own kick is left out, and the residuals at 690 ns are now
+0.007 mV at typ.
+
+Bias-line kicks
+---------------
+
+Each line's largest deviation after a full-scale edge, with its sign, is
+given below in mV (runs of the cycle and largesignal testbenches at all five
+corners). In the cycle a 200 fC column step moves OUT by 0.25 V in 50 ns, and
+in the largesignal testbench the follower drives 0.5 V into 5.5 pF.
+
+=========== ========================= ========================= =========================
+corner      VBN down, up              VCN down, up              VCP down, up
+=========== ========================= ========================= =========================
+cycle
+typ         0.16, 0.15                -27.5, -23.6              -3.5, 6.8
+slow        0.18, 0.17                -26.4, -19.6              -4.0, 8.4
+slow_cold   0.15, 0.20                -27.7, -33.3              -4.8, 17.0
+fast        0.16, 0.14                -29.4, -24.6              -3.5, 6.2
+fast_hot    0.17, 0.16                -25.6, -15.9              -4.9, 11.5
+largesignal
+typ         -3.6, 24.0                107.3, 42.5               -48.1, 22.2
+slow        -4.1, 29.6                95.6, 51.2                -43.7, 23.6
+slow_cold   -4.3, 33.1                86.8, -29.0               -38.5, 28.3
+fast        -2.7, 18.1                121.7, 43.4               -55.4, 24.3
+fast_hot    -3.8, 16.4                91.3, 65.3                -43.8, 14.2
+=========== ========================= ========================= =========================
+
+VCN misses the 10 mV budget at every corner in both testbenches, VBN and VCP
+at every corner in the largesignal testbench, and VCP at slow_cold and
+fast_hot in the cycle. On the follower's falling edge VCN first falls by 70 mV while OUT
+slews (typ) and then swings 107 mV above its rest when the slew ends, so the
+signed figure is positive. Every line is back at rest by the late read: the
+largest residual is 0.083 mV (VCN at slow, cycle) and under 2 uV in the
+largesignal testbench. The figures carry no row yet.
+
+Noise contributors
+------------------
+
+ngspice's noise analysis with a points-per-summary argument keeps each
+device's output noise, and it does so for the kit's OSDI devices. A PSP
+transistor gives its total (``onoise_n.xota.x5.nsg13_lv_pmos``) and its
+sources (``_idid``, ``_flicker``, ``_igig`` and others, with ``_flicker``
+written twice, the first always zero). An rppd segment gives
+``onoise_n.xota.x17.nr1`` with its body and end sources. The extracted core
+also brings ``onoise_r.xota.rfloat0`` and its like, the 1e15 Ohm ties that
+ngspice puts on nets that only capacitors reach. The sums of the device totals
+match the output noise within rounding.
+
+The groups at 1 MHz at typ, referred to the input, are given below in
+nV/rtHz (run of the noise testbench at typ, both views).
+
+=================================== ============= ===========
+group                               extracted     schematic
+=================================== ============= ===========
+input halves and tail               22.08         21.98
+followers with R1 and R2            37.18         36.99
+output cascodes                     0.40          0.41
+mirror                              3.15          3.18
+bias lines (lift_bias)              0.057         0.057
+source resistor (1 kOhm)            4.07          4.07
+IREF's 10 MOhm                      0.002         0.002
+dummies and floating-net ties       0.000005      none
+total                               43.55         43.34
+=================================== ============= ===========
+
+The followers set the figure, with 73% of the noise power. Within them M3B
+and M4B give 33.6 nV/rtHz, R1 and R2 12.6 nV/rtHz and M3A and M4A
+9.8 nV/rtHz, because the diode-connected M3B and M4B load DA and DB with
+their whole drain noise just as the input pair does. By source the group
+holds 23.3 nV/rtHz of channel thermal noise, 22.8 nV/rtHz of flicker noise,
+which is still strong at 1 MHz in these short PMOS, and 12.8 nV/rtHz from
+the PSP source ``igig``. The input group has another 10.0 nV/rtHz from
+``igig``. That source is flat from 0.1 to 10 MHz, and it was not
+investigated. The stretch row's 40 nV/rtHz needs 296 nV²/Hz less, a quarter
+of what M3B and M4B give.
