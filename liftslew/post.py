@@ -47,6 +47,14 @@ SLEW_FULL_SCALE = 0.25
 # supplystep bench, VDD step at 500 ns
 SUPPLY_BEFORE = 499e-9
 
+# droop bench: cycle 1 takes OUT to the full-scale top, cycle 2 is quiet
+DROOP_WINDOW = (400e-9, 690e-9)
+DROOP_CYCLES = (("top", CYCLE), ("mid", 2 * CYCLE))
+DROOP_GRID = 1e-9
+MID_SCALE_SPAN = 0.05
+TOP_SWING = 0.15
+HELD_MISMATCH = 5e-3
+
 # largesignal bench, input edges at 200 and 1200 ns, record to 2200 ns
 FOLLOWER_BEFORE = (199e-9, 1199e-9)
 FOLLOWER_FINAL = (1199e-9, 2199e-9)
@@ -253,6 +261,42 @@ def supplystep(args):
     ]
 
 
+def droop(args):
+    table = load(
+        args.dir, "droop.dat",
+        ("time", "v(out)", "v(bl)", "v(vref)", "v(out_held)", "i(vprobe_ota)", "i(vprobe_feedback)"),
+    )
+    t = table["time"]
+    by_level = {}
+    for level, offset in DROOP_CYCLES:
+        start, stop = (offset + edge for edge in DROOP_WINDOW)
+        grid = np.arange(start, stop + DROOP_GRID / 2, DROOP_GRID)
+        out, held, vref = (
+            np.interp(grid, *window(t, table[name], start, stop))
+            for name in ("v(out)", "v(out_held)", "v(vref)")
+        )
+        _check_droop_level(level, out, held, vref)
+
+        # the probes sink what the devices on INN deliver into it
+        ota = -_window_mean(t, table["i(vprobe_ota)"], start, stop)
+        feedback = -_window_mean(t, table["i(vprobe_feedback)"], start, stop)
+        bl_error = _window_mean(t, table["v(bl)"] - table["v(vref)"], start, stop)
+
+        # a slope of 1 V/s is 1 uV/us
+        by_level[level] = {
+            f"droop_{level}_uv_us": np.polyfit(grid - start, out, 1)[0],
+            f"inn_current_{level}_pa": (ota + feedback) * 1e12,
+            f"inn_ota_{level}_pa": ota * 1e12,
+            f"inn_feedback_{level}_pa": feedback * 1e12,
+            f"bl_err_{level}_mv": bl_error * 1e3,
+        }
+
+    figures = [item for level in ("mid", "top") for item in by_level[level].items()]
+    totals = [by_level[level][f"inn_current_{level}_pa"] for level in ("mid", "top")]
+    figures.append(("inn_current_pa", worst(totals)))
+    return figures
+
+
 def loop(args):
     margins = []
     crossovers = []
@@ -319,6 +363,7 @@ BENCHES = {
     "noise": noise,
     "startup": startup,
     "supplystep": supplystep,
+    "droop": droop,
 }
 BENCHES.update(review.BENCHES)
 
@@ -334,6 +379,32 @@ def _check_sample_edge(t, smp, edge, what):
         raise MeasurementError(
             f"{what}: SMP is {tracking:.4g} V before and {holding:.4g} V after the in-use edge "
             f"at {edge:.6g} s, it must fall between them"
+        )
+
+
+def _window_mean(t, y, start, stop):
+    times, values = window(t, y, start, stop)
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def _check_droop_level(level, out, held, vref):
+    # the top window must follow a full-scale charge and the mid window a quiet cycle
+    swing = float(np.mean(out - vref))
+    if level == "top" and not swing > TOP_SWING:
+        raise MeasurementError(
+            f"droop.dat: OUT stands {swing * 1e3:.4g} mV from VREF in the top window, "
+            f"more than {TOP_SWING * 1e3:.4g} mV above it is expected"
+        )
+    if level == "mid" and not abs(swing) < MID_SCALE_SPAN:
+        raise MeasurementError(
+            f"droop.dat: OUT stands {swing * 1e3:.4g} mV from VREF in the mid-scale window, "
+            f"within {MID_SCALE_SPAN * 1e3:.4g} mV is expected"
+        )
+    gap = float(np.max(np.abs(held - out)))
+    if not gap < HELD_MISMATCH:
+        raise MeasurementError(
+            f"droop.dat: the leakage copy's OUT is up to {gap * 1e3:.4g} mV from the integrator's "
+            f"in the {level} window, within {HELD_MISMATCH * 1e3:.4g} mV is expected"
         )
 
 

@@ -359,6 +359,92 @@ def test_supplystep_missing_vector_fails(tmp_path):
     assert_fails(run_post("supplystep", "--dir", tmp_path), "v(out_ref)")
 
 
+# droop bench
+
+DROOP_TIME = np.arange(6001) * 0.5e-9
+TOP_LEVEL = 0.85
+
+
+def write_droop(directory, slopes, currents, top=TOP_LEVEL, held=True, columns=None):
+    # slopes in V/s and (OTA, lift_feedback) currents into INN, each for (top, mid)
+    t = DROOP_TIME
+    local = t % 1e-6
+    top_cycle = (t >= 1e-6) & (t < 2e-6)
+    pick = lambda pair: np.where(top_cycle, pair[0], pair[1])
+    level = np.where(top_cycle & (local > 310e-9), top, RESET_LEVEL)
+
+    # a 1 mV ring before the window and a 5 mV jump after it must not count
+    out = level + pick(slopes) * np.clip(local - 310e-9, 0, None)
+    out += 1e-3 * ((local > 330e-9) & (local < 380e-9)) + 5e-3 * (local > 750e-9)
+    out_held = np.interp(t - local + 390e-9, t, out) if held else np.full(t.size, RESET_LEVEL)
+
+    # the reset edge's charge spike at 250 ns must not count
+    spike = 1e-6 * ((local > 250e-9) & (local < 252e-9))
+    table = {
+        "time": t,
+        "v(out)": out,
+        "v(bl)": RESET_LEVEL - pick((0.15e-3, 0.08e-3)),
+        "v(vref)": np.full(t.size, RESET_LEVEL),
+        "v(out_held)": out_held,
+        "i(vprobe_ota)": -pick(currents[0]) + spike,
+        "i(vprobe_feedback)": -pick(currents[1]) - spike,
+    }
+    write_table(directory / "droop.dat", {name: table[name] for name in columns or table})
+
+
+@pytest.mark.parametrize("ota, feedback, total", [
+    ((-6e-12, -5e-12), (240e-12, 231e-12), 234.0),
+    ((5e-12, 6e-12), (-30e-12, -12e-12), -25.0),
+])
+def test_droop_figures(tmp_path, ota, feedback, total):
+    write_droop(tmp_path, (-400.0, -360.0), (ota, feedback))
+    measured = figures(run_post("droop", "--dir", tmp_path))
+    assert measured == pytest.approx({
+        "droop_mid_uv_us": -360.0,
+        "inn_current_mid_pa": (ota[1] + feedback[1]) * 1e12,
+        "inn_ota_mid_pa": ota[1] * 1e12,
+        "inn_feedback_mid_pa": feedback[1] * 1e12,
+        "bl_err_mid_mv": -0.08,
+        "droop_top_uv_us": -400.0,
+        "inn_current_top_pa": (ota[0] + feedback[0]) * 1e12,
+        "inn_ota_top_pa": ota[0] * 1e12,
+        "inn_feedback_top_pa": feedback[0] * 1e12,
+        "bl_err_top_mv": -0.15,
+        "inn_current_pa": total,
+    }, rel=1e-3)
+
+
+def test_droop_rising_slope(tmp_path):
+    write_droop(tmp_path, (120.0, 40.0), ((-6e-12, -6e-12), (1e-12, 1e-12)))
+    measured = figures(run_post("droop", "--dir", tmp_path))
+    assert measured["droop_top_uv_us"] == pytest.approx(120.0, rel=1e-3)
+    assert measured["droop_mid_uv_us"] == pytest.approx(40.0, rel=1e-3)
+
+
+def test_droop_without_full_scale_fails(tmp_path):
+    # a column step of the wrong sign takes OUT to the bottom instead
+    write_droop(tmp_path, (-400.0, -360.0), ((0, 0), (0, 0)), top=0.35)
+    assert_fails(run_post("droop", "--dir", tmp_path), "top window")
+
+
+def test_droop_copy_not_held_fails(tmp_path):
+    write_droop(tmp_path, (-400.0, -360.0), ((0, 0), (0, 0)), held=False)
+    assert_fails(run_post("droop", "--dir", tmp_path), "leakage copy")
+
+
+def test_droop_missing_probe_fails(tmp_path):
+    write_droop(
+        tmp_path, (-400.0, -360.0), ((0, 0), (0, 0)),
+        columns=("time", "v(out)", "v(bl)", "v(vref)", "v(out_held)", "i(vprobe_ota)"),
+    )
+    assert_fails(run_post("droop", "--dir", tmp_path), "i(vprobe_feedback)")
+
+
+def test_droop_garbled_fails(tmp_path):
+    shutil.copy(CASES / "truncated.dat", tmp_path / "droop.dat")
+    assert_fails(run_post("droop", "--dir", tmp_path), "fields")
+
+
 # loop bench
 
 LOOPS = {

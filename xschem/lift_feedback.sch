@@ -5,11 +5,14 @@ V {}
 S {}
 E {}
 T {inverter for RST's complement,
-turns MD on after MR opens} 40 -250 0 0 0.2 0.2 {}
-T {half-size dummy,
-takes back the reset charge} 300 70 0 0 0.2 0.2 {}
+raises RSTB after MR opens} 40 -250 0 0 0.2 0.2 {}
+T {MOS capacitor, gate on INN,
+gives back MR's channel charge
+as RSTB rises, depleted while
+integrating, 5 pA at ff 1.32 V 85 C} 230 100 0 0 0.2 0.2 {}
 T {reset switch, long channel,
-4.9 kOhm at slow_cold} 700 130 0 0 0.2 0.2 {}
+4.9 kOhm at slow_cold,
+3 pA off at ff 1.32 V 85 C} 700 130 0 0 0.2 0.2 {}
 T {Cf 0.8 pF,
 top plate on INN} 1060 -70 0 0 0.2 0.2 {}
 T {0.32 pF load, holds
@@ -36,11 +39,18 @@ N -60 120 -20 120 {}
 N -120 0 -60 0 {}
 N 20 -90 20 90 {}
 N 200 -100 1040 -100 {}
-N 320 -30 320 -100 {}
-N 320 30 500 30 {}
-N 500 30 500 -100 {}
-N 20 0 280 0 {}
-N 320 0 430 0 {}
+N 250 -100 250 0 {}
+N 250 0 280 0 {}
+N 20 0 200 0 {}
+N 200 0 200 80 {}
+N 200 80 470 80 {}
+N 470 80 470 50 {}
+N 470 50 470 -50 {}
+N 320 -30 320 -50 {}
+N 320 -50 470 -50 {}
+N 320 30 320 50 {}
+N 320 50 470 50 {}
+N 320 0 360 0 {}
 N 720 -30 720 -100 {}
 N 1040 -30 1040 -100 {}
 N 720 30 720 100 {}
@@ -84,7 +94,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MD
-w=2.5u
+w=2.4u
 l=1u
 ng=1
 m=1
@@ -120,7 +130,7 @@ value=5f
 }
 C {devices/capa.sym} 0 600 0 0 {name=CW_INN
 m=1
-value=4f
+value=3f
 }
 C {devices/capa.sym} 130 600 0 0 {name=CW_OUT
 m=1
@@ -132,14 +142,14 @@ value=4f
 }
 C {devices/capa.sym} 390 600 0 0 {name=CW_RSTB
 m=1
-value=3f
+value=4f
 }
 C {devices/iopin.sym} -160 -280 0 1 {name=p4 lab=VDD}
 C {devices/iopin.sym} -160 300 0 1 {name=p5 lab=VSS}
 C {devices/ipin.sym} -120 0 0 0 {name=p3 lab=RST}
 C {devices/ipin.sym} 200 -100 0 0 {name=p1 lab=INN}
 C {devices/lab_wire.sym} 110 0 0 0 {name=l1 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 430 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 360 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l3 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 830 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/opin.sym} 1700 100 0 0 {name=p2 lab=OUT}
