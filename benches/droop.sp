@@ -43,8 +43,8 @@ cinn_copy inn_held 0 5f
 eout_buffer out_buffer 0 out 0 1
 vtrack track 0 pulse(1 0 389.5n 1n 1n 609n 1u)
 strack out_buffer out_sampled track 0 track_switch
-.model track_switch sw vt=0.5 vh=0.1 ron=10 roff=1e16
-csampled out_sampled 0 10p
+.model track_switch sw vt=0.5 vh=0 ron=1k roff=1e16
+csampled out_sampled 0 1p
 eout_held out_held 0 out_sampled 0 1
 
 .options reltol=1e-5 chgtol=1e-17 method=gear

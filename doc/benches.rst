@@ -93,6 +93,15 @@ with the model in their place.
      - integrator at rest in integration
      - ID, gm/ID and saturation margin of every OTA and bias device
      - none (make op)
+   * - droop
+     - tran, 3 us
+     - a quiet cycle, -4 uA for 50 ns (OUT to the full-scale top), a quiet
+       cycle; a copy of the OTA, its bias and lift_feedback with INN held at
+       0.6 V through two probes and OUT held at the integrator's level from
+       390 ns of each cycle
+     - OUT's slope over 400 to 690 ns at mid-scale and at the top, current
+       into INN from the OTA's gate and from lift_feedback, BL minus VREF
+     - inn_current, every corner
    * - supplystep
      - tran
      - 10 mV VDD step at 500 ns of a quiet integration, against a steady

@@ -31,7 +31,7 @@ Block diagram
                  |     |                          |
             +----+-----+---+            +---------+--------+
             |   lift_bias   | VBN, VCN, |   lift_feedback   |  Cf 0.8 pF, NMOS reset,
-            +---------------+ VCP       +---+-----------+---+  dummy, OUT and reset loads
+            +---------------+ VCP       +---+-----------+---+  MOS capacitor, OUT and reset loads
                              |              |           |
      column   BL ------------+--------------+   INN     |
      (I, 2 MOhm, 1 pF)       |      +-------+------+    |
@@ -65,7 +65,7 @@ Each conversion takes one 1 us cycle. RST is high for the first 250 ns and
 returns OUT to VREF. The column current is then integrated, and SMP falls to
 hold the result. In use SMP must fall by 700 ns (the in-use sample edge). The
 untrimmed input offset appears across the column's 2 MOhm as a current, which
-drifts OUT after the charge has settled, and 25 of 40 mismatch samples read a
+drifts OUT after the charge has settled, and 24 of 40 mismatch samples read a
 settling time above 500 ns against OUT at 940 ns, but none before the 700 ns
 edge (``make mismatch``, lift_ota extracted, in the records).
 
@@ -631,6 +631,38 @@ come from the Verilog-A model in lift_ota's place, fitted at each corner, with
 the other cells as schematics. At typ and fast OUT itself is straight within
 0.005%, and the rest comes from the sample switch's level-dependent pedestal.
 
+Droop and input current
+-----------------------
+
+With no column current OUT still drifts after the charge. The drift is BL
+minus VREF driven through the column's 2 MOhm, plus the current that the
+devices on INN deliver into it, both integrated on Cf. The droop testbench
+(``signoff sim signoff/liftslew.toml droop``, lift_ota extracted) reads OUT's
+slope over 400 to 690 ns of a quiet cycle at mid-scale and of a cycle whose
+-4 uA for 50 ns takes OUT to the full-scale top. The current into INN is read
+by probes on a copy of the OTA, its bias and lift_feedback with INN held at
+0.6 V and OUT held at the integrator's own level, and it is positive into
+INN. The column's current is not part of it. The last line comes from the
+same testbench at ff, 1.32 V, 85 C with the passives at bcs, which no
+sign-off corner covers.
+
+================= ============ ============ ============ ============
+corner            current into droop at     droop at     BL - VREF
+                  INN (pA)     mid-scale    the top      at the top
+                               (uV/us)      (uV/us)      (mV)
+================= ============ ============ ============ ============
+typ               -2.8         -53          -115         -0.19
+slow              -1.6         -75          -262         -0.48
+slow_cold         -1.2         -31          -85          -0.15
+fast              -4.7         -47          -98          -0.15
+fast_hot          -11.2        -165         -758         -1.17
+ff, 1.32 V, 85 C  -5.8         -144         -263         -0.39
+================= ============ ============ ============ ============
+
+Most of the current into INN is the input pair's gate leakage. The droop
+at the top is larger because the OTA's gain is lower there, so BL settles
+further from VREF, most of all at fast_hot.
+
 Noise
 -----
 
@@ -675,14 +707,13 @@ at 1 MHz (cin), the input difference and INN current that hold OUT from 0.3 to
 0.9 V (vos, rout and the swing, ibias), and the output current with OUT held
 at 0.6 V and the input overdriven by 0.4 V (isource, isink). It then runs the
 cycle testbench with the transistors and again with the model in their place.
-In the sign-off run of the electrical characteristics (lift_ota extracted
-against the model fitted to it), the model settles within 5% of the
-transistors at slow, slow_cold and fast_hot, within 12.1% at typ, and falling within 0.3% at fast. Rising at fast
-it settles 28.7% later (106.0 ns against 82.3 ns), although the two outputs
-differ by less than 7 uV from 100 ns on, because the transistors' own figure
-rests on a ring that peaks 2 uV inside the 0.25 mV band (design notes). At every corner the fit puts the pair's zero at its bound, a decade above its
-pole near 100 MHz, so in this design the pair acts as a further pole and no
-doublet shows in the band. Left without it, the model settles up to 38.2%
+In the model testbench at every corner (``signoff sim signoff/liftslew.toml
+model``, lift_ota extracted against the model fitted to it), the model
+settles within 4.4% of the transistors rising and within 8.7% falling at
+slow, slow_cold, fast and fast_hot, and within 12.8% at typ. At every corner
+the fit puts the pair's zero at its bound, a decade above its pole near
+100 MHz, so in this design the pair acts as a further pole and no doublet
+shows in the band. Left without it, the model settles up to 22.6%
 away. The fitted parameters at every corner are recorded by ``make
 model-corners``.
 

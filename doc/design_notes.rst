@@ -170,7 +170,8 @@ The reset switch's channel charge left 12.7 mV on OUT at typ and 21.4 mV at
 fast (reset_step). lift_feedback now holds a half-size NMOS dummy (2.5/1 um)
 on INN, driven by RST's complement from an inverter of its own, so it gains a
 VDD port. The inverter's delay opens the switch before the dummy turns on.
-The step is now 0.5 mV at typ and 1.0 mV at fast.
+The step is now 0.5 mV at typ and 1.0 mV at fast. The dummy leaked into INN
+and was later replaced (see Leakage into the integrating node).
 
 Slew at slow with the low rppd corner
 -------------------------------------
@@ -268,12 +269,13 @@ and -40 mV with the VCN diode 5 um long, while the hold-open margin at fast
 lost 2 to 3 degrees to the slower NA node. The 3/1.5 um mirror stays, and
 this is listed.
 
-Model settling at fast, rising (unmet)
---------------------------------------
+Model settling at fast, rising
+------------------------------
 
 The Verilog-A model must settle within 15% of the transistors at every
-corner. It does so falling at every corner and rising at four of them, but
-rising at fast it reads 28.7% (106.0 ns against 82.3 ns). Every figure below
+corner. With the half-size dummy on INN it did so falling at every corner
+and rising at four of them, but rising at fast it read 28.7% (106.0 ns
+against 82.3 ns). Every figure below
 is from the model testbench at fast on the extracted lift_ota (``signoff sim
 signoff/liftslew.toml model``) and from plain ngspice reruns of its decks
 with changed model cards, whose decks were not kept.
@@ -283,8 +285,9 @@ of integration, which is 0.003% of the step. The figure is ill-conditioned
 there, because OUT drifts by 0.42 mV/us after the charge and the drift brings
 it to 0.245 mV from its value at 940 ns just as the last ring of the loop
 dies. About a quarter of that drift is the offset through the 2 MOhm column
-and the input's gate leakage, and the rest, by the same arithmetic, leakage of
-the reset switch and its dummy into BL. The
+and the input's gate leakage. The rest is the gate tunnelling of the
+half-size dummy, whose gate sat at VDD over a channel tied to BL (233 pA at
+fast). The reset switch itself, with its gate low, carried only 1.5 pA. The
 transistors' ring peaks at 0.248 mV (2 uV inside the 0.25 mV band) and the
 model's at 0.254 mV, so the last exit moves by 24 ns. The transistors' own
 figure was rerun with ten times tighter tolerances and moved by 0.04 ns, so it
@@ -315,5 +318,93 @@ stays between 83.3 and 83.6 ns. A few microvolts decide on which side of the
 band the ring ends, and no fit can hold the model within 15% of a figure that
 jumps by 25% for such a change. The decoupling was not kept, because it did
 not make the figure robust. These runs were plain ngspice reruns of the
-cycle deck at fast with the route capacitor on VCN enlarged. The row stays listed with
-its best figure.
+cycle deck at fast with the route capacitor on VCN enlarged.
+
+The miss went away with the leakage. Once the dummy was replaced (see below),
+the transistors settled in 80.7 ns at fast and the model in 81.4 ns, 1.0%
+apart (model testbench at fast).
+
+Leakage into the integrating node
+---------------------------------
+
+The half-size dummy held a 2.5 um2 thin-oxide gate at VDD over a channel tied
+to INN for the whole integration. Its gate tunnelling put 28 pA into INN at
+typ, 233 pA at fast and 417 pA at ff, 1.32 V, 85 C, and OUT drooped by 0.37
+(mid-scale) and 0.42 mV/us (full-scale top) at fast, 0.71 and 0.83 mV/us at
+ff, 1.32 V, 85 C. These figures are from plain ngspice runs of the droop
+testbench on the former lift_feedback. The drift filled the 0.25 mV settling
+band, so the model's rising settling at fast missed by 28.7%. While
+integrating, every current into INN must now stay within 25 pA, and no
+thin-oxide gate may sit high over a channel tied to INN.
+
+Each way of returning the reset switch's charge was tried in lift_feedback
+in the dummy's place. The reset step is the cycle testbench's reset_step,
+read the same way in plain ngspice runs of the droop testbench (the two agree
+within 0.01 mV for the kept circuit). The current is the device's own share
+of the INN probe in the droop testbench, which is the probe's figure minus
+that of the reset switch alone (-1.5 pA at fast, -3.4 pA at ff, 1.32 V, 85 C).
+
+The steps are in mV and the currents in pA, and ff 85 C stands for ff,
+1.32 V, 85 C with the passives at bcs.
+
+=============================== ========= ====== ====== ======== ======= ======== ========
+device on INN                   slow_cold typ    fast   fast_hot ff 85 C current  current
+                                                                         at fast  ff 85 C
+=============================== ========= ====== ====== ======== ======= ======== ========
+none                            6.11      12.75  21.29  12.28    22.59   0        0
+NMOS dummy 2.5/1 um, gate RSTB  0.30      0.46   0.79   0.32     0.57    233      417
+PMOS capacitor 2.5/1 um         1.62      2.74   4.09   2.62     4.36    70       111
+PMOS 5/1 um beside the switch   0.35      4.80   11.11  0.46     11.19   4.8      30
+MIM 2.5 x 2.5 um from RSTB      -6.99     -1.85  5.15   -0.89    6.49    0        0
+MIM 2.42 x 2.42 um from RSTB    -6.18     -0.95  6.15   -0.07    7.48    0        0
+NMOS capacitor 5/1 um           -14.64    -14.86 -13.33 -23.13   -14.74  5.1      11.0
+NMOS capacitor 2.4/1 um (kept)  -3.54     -0.19  4.97   -4.41    4.97    2.4      5.3
+=============================== ========= ====== ====== ======== ======= ======== ========
+
+The switch's channel charge grows with VDD - 0.6 V - Vth, so alone it leaves
+6.1 to 22.6 mV. The PMOS capacitor (gate on INN, source and drain on RSTB,
+well at VDD) follows it best, because its charge also grows with VDD - 0.6 V less
+its own threshold. While integrating, though, its gate sits 0.72 V below an inverted
+channel at VDD, and the hole tunnelling still reaches 111 pA, so a size within
+the budget returns a fifth of the charge. A PMOS beside the switch (gate
+RSTB) has little overdrive at 0.6 V and returns too little at fast, and its
+junctions on INN leak 30 pA at ff, 1.32 V, 85 C. A MIM capacitor from RSTB
+leaks nothing, but its charge grows with VDD alone and keeps its ratio to Cf
+at every capacitor corner, so the best size still leaves -6.2 to +6.2 mV over
+the locked corners and 7.5 mV at ff, 1.32 V, 85 C. Adding the measured shares,
+an NMOS capacitor with a MIM beside it narrows the spread only to 4.5 mV, and
+the MIM would be 0.9 um wide, under the kit's 1.14 um minimum. It was not
+built.
+
+lift_feedback now holds an NMOS capacitor MD (2.4/1 um) with its gate on INN
+and its source and drain on RSTB. In reset its gate at 0.6 V inverts the
+channel under it, and when RSTB rises the channel empties and returns
+positive charge to INN. While integrating, source and drain sit at VDD above
+the gate, so the channel is depleted, and only the overlaps tunnel. Its charge
+grows with 0.6 V - Vth, which follows the switch's threshold but not VDD, so
+the step spreads from fast_hot (1.08 V, low threshold) to fast (1.32 V). The
+wire loads follow the new terminals (3 fF on INN, 4 fF on RSTB). Figures of
+the kept circuit, lift_ota extracted, are from ``signoff sim`` runs of the
+cycle, droop and model testbenches, and those at ff, 1.32 V, 85 C from a
+configuration made for that run alone:
+
+============================== ====== ====== ========= ====== ======== =======
+figure                         typ    slow   slow_cold fast   fast_hot ff 85 C
+============================== ====== ====== ========= ====== ======== =======
+reset_step (mV)                -0.19  -3.40  -3.54     4.97   -4.41    4.97
+hold_center (mV)               0.05   -3.66  -3.43     5.68   -5.21    5.47
+current into INN (pA)          -2.8   -1.6   -1.2      -4.7   -11.2    -5.8
+droop, mid-scale (uV/us)       -53    -75    -31       -47    -165     -144
+droop, full-scale top (uV/us)  -115   -262   -85       -98    -758     -263
+model_settle_up (%)            12.8   -4.3   -3.5      1.0    -1.3
+============================== ====== ====== ========= ====== ======== =======
+
+The current into INN is now mostly the OTA's own gate (-1.1 to -9.5 pA), and
+the droop is the BL error through the column's 2 MOhm. At fast_hot the top
+droop comes from BL 1.17 mV below VREF, where the gain is low (Gain at OUT
+0.83 V at slow). Over 40 mismatch samples at typ (``make mismatch``) the
+reset step spreads from -1.42 to 1.14 mV and the held centre from -9.33 to
+7.53 mV. R_on at slow_cold is unchanged at 4.89 kOhm (switches). INN no longer
+carries the dummy's inverted channel, so the hold-open margin at fast fell
+from 47.0 to 46.2 degrees (loop), and a VDD step reaches OUT about five times
+less (records).

@@ -9,7 +9,8 @@ transistor-level circuit. Figures are from the schematic at typ unless a
 corner is named, from the run that the last column names (records of runs
 outside CI are in the records document). The R and S rows give the figures of
 the first transistor-level circuit, and the C rows below those of the circuit
-reworked for the five corners.
+reworked for the five corners. D1 comes from a later review of the landed
+circuit, with lift_ota extracted.
 
 .. list-table::
    :header-rows: 1
@@ -112,10 +113,11 @@ reworked for the five corners.
        limits and the input pair's gate leakage. The fit puts the pair's zero
        at its bound a decade above its pole near 100 MHz at every corner, so
        the pair acts as a further pole and no doublet shows. Without it the
-       settling error grows to 22.4% at typ and 38.2% at fast (rising), and
-       to 14.0% at fast_hot (falling). With the pair it is 12.1% at typ and
-       within 5% at slow, slow_cold and fast_hot. Rising at fast it is
-       28.7%, which is listed (design notes).
+       settling error grows to 22.6% at typ (rising) and 17.5% at fast_hot
+       (falling). With the pair it is 12.8% at typ
+       (rising) and within 8.7% at the other corners. Rising at fast it read
+       28.7% until the leakage into INN was removed (D1), and reads 1.0%
+       since.
      - model testbench at every corner, which prints both errors
    * - S1
      - After the 10 ns pulse the input error is only tens of millivolts, so
@@ -215,9 +217,12 @@ extracted and the other cells on the schematic, unless a record is named.
    * - C5
      - Reset charge left 12.7 mV at typ and 21.4 mV at fast.
      - high
-     - Half-size dummy on INN driven by RST's complement from an inverter in
-       lift_feedback. The step is 0.79 mV worst (fast) and the held centre
-       1.43 mV worst (fast).
+     - First a half-size dummy on INN driven by RST's complement, which
+       leaked into INN (D1). Now an NMOS capacitor with its gate on INN and
+       its source and drain on RST's complement returns the charge. The step
+       is 4.97 mV worst (fast) and the held centre 5.68 mV worst (fast), and
+       over 40 samples at typ they spread from -1.42 to 1.14 mV and from
+       -9.33 to 7.53 mV.
      - cycle testbench (rows reset_step, hold_center) at every corner; make
        mismatch, recorded
    * - C6
@@ -255,5 +260,19 @@ extracted and the other cells on the schematic, unless a record is named.
    * - C10
      - The dummy's gate follows VDD after release, so a VDD step reaches OUT.
      - low
-     - Measured and stated, see the records document.
+     - Measured and stated, see the records document. The NMOS capacitor
+       that replaced the dummy is depleted while integrating, and a 10 mV
+       step now moves OUT by 0.08 to 0.10 mV.
      - make supply-step, recorded
+   * - D1
+     - The half-size dummy held its gate at VDD over a channel tied to INN
+       while integrating. Its gate tunnelling (233 pA at fast, 417 pA at
+       ff, 1.32 V, 85 C) drooped OUT by 0.37 to 0.83 mV/us and made the
+       model's rising settling at fast miss by 28.7%.
+     - high
+     - The dummy is replaced by an NMOS capacitor (2.4/1 um) with its gate
+       on INN, depleted while integrating. The current into INN is 11.2 pA
+       worst (fast_hot), most of it the OTA's own gate, and 5.8 pA at ff,
+       1.32 V, 85 C. Other ways of returning the charge are recorded in the
+       design notes.
+     - droop testbench (row inn_current) at every corner; model testbench

@@ -6,7 +6,9 @@ uses. Each is a make target. They were run on 2026-12-25 on the circuit of
 the same day (tail 10.4/2 um, follower outputs 8/0.2 um, 1.5 pF reset load
 and 0.32 pF load on OUT), with lift_ota extracted from its layout and the
 other cells on the schematic, except the op and follower testbenches, which
-probe devices and run on the schematic.
+probe devices and run on the schematic. The mismatch, supply-step and
+crossing tables were run again, on the same day, after an NMOS capacitor
+replaced the dummy on INN in lift_feedback (design notes).
 
 Mismatch
 --------
@@ -18,16 +20,16 @@ sample edge, the others against OUT at 940 ns as the locked settling rows are.
 ===================== ======== ======== ======== ============ ======
 figure                min      mean     max      row          missed
 ===================== ======== ======== ======== ============ ======
-settle_up_ns          74.5     483.8    635.5    at most 500  24
-settle_down_ns        86.8     491.4    634.2    at most 500  24
-settle_up_use_ns      74.4     268.2    394.5    at most 440  0
-settle_down_use_ns    85.7     270.3    393.2    at most 440  0
-hold_center_mv        -9.13    0.66     8.51     -10 to 10    0
-reset_step_mv         -1.21    0.45     2.13     -10 to 10    0
+settle_up_ns          73.8     486.0    635.1    at most 500  23
+settle_down_ns        86.7     492.4    633.8    at most 500  24
+settle_up_use_ns      73.6     269.3    394.1    at most 440  0
+settle_down_use_ns    85.5     269.8    392.8    at most 440  0
+hold_center_mv        -9.33    0.03     7.53     -10 to 10    0
+reset_step_mv         -1.42    -0.20    1.14     -10 to 10    0
 bl_err_mv             -7.31    -0.11    5.44     -1.5 to 1.5  33
 ===================== ======== ======== ======== ============ ======
 
-Against OUT at 940 ns, 25 of 40 parts miss 500 ns on one edge or both,
+Against OUT at 940 ns, 24 of 40 parts miss 500 ns on one edge or both,
 because the untrimmed offset drifts OUT through the 2 MOhm column. Before the
 in-use edge none miss. BL minus VREF is the offset itself, so most parts read
 more than 1.5 mV there. The row is judged without mismatch. With the DA-DB
@@ -44,16 +46,16 @@ there.
 ========================================= ========================
 figure                                    value
 ========================================= ========================
-slew up and down                          16.9 and 15.5 V/us
-phase margin, integrating                 68.5 degrees
-phase margin, hold open                   51.3 degrees
-phase margin, reset tracking and holding  66.3 and 62.9 degrees
+slew up and down                          17.4 and 15.6 V/us
+phase margin, integrating                 67.3 degrees
+phase margin, hold open                   49.7 degrees
+phase margin, reset tracking and holding  66.4 and 62.9 degrees
 DC gain at 0.6, 0.35, 0.83 and 0.88 V     73.6, 72.8, 72.7 and 71.9 dB
-settling up and down                      85.2 and 85.0 ns
+settling up and down                      84.7 and 84.7 ns
 power                                     31.7 uW
 function                                  -0.30 %
 start-up                                  103.2 ns
-reset step and held centre                0.54 and 0.77 mV
+reset step and held centre                3.24 and 3.47 mV
 reset switch, sample switch at most       1.35 and 3.37 kOhm
 sample pedestal difference                0.90 mV
 ========================================= ========================
@@ -62,15 +64,17 @@ Supply step
 -----------
 
 ``make supply-step`` steps VDD by 10 mV at 500 ns of a quiet integration and
-reads OUT against a steady twin just before the in-use edge. The dummy's gate
-follows VDD through its inverter, so part of the step reaches INN.
+reads OUT against a steady twin just before the in-use edge. RST's
+complement follows VDD, and the overlaps of the NMOS capacitor on INN carry a
+little of the step into INN. With the former dummy, whose inverted gate
+followed VDD, the shift was -0.415 mV at typ.
 
 =========== ============== ==================
 corner      OUT shift (mV) of the VDD step (%)
 =========== ============== ==================
-typ         -0.415         -4.2
-fast        -0.505         -5.0
-slow_cold   -0.317         -3.2
+typ         -0.092         -0.92
+fast        -0.102         -1.02
+slow_cold   -0.084         -0.84
 =========== ============== ==================
 
 Current limit and follower

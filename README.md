@@ -147,7 +147,7 @@ project's list of figures not yet met and parts not yet built.
 | lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input | VDD VSS INP INN OUT VBN VCN VCP |
 | lift_ota_rfc | the same OTA without LCMFB, the slew baseline | as lift_ota |
 | lift_bias | tail mirror and diode-referenced VCP and VCN from IREF | VDD VSS IREF VBN VCN VCP |
-| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, half-size dummy on INN and the inverter that drives it, 0.32 pF load on OUT, 1.5 pF reset load switched onto OUT by RST | INN OUT RST VDD VSS |
+| lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, NMOS capacitor with its gate on INN that returns the switch's charge, the inverter that drives it, 0.32 pF load on OUT, 1.5 pF reset load switched onto OUT by RST | INN OUT RST VDD VSS |
 | lift_sample | transmission gate with half-size dummies, its inverter, 0.5 pF hold capacitor | VDD VSS IN SMP HOLD |
 | lift_integrator_rfc | SPICE top with lift_ota_rfc | as lift_integrator |
 
@@ -263,7 +263,7 @@ and once with the model in their place. The datasheet gives the agreement.
 
 The settling rows are judged with SMP falling at 950 ns and no mismatch. With
 an untrimmed offset, the column's 2 MOhm turns BL minus VREF into a drift of
-OUT, and 25 of 40 mismatch samples then read settling above 500 ns (make
+OUT, and 24 of 40 mismatch samples then read settling above 500 ns (make
 mismatch). SMP must therefore fall by 700 ns in use, where none of them does. The offset-settling testbench (parts with
 12 mV of offset) and the mismatch settling rows judge OUT just before that
 edge.
