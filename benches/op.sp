@@ -54,7 +54,7 @@ foreach device xmn1 xmn2 xmn3
   let vth = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vth]
   echo "lift_bias $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
-foreach device xmp3 xmp4
+foreach device xmp3 xmp4 xmp5 xmp6
   let ids = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[ids]
   let gm = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[gm]
   let vds = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vds]

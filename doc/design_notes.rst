@@ -235,28 +235,56 @@ full-scale top. At fast_hot (OUT 0.878 V at 1.08 V) BL minus VREF reached
 diode is now 1.6 um long: settle_up is 432.5 ns and BL minus VREF -1.36 mV
 there.
 
-Gain at OUT 0.83 V at slow (out of reach)
------------------------------------------
+Gain at OUT 0.83 V (out of reach)
+---------------------------------
 
-The project's row asks for 50 dB at OUT 0.83 V. At slow M3A and M6 share
-0.25 V, and the VCP that gives M6 room starves M3A at the class-AB peak. Three
-attempts on the reworked circuit changed the VCP diode length, the first two
-with M5 and M6 at 8/0.5 um and the third with the final 12/0.5 um:
+The project's row asks for 50 dB at OUT 0.83 V. At 1.08 V, M3A and M6 share
+0.25 V there. The model's saturation voltages at fast_hot are 0.165 V for M3A,
+whose overdrive is set by the follower mirror (VSG of M3B), and 0.15 V for M6
+(op testbench, schematic), so the two need 0.345 V with M3A saturated by
+30 mV. Sweeps of an ideal VCP on lift_ota with lift_bias at OUT 0.83 V
+(plain ngspice runs, decks not kept) found the gain highest with M6 at the
+edge of saturation and M3A 40 to 80 mV inside triode: 48.3 dB at fast_hot
+and 51.2 dB at slow with M6 at 12/0.5 um, 53.1 dB at fast_hot with 36/0.5 um.
+With M3A saturated by 30 mV or more at rest, the best is about 38.5 dB
+(12/0.5 um) and 40.6 dB (36/0.5 um) at fast_hot. The row and the saturation
+budget therefore exclude each other at fast_hot with the present followers.
 
-============= ================= ====================
-VCP diode L   gain at 0.83 V    slew_up at slow
-============= ================= ====================
-2 um          39.7 dB           8.59 V/us
-1.5 um        43.3 dB           7.89 V/us (missed)
-1.75 um       40.3 dB           8.79 V/us
-1.6 um        41.7 dB           8.74 V/us (kept)
-============= ================= ====================
+VCP now comes from a replica stack, so M3A's margin at rest no longer falls
+at fast_hot. MP3 (0.5/1.9 um, gate on VCP) sits in triode, and its VSD
+follows M3A's saturation voltage over the corners. MP5 (2.7/0.5 um) is a
+diode at M6's current density, with its source near M6's, so VCP lies one
+VSG(M6) below MP3's drain. MP4 and MP6 copy the stack into the VCN diode.
+The diode that VCP came from (MP3, 0.5/1.6 um) gave M3A 10 mV at fast_hot.
 
-The first cut reached 48.3 dB (47.0 dB with rppd at bcs) only because its
-follower outputs sat in triode, which capped the slew at 6.5 V/us. The slew
-row is the specification's, so it wins, and the gain row stays listed with
-its best figure. The DC gain at 0.6 V (61.3 dB worst, fast_hot) and BL minus
-VREF (1.24 mV worst) are met.
+The attempts below changed the VCP diode's length and then the replica's
+triode length. Gains are from the openloop testbench (gain_hi_db), slew from
+the slew testbench at slow and power from the cycle testbench at typ, all
+with lift_ota extracted. Margins are from the op testbench (schematic).
+
+==================== ======== ======== ======== ========= ======== =========
+VCP source           gain at  gain at  M3A at   slew at   pm hold  power at
+                     0.83 V,  0.83 V,  rest,    slow, up  open,    typ (uW)
+                     slow     fast_hot fast_hot (V/us)    fast
+==================== ======== ======== ======== ========= ======== =========
+diode, L 2 um        39.7 dB                    8.59
+diode, L 1.5 um      43.3 dB                    7.89
+diode, L 1.75 um     40.3 dB                    8.79
+diode, L 1.6 um      42.6 dB  42.5 dB  10 mV    9.51      46.2     32.5
+replica, MP3 1.8 um  40.1 dB  40.0 dB  35 mV    10.03     45.2
+replica, MP3 1.9 um  39.6 dB  39.5 dB  41 mV    10.14     44.96    33.1
+==================== ======== ======== ======== ========= ======== =========
+
+The first three rows were run with earlier output cascodes (see the notes
+above). With MP3 1.8 um long the operating point of the loop testbench at
+slow_cold did not converge on the extracted core, so the stack is 1.9 um
+long. With it M3A, M4A, M5, M6, MP5 and MP6 keep 41 mV or more at every
+corner (M3A 41 to 73 mV, M4A 44 to 75 mV), while MP3 and MP4 sit in triode
+by design. Falling slew at slow is 12.3 V/us. The hold-open margin at fast
+falls to 44.96 degrees, under the 45 degree row, and the power at typ rises
+by 0.6 uW, because M3A's larger VSD raises the output branch current.
+
+The DC gain at 0.6 V (60.8 dB worst, fast_hot) is met.
 
 Mirror below its saturation budget at fast_hot
 ----------------------------------------------
@@ -437,9 +465,11 @@ fast_hot   1.276     -0.781           0.874 V        0.324 V
 
 fast_hot misses the 0.5 mV row. The MIM at bcs takes OUT to 0.874 V at
 1.08 V, where the gain is 34.3 dB (gain_full_scale_top), so the end point
-falls short of the line. The cure is the cascode bias at the top of the range
-(see the gain at OUT 0.83 V above), and the row stays listed with this
-figure until that bias changes. Each corner's simulation took 32 to 57 s
+falls short of the line. The replica VCP (see the gain at OUT 0.83 V above)
+holds M3A saturated but takes the gain at 0.83 V down by 3 dB, and the INL
+rose to 1.55 mV at fast_hot and 0.525 mV at slow (inl testbench at those
+corners, lift_ota extracted). Higher gain at the top needs a lower
+saturation voltage in M3A or M6 than the followers' mirror allows. Each corner's simulation took 32 to 57 s
 with two running at once, and the five corners took 1 min 52 s and
 2 min 25 s in two runs on a shared machine.
 

@@ -8,12 +8,15 @@ T {reference diode, 2.1 uA,
 the tail mirrors it 6.2x} -190 290 0 0 0.2 0.2 {}
 T {10 kOhm, keeps tail-gate
 kicks off the reference pin} 250 50 0 0 0.2 0.2 {}
-T {1.1 uA into the VCP diode} 440 290 0 0 0.2 0.2 {}
-T {VCP diode, leaves M3A about
-0.17 V for the class-AB peak,
-1.1 uA} 170 -160 0 0 0.2 0.2 {}
-T {copy of MP3, 1.1 uA
-into the VCN diode} 920 -200 0 0 0.2 0.2 {}
+T {1.1 uA into the VCP stack} 440 290 0 0 0.2 0.2 {}
+T {triode replica of M3A, its VSD
+tracks M3A's VSDsat and leaves
+35 to 70 mV of margin} 150 -200 0 0 0.2 0.2 {}
+T {M6 replica at M6's density
+(2.7/0.5 at 1.1 uA), VCP sits
+one VSG(M6) below MP3's drain} 150 -80 0 0 0.2 0.2 {}
+T {copy of MP3 and MP5,
+1.1 uA into the VCN diode} 920 -200 0 0 0.2 0.2 {}
 T {VCN diode, M7 and M8
 keep about 0.17 V} 920 220 0 0 0.2 0.2 {}
 T {estimated wire loads
@@ -36,10 +39,14 @@ N 100 240 220 240 {}
 N 220 240 380 240 {}
 N 420 -210 420 -300 {}
 N 420 -180 420 -210 {}
-N 420 -150 420 210 {}
+N 420 -150 420 -90 {}
+N 420 -30 420 210 {}
+N 420 -60 380 -60 {}
 N 800 -210 800 -300 {}
 N 800 -180 800 -210 {}
-N 800 -150 800 210 {}
+N 800 -150 800 -90 {}
+N 800 -30 800 210 {}
+N 800 -60 840 -60 {}
 N 800 270 800 360 {}
 N 800 240 800 270 {}
 N 760 240 720 240 {}
@@ -47,9 +54,11 @@ N 720 240 720 100 {}
 N 720 100 800 100 {}
 N 800 20 1000 20 {}
 N 460 -180 760 -180 {}
-N 600 -180 600 -40 {}
-N 600 -100 420 -100 {}
+N 600 -180 600 20 {}
+N 420 20 600 20 {}
 N 600 -40 640 -40 {}
+N 460 -60 600 -60 {}
+N 600 -60 760 -60 {}
 N 0 610 0 590 {}
 N 0 670 0 700 {}
 N 130 610 130 590 {}
@@ -58,7 +67,11 @@ N 260 610 260 590 {}
 N 260 670 260 700 {}
 N 390 610 390 590 {}
 N 390 670 390 700 {}
-N -40 700 390 700 {}
+N -40 700 650 700 {}
+N 520 610 520 590 {}
+N 520 670 520 700 {}
+N 650 610 650 590 {}
+N 650 670 650 700 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 40 240 0 1 {name=MN1
 w=2u
 l=2u
@@ -87,7 +100,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -180 0 1 {name=MP3
 w=0.5u
-l=1.6u
+l=1.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -95,12 +108,40 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -180 0 0 {name=MP4
 w=0.5u
-l=1.6u
+l=1.9u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -60 0 1 {name=MP5
+w=2.7u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -60 0 0 {name=MP6
+w=2.7u
+l=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/capa.sym} 520 640 0 0 {name=CW_REP
+m=1
+value=2f
+}
+C {devices/capa.sym} 650 640 0 0 {name=CW_COPY
+m=1
+value=2f
+}
+C {devices/lab_pin.sym} 520 590 0 0 {name=l8 sig_type=std_logic lab=REP}
+C {devices/lab_pin.sym} 650 590 0 0 {name=l9 sig_type=std_logic lab=COPY}
+C {devices/lab_wire.sym} 420 -120 0 0 {name=l10 sig_type=std_logic lab=REP}
+C {devices/lab_wire.sym} 800 -120 0 0 {name=l11 sig_type=std_logic lab=COPY}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 240 0 0 {name=MN3
 w=0.5u
 l=4u
@@ -123,7 +164,7 @@ value=3f
 }
 C {devices/capa.sym} 390 640 0 0 {name=CW_VCP
 m=1
-value=4f
+value=6f
 }
 C {devices/iopin.sym} -200 -300 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 360 0 1 {name=p2 lab=VSS}
@@ -136,3 +177,5 @@ C {devices/lab_pin.sym} 130 590 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 260 590 0 0 {name=l3 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 390 590 0 0 {name=l4 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} -40 700 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 -60 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 840 -60 0 1 {name=l7 sig_type=std_logic lab=VDD}
