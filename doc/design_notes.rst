@@ -286,16 +286,56 @@ by 0.6 uW, because M3A's larger VSD raises the output branch current.
 
 The DC gain at 0.6 V (60.8 dB worst, fast_hot) is met.
 
-Mirror below its saturation budget at fast_hot
-----------------------------------------------
+Mirror and its cascodes at fast_hot
+-----------------------------------
 
-The NMOS mirror M7, M8 and its cascodes share VGS(M7), which must hold two
-saturation voltages. At ff and 85 C the threshold is low, and M7, M8 and M9
-sit 13 to 23 mV inside triode at rest (operating-point table). A mirror of
-2/2 um raised VGS(M7) but its own VDSAT more: M7 went to -68 mV at fast_hot,
-and -40 mV with the VCN diode 5 um long, while the hold-open margin at fast
-lost 2 to 3 degrees to the slower NA node. The 3/1.5 um mirror stays, and
-this is listed.
+The NMOS mirror M7, M8 and its cascodes M9, M10 share VGS(M7), which must
+hold the saturation voltages of M7 and M9 and both margins, so VGS(M7) minus
+the two VDSAT must reach 60 mV whatever VCN does. VCN only splits that sum
+between M7 and M9. At ff and 85 C a long NMOS has a threshold of only 0.15 V
+and the branch carries 7.1 uA against 4.9 uA at typ, and with the 3/1.5 um
+mirror and 12/1.5 um cascodes the sum was -36 mV there. M7, M8 and M9 sat 13
+to 23 mV inside triode at rest. A 2/2 um mirror raised VGS(M7) but its own
+VDSAT more, and M7 went to -68 mV at fast_hot.
+
+The sum was read from the op testbench on the schematic at the five corners,
+with the sizes edited in the netlist (runs not kept). It is given below in mV
+for the mirror sizes that were tried, with 24/1 um cascodes unless named.
+
+======================== ===== ===== ========= ===== ========
+M7 and M8 (um)           typ   slow  slow_cold fast  fast_hot
+======================== ===== ===== ========= ===== ========
+3/1.5, cascodes 12/1.5   68    40    135       61    -36
+3/1.5                    77    51    140       68    -23
+9/1.5                    29    -7    97        26    -86
+2/2                      101   81    159       90    10
+1/4                      162   159   203       145   107
+0.5/0.35                 179   178   260       149   64
+0.45/0.3 (kept)          193   194   275       161   75
+======================== ===== ===== ========= ===== ========
+
+A wider mirror runs in weaker inversion, where VGS falls and VDSAT does not,
+so the sum falls. A narrow mirror in strong inversion raises VGS over VDSAT
+by the threshold, and a short one raises the threshold itself, which this
+PDK's NMOS does below about 1 um. The 1/4 um mirror met the budget but
+needs far more gate drive at the class-AB peak, which NA cannot give. The
+mirror is now 0.45/0.3 um, the cascodes 24/1 um for a low VDSAT and room at
+the falling peak, and the VCN diode 6 um long, so M7 keeps 36 mV and M9 39 mV
+at fast_hot and every device of the mirror keeps 36 mV or more at every
+corner (operating-point table).
+
+The small mirror costs little offset, because Gm is large: the offset sigma
+went from 3.40 to 3.44 mV over 40 samples (offset testbench, lift_ota
+extracted). Its gate drive at the falling peak costs slew at slow, which fell
+from 11.96 to 10.46 V/us (slew testbench, lift_ota extracted), still above
+the binding 8 V/us and under the 12 V/us stretch row, as before. The gain at
+OUT 0.35 V fell from 63.1 to 55.1 dB at slow and from 59.3 to 52.8 dB at
+fast_hot (openloop testbench), above the 50 dB row. In the largesignal
+testbench the falling ratio rose from 1.28 to 1.61, and with the
+3/1.5 um mirror kept beside the wide cascodes and a higher VCN it reached 1.87
+at typ (schematic) while M9 sat inside triode at slow, fast and fast_hot. The
+saturation budget is the plan's and the large-signal ratio a stretch row, so
+the budget won.
 
 Model settling at fast, rising
 ------------------------------
@@ -490,18 +530,17 @@ Bias-line kicks
 ---------------
 
 Each line's largest deviation after a full-scale edge, with its sign, is
-given below in mV (runs of the cycle and largesignal testbenches at all five
-corners). In the cycle a 200 fC column step moves OUT by 0.25 V in 50 ns, and
-in the largesignal testbench the follower drives 0.5 V into 5.5 pF.
+given below in mV. In the cycle a 200 fC column step moves OUT by 0.25 V in
+50 ns, and in the largesignal testbench the follower drives 0.5 V into
+5.5 pF. With the lines undecoupled (runs of the cycle and largesignal
+testbenches at all five corners, lift_ota extracted) the cascode gates
+coupled straight into VCN and VCP, which sit behind 110 to 150 kOhm:
 
 =========== ========================= ========================= =========================
 corner      VBN down, up              VCN down, up              VCP down, up
 =========== ========================= ========================= =========================
 cycle
 typ         0.16, 0.15                -27.5, -23.6              -3.5, 6.8
-slow        0.18, 0.17                -26.4, -19.6              -4.0, 8.4
-slow_cold   0.15, 0.20                -27.7, -33.3              -4.8, 17.0
-fast        0.16, 0.14                -29.4, -24.6              -3.5, 6.2
 fast_hot    0.17, 0.16                -25.6, -15.9              -4.9, 11.5
 largesignal
 typ         -3.6, 24.0                107.3, 42.5               -48.1, 22.2
@@ -511,13 +550,45 @@ fast        -2.7, 18.1                121.7, 43.4               -55.4, 24.3
 fast_hot    -3.8, 16.4                91.3, 65.3                -43.8, 14.2
 =========== ========================= ========================= =========================
 
-VCN misses the 10 mV budget at every corner in both testbenches, VBN and VCP
-at every corner in the largesignal testbench, and VCP at slow_cold and
-fast_hot in the cycle. On the follower's falling edge VCN first falls by 70 mV while OUT
-slews (typ) and then swings 107 mV above its rest when the slew ends, so the
-signed figure is positive. Every line is back at rest by the late read: the
-largest residual is 0.083 mV (VCN at slow, cycle) and under 2 uV in the
-largesignal testbench. The figures carry no row yet.
+On the follower's falling edge VCN first fell by 70 mV while OUT slewed
+(typ) and then swung 107 mV above its rest when the slew ended. lift_bias now
+holds each line on a MIM capacitor, VBN and VCN to VSS (1 and 2 pF) and VCP
+to VDD (1.5 pF), so that a supply step moves VCP with the source of M5 and
+M6. A sweep of one value for all three lines in the largesignal testbench at
+typ (schematic) gave VCN kicks of 13.1, 7.3 and 4.0 mV for 1, 2 and 4 pF, VBN
+3.5, 1.9 and 1.0 mV and VCP 5.4, 2.8 and 1.4 mV. With the values kept the
+kicks are (cycle from ``signoff run signoff/liftslew.toml``, largesignal from
+``signoff sim signoff/liftslew.toml largesignal`` at the five corners, both
+with lift_ota extracted):
+
+=========== ========================= ========================= =========================
+corner      VBN down, up              VCN down, up              VCP down, up
+=========== ========================= ========================= =========================
+cycle
+typ         0.04, -0.03               -2.29, 1.79               -0.76, 0.69
+slow        0.04, -0.04               -2.05, 1.57               -0.64, 0.95
+slow_cold   0.03, -0.03               -1.95, 2.04               -0.74, 0.78
+fast        0.04, -0.03               -2.65, 2.12               -0.90, 0.85
+fast_hot    0.04, -0.04               -3.03, 2.02               -0.95, 2.08
+largesignal
+typ         -2.25, 3.84               -5.74, 3.77               -3.30, 1.25
+slow        -2.21, 4.28               -5.05, 3.42               -3.28, 1.65
+slow_cold   -2.47, 4.82               -4.58, 3.00               -3.17, 1.42
+fast        -1.94, 3.18               -6.42, 4.34               -4.01, 1.30
+fast_hot    -1.45, 2.86               -6.58, 5.15               -3.74, 2.04
+=========== ========================= ========================= =========================
+
+Every kick is within the 10 mV budget. The capacitors slow each line's
+recovery by the factor that they cut its kick: VCN now settles with a time
+constant near 270 ns (2 pF on 1/gm of MN3, about 130 kOhm) instead of about
+60 ns, so in the cycle
+VCN is still 0.53 to 1.20 mV off its rest at 690 ns after a falling step
+(0.66 mV at typ). That residual is part of what the settling rows judge, and
+settle_up and settle_down read 78.1 and 84.7 ns at typ and 101.1 ns worst
+(slow). The lines' own poles lie far below the loop's crossover and add
+nothing inside it. With the capacitors, the mirror below and the VCP
+replica together, the integrating phase margin at fast went from 63.3 to
+65.7 degrees and the hold-open margin from 47.0 to 50.7 degrees.
 
 Noise contributors
 ------------------

@@ -11,8 +11,8 @@ set mos {
     M3B/M4B   {w 3.6  l 0.5  nf 2}
     M3A/M4A   {w 8    l 0.2  nf 6}
     M5/M6     {w 12   l 0.5  nf 3}
-    M9/M10    {w 12   l 1.5  nf 2}
-    M7/M8     {w 3    l 1.5  nf 1}
+    M9/M10    {w 24   l 1    nf 4}
+    M7/M8     {w 0.45 l 0.3  nf 1}
 }
 
 # R1 and R2, each cut into an even number of equal segments

@@ -55,9 +55,28 @@ def test_margin_sign():
 def test_roles():
     assert op_table.role("lift_ota", "xm0") == "tail"
     assert op_table.role("lift_ota", "xm10") == "mirror cascode"
-    assert op_table.role("lift_bias", "xmp3") == "bias"
+    assert op_table.role("lift_bias", "xmn1") == "bias"
+    assert op_table.role("lift_bias", "xmp3") == "VCP replica, triode"
     with pytest.raises(op_table.TableError, match="no role"):
         op_table.role("lift_ota", "xm11")
+
+
+def op_row(device, margin, budget=True):
+    return {"device": device, "role": "r", "size": "1/1", "ng": 1, "id_ua": 1.0, "gm_id": 10.0,
+            "margin_mv": margin, "budget": budget}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_triode_replica_is_not_held_to_budget(order):
+    corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27}
+    rows = [op_row("MP3", -50.0, budget=False), op_row("M7", 20.0)][::order]
+    text = "\n".join(op_table.section(corner, rows))
+    assert table_row(text, "MP3")[0].split()[-1] == "-50"
+    assert table_row(text, "M7")[0].split()[-2:] == ["20", "*"]
+    assert "Below 30 mV: M7." in text
+    rows = [op_row("MP3", -50.0, budget=False), op_row("M7", 45.0)][::order]
+    text = "\n".join(op_table.section(corner, rows))
+    assert "Every other device is saturated by 30 mV or more." in text
 
 
 def test_main_writes_document(tmp_path):

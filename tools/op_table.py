@@ -34,6 +34,13 @@ OTA_ROLES = {
     "xm10": "mirror cascode",
 }
 
+# MP3 sets M3A's VSD through its triode drop, and MP4 copies it into the
+# VCN branch, so neither is held to the saturation budget
+TRIODE = {
+    "xmp3": "VCP replica, triode",
+    "xmp4": "VCN feed, triode",
+}
+
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
@@ -152,7 +159,7 @@ def read_points(path):
 
 def role(cell, device):
     if cell == "lift_bias":
-        return "bias"
+        return TRIODE.get(device, "bias")
     if device in OTA_ROLES:
         return OTA_ROLES[device]
     raise TableError(f"{device} of {cell} has no role, add it to the op table's roles")
@@ -184,6 +191,7 @@ def corner_rows(devices, points, where):
             "id_ua": point["ids"] * 1e6,
             "gm_id": point["gm"] / point["ids"],
             "margin_mv": saturation_margin(point) * 1e3,
+            "budget": not (cell == "lift_bias" and device in TRIODE),
         })
     return rows
 
@@ -202,6 +210,8 @@ column current, and OUT held at VREF plus the offset at dc by a 1 GH inductor
 from OUT to BL (op testbench, schematic). The saturation margin is VDS minus
 the model's own VDSAT, and VSD minus VSDsat for PMOS, so a negative margin
 means triode. A margin below the 30 mV budget is marked with an asterisk.
+MP3 and MP4 of lift_bias work in triode by design and are not held to the
+budget.
 """
 
 TABLE_COLUMNS = (
@@ -228,7 +238,8 @@ def cell_text(row, key):
     if key == "gm_id":
         return f"{value:.1f}"
     if key == "margin_mv":
-        return f"{round(value):d}" + (" *" if value < MARGIN_BUDGET * 1e3 else "")
+        short = row.get("budget", True) and value < MARGIN_BUDGET * 1e3
+        return f"{round(value):d}" + (" *" if short else "")
     return str(value)
 
 
@@ -247,12 +258,13 @@ def section(corner, rows):
     title = corner_title(corner)
     lines = ["", title, "-" * len(title), ""]
     lines += simple_table(rows)
-    short = [row["device"] for row in rows if row["margin_mv"] < MARGIN_BUDGET * 1e3]
+    short = [row["device"] for row in rows if row["budget"] and row["margin_mv"] < MARGIN_BUDGET * 1e3]
     lines.append("")
     if short:
         lines.append(f"Below 30 mV: {', '.join(short)}.")
     else:
-        lines.append("Every device is saturated by 30 mV or more.")
+        exempt = any(not row["budget"] for row in rows)
+        lines.append(f"Every {'other ' if exempt else ''}device is saturated by 30 mV or more.")
     return lines
 
 

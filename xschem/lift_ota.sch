@@ -4,23 +4,30 @@ K {}
 V {}
 S {}
 E {}
-T {8.4 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
-T {cascode 4.9 uA, small gate
+T {8.6 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
+T {cascode 5.2 uA, small gate
 keeps the FA pole high} -1270 -490 0 0 0.2 0.2 {}
-T {mirror cascode 4.9 uA} -1270 -330 0 0 0.2 0.2 {}
-T {mirror input 4.9 uA,
-4.5 um2 for offset} -1270 130 0 0 0.2 0.2 {}
-T {8.4 uA, short L keeps the
+T {mirror cascode 5.2 uA, wide
+for a low VDSAT at rest and
+room at the falling peak} -1270 -330 0 0 0.2 0.2 {}
+T {mirror input 5.2 uA, short
+and narrow, so its VGS holds
+its own and M9's VDSAT at
+fast_hot (0.14 um2, offset
+still under 4 mV)} -1270 130 0 0 0.2 0.2 {}
+T {8.6 uA, short L keeps the
 DA pole above the light-load
 crossover} 1110 -650 0 0 0.2 0.2 {}
-T {cascode 4.9 uA, small gate
+T {cascode 5.2 uA, small gate
 keeps the FB pole high} 1110 -490 0 0 0.2 0.2 {}
-T {mirror cascode 4.9 uA} 1110 -330 0 0 0.2 0.2 {}
+T {mirror cascode 5.2 uA, wide
+for a low VDSAT at rest and
+room at the falling peak} 1110 -330 0 0 0.2 0.2 {}
 T {mirror output,
 matched to M7} 1110 130 0 0 0.2 0.2 {}
-T {follower input 3.0 uA,
+T {follower input 3.1 uA,
 matched to M3B} -510 -650 0 0 0.2 0.2 {}
-T {follower input 3.0 uA, L 0.5 um
+T {follower input 3.1 uA, L 0.5 um
 for offset, W sets K = 3} 370 -650 0 0 0.2 0.2 {}
 T {66 kOhm,
 matched to R1} -240 -340 0 0 0.2 0.2 {}
@@ -29,9 +36,9 @@ gm3A R near 9.7} 95 -340 0 0 0.2 0.2 {}
 T {input half, 4 um2
 for offset, 3.4 uA} -640 0 0 0 0.2 0.2 {}
 T {input half, 4 um2
-for offset, 3.0 uA} -260 0 0 0 0.2 0.2 {}
+for offset, 3.1 uA} -260 0 0 0 0.2 0.2 {}
 T {input half, 4 um2
-for offset, 3.0 uA} 150 0 0 0 0.2 0.2 {}
+for offset, 3.1 uA} 150 0 0 0 0.2 0.2 {}
 T {input half, 4 um2
 for offset, 3.4 uA} 500 0 0 0 0.2 0.2 {}
 T {tail 13.0 uA,
@@ -211,32 +218,32 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -300 0 1 {name=M9
-w=12u
-l=1.5u
-ng=2
+w=24u
+l=1u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 160 0 1 {name=M7
-w=3u
-l=1.5u
+w=0.45u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M10
-w=12u
-l=1.5u
-ng=2
+w=24u
+l=1u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=M8
-w=3u
-l=1.5u
+w=0.45u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -5,31 +5,31 @@ V {}
 S {}
 E {}
 T {as in lift_ota,
-8.4 uA} -1270 -650 0 0 0.2 0.2 {}
+8.6 uA} -1270 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.9 uA} -1270 -490 0 0 0.2 0.2 {}
+5.2 uA} -1270 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.9 uA} -1270 -330 0 0 0.2 0.2 {}
+5.2 uA} -1270 -330 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.9 uA} -1270 130 0 0 0.2 0.2 {}
+5.2 uA} -1270 130 0 0 0.2 0.2 {}
 T {as in lift_ota,
-8.4 uA} 1110 -650 0 0 0.2 0.2 {}
+8.6 uA} 1110 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.9 uA} 1110 -490 0 0 0.2 0.2 {}
+5.2 uA} 1110 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.9 uA} 1110 -330 0 0 0.2 0.2 {}
+5.2 uA} 1110 -330 0 0 0.2 0.2 {}
 T {as in lift_ota,
-4.9 uA} 1110 130 0 0 0.2 0.2 {}
+5.2 uA} 1110 130 0 0 0.2 0.2 {}
 T {plain mirror input,
-as in lift_ota, 3.0 uA} -510 -650 0 0 0.2 0.2 {}
+as in lift_ota, 3.1 uA} -510 -650 0 0 0.2 0.2 {}
 T {plain mirror input,
-as in lift_ota, 3.0 uA} 370 -650 0 0 0.2 0.2 {}
+as in lift_ota, 3.1 uA} 370 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
 3.4 uA} -640 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
-3.0 uA} -260 0 0 0 0.2 0.2 {}
+3.1 uA} -260 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
-3.0 uA} 150 0 0 0 0.2 0.2 {}
+3.1 uA} 150 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
 3.4 uA} 500 0 0 0 0.2 0.2 {}
 T {as in lift_ota,
@@ -217,32 +217,32 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -300 0 1 {name=M9
-w=12u
-l=1.5u
-ng=2
+w=24u
+l=1u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 160 0 1 {name=M7
-w=3u
-l=1.5u
+w=0.45u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -300 0 0 {name=M10
-w=12u
-l=1.5u
-ng=2
+w=24u
+l=1u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=M8
-w=3u
-l=1.5u
+w=0.45u
+l=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""Print the leakage crossing's figures from its run folder."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+# the figures that the records take from each testbench
+FIGURES = {
+    "cycle": ("power_uw", "settle_up_ns", "settle_down_ns", "reset_step_mv", "hold_center_mv", "bl_err_mv"),
+    "droop": ("inn_current_pa", "droop_mid_uv_us", "droop_top_uv_us", "bl_err_top_mv"),
+    "inl": ("inl_mv", "gain_error_pct", "out_at_lowest_charge_v", "out_at_highest_charge_v"),
+}
+
+
+class SummaryError(Exception):
+    pass
+
+
+def read_post(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise SummaryError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise SummaryError(f"{path}: cannot be read ({error})") from None
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition(" = ")
+        if not equals or not name.strip():
+            raise SummaryError(f"{path}: line {number} is not 'name = number'")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SummaryError(f"{path}: line {number}: {name} is not a number ({text!r})") from None
+        if not math.isfinite(value):
+            raise SummaryError(f"{path}: line {number}: {name} is not finite")
+        values[name.strip()] = value
+    return values
+
+
+def summary(runs, corner, benches):
+    lines = []
+    for bench in benches:
+        if bench not in FIGURES:
+            raise SummaryError(f"{bench}: no figures are listed for this testbench")
+        values = read_post(Path(runs) / bench / corner / "post.log")
+        missing = [name for name in FIGURES[bench] if name not in values]
+        if missing:
+            raise SummaryError(f"{bench} at {corner}: no {', '.join(missing)}")
+        lines += [f"{bench:<8}{name:<26}{values[name]:.4g}" for name in FIGURES[bench]]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="the run's spec folder, one subfolder per testbench")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--benches", nargs="+", required=True)
+    args = parser.parse_args(argv)
+    try:
+        print(summary(args.runs, args.corner, args.benches))
+    except SummaryError as error:
+        print(f"crossing summary: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
