@@ -216,7 +216,7 @@ crossings-leakage: all python-packages $(CROSSING_RUN)/liftslew.toml
 	rm -rf $(CROSSING_RUN)/leakage
 	-$(SIGNOFF) sim $(CROSSING_RUN)/liftslew.toml $(LEAKAGE_BENCHES) --corner leakage \
 		--samples 0 -j 2 --out $(CROSSING_RUN)/leakage
-	$(PYTHON) tools/crossing_summary.py $(CROSSING_RUN)/leakage/spec --corner leakage \
+	PYTHONPATH=. $(PYTHON) tools/crossing_summary.py $(CROSSING_RUN)/leakage/spec --corner leakage \
 		--benches $(LEAKAGE_BENCHES)
 
 # a 10 mV VDD step during integration against a steady twin
@@ -240,8 +240,8 @@ linearity: all python-packages
 	-$(SIGNOFF) sim $(CONFIG) linearity --corner $(LINEARITY_CORNERS) -j 2 --out $(LINEARITY_RUN)
 	PYTHONPATH=. $(PYTHON) tools/linearity_table.py $(LINEARITY_RUN)/spec/linearity --corners $(LINEARITY_CORNERS)
 
-# the model's parameters at every corner. signoff sim exits 1 while
-# model_settle_up is missed at fast, so the table decides from the run's figures.
+# the model's parameters at every corner. signoff sim exits 1 when a model
+# row is missed, so the table decides from the run's figures.
 MODEL_RUN = build/model-corners
 model-corners: all python-packages
 	rm -rf $(MODEL_RUN)

@@ -17,10 +17,10 @@ XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
 XM4A FA DB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
 XM5 NA VCP FA VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
 XM6 OUT VCP FB VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
-XM9 NA VCN SC VSS sg13_lv_nmos w=12u l=1.5u ng=2 m=1
-XM7 SC NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
-XM10 OUT VCN SD VSS sg13_lv_nmos w=12u l=1.5u ng=2 m=1
-XM8 SD NA VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 m=1
+XM9 NA VCN SC VSS sg13_lv_nmos w=24u l=1u ng=4 m=1
+XM7 SC NA VSS VSS sg13_lv_nmos w=0.45u l=0.3u ng=1 m=1
+XM10 OUT VCN SD VSS sg13_lv_nmos w=24u l=1u ng=4 m=1
+XM8 SD NA VSS VSS sg13_lv_nmos w=0.45u l=0.3u ng=1 m=1
 vprobe_m1a DA DA_M1a 0
 vprobe_m3a FB_M3A FB 0
 .ends

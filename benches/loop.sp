@@ -34,10 +34,10 @@ xreset_hold vdd iref_d vref_source column rst_on smp_off loop_state
 * at slow_cold, where ngspice then falls back to a transient start that the
 * decoupled bias lines stall. A start guess on the bias lines lets gmin
 * stepping finish, and the point found does not depend on it.
-.nodeset v(xint_track.xdut.vcn)=0.5 v(xint_track.xdut.vcp)=0.55
-.nodeset v(xint_hold.xdut.vcn)=0.5 v(xint_hold.xdut.vcp)=0.55
-.nodeset v(xreset_track.xdut.vcn)=0.5 v(xreset_track.xdut.vcp)=0.55
-.nodeset v(xreset_hold.xdut.vcn)=0.5 v(xreset_hold.xdut.vcp)=0.55
+.nodeset v(xint_track.xdut.vcn)=0.48 v(xint_track.xdut.vcp)={vdd - 0.64}
+.nodeset v(xint_hold.xdut.vcn)=0.48 v(xint_hold.xdut.vcp)={vdd - 0.64}
+.nodeset v(xreset_track.xdut.vcn)=0.48 v(xreset_track.xdut.vcp)={vdd - 0.64}
+.nodeset v(xreset_hold.xdut.vcn)=0.48 v(xreset_hold.xdut.vcp)={vdd - 0.64}
 
 * The 2 MOhm column makes the feedback factor fall as frequency below about
 * 50 kHz during integration, so the sweep starts above it at 100 kHz.

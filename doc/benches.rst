@@ -54,7 +54,8 @@ with the model in their place.
      - four stretch rows (typ)
    * - loop
      - ac, 100 kHz to 3 GHz
-     - loop broken at INN, closed at dc by 1 GH, in the four phase states
+     - loop broken at INN, closed at dc by 1 GH, in the four phase states,
+       with a start guess (.nodeset) on each copy's VCN and VCP
      - phase margin and crossover of each state
      - phase_margin and the three light-load rows at every corner; their
        four mismatch rows
@@ -185,7 +186,8 @@ after a full-scale edge. The cycle testbench reads the lines inside
 lift_integrator (xdut.xcore.vbn, vcn and vcp) after the column steps of its
 falling and rising cycles. The largesignal testbench reads the LCMFB
 amplifier's own bias lines after its rising and falling input edges. No row
-reads them yet.
+reads them. The plan's budget is 10 mV for each kick, and the residual is
+judged by the settling rows.
 
 .. list-table::
    :header-rows: 1

@@ -16,11 +16,14 @@ current followers use local common-mode feedback (LCMFB): two matched rppd
 resistors feed the common mode of the follower drains to the shared mirror
 gate. A large input step therefore drives the followers class AB, and the
 output slews faster than its quiescent current alone allows. At equal current
-it slews 2.6 times as fast as the plain recycling folded cascode (baseline
-testbench at typ, lift_ota extracted, in the sign-off run of the electrical
-characteristics). A wide-swing
-bias generator sets the tail and both cascode biases from a 2 uA reference
-current.
+it slews 2.7 times as fast rising and 3.0 times as fast falling as the plain
+recycling folded cascode (baseline testbench at typ, lift_ota extracted, in
+the sign-off run of the electrical characteristics). A wide-swing bias
+generator sets the tail and both cascode biases from a 2 uA reference
+current. VCP comes from a replica stack that follows the saturation voltage
+of the follower outputs, so they stay saturated at every corner, and each
+bias line sits on a MIM capacitor, so a full-scale step kicks it by less than
+10 mV.
 
 Block diagram
 -------------
@@ -145,9 +148,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - met
    * - power
      - mean supply power over whole reset-integrate-sample cycles at full scale, 2 uA reference included
-     - 32.54
-     - 32.54
-     - 32.54
+     - 33.03
+     - 33.03
+     - 33.03
      - ≤ 36
      - uW
      - 1 corners
@@ -155,9 +158,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - slew_up
      - rising output, 20 to 80% of the 0.25 V full scale, the full-scale charge delivered as -20 uA for 10 ns
-     - 9.513
-     - 18.16
-     - 24.97
+     - 9.976
+     - 19.78
+     - 26.33
      - ≥ 8
      - V/us
      - 5 corners
@@ -165,9 +168,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - slew_down
      - falling output, 20 to 80% of the 0.25 V full scale, the full-scale charge delivered as +20 uA for 10 ns
-     - 11.96
-     - 16.2
-     - 19.8
+     - 10.32
+     - 18.85
+     - 26.22
      - ≥ 8
      - V/us
      - 5 corners
@@ -175,9 +178,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - settle_up
      - full-scale rising integration within 0.25 mV of its sampled value, from the start of integration
-     - 75.63
-     - 75.63
-     - 408.3
+     - 78.37
+     - 78.37
+     - 395.5
      - ≤ 500
      - ns
      - 5 corners
@@ -185,9 +188,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - settle_down
      - full-scale falling integration within 0.25 mV of its sampled value, from the start of integration
-     - 83.52
-     - 84.94
-     - 101.7
+     - 81.09
+     - 84.71
+     - 100.7
      - ≤ 500
      - ns
      - 5 corners
@@ -195,9 +198,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin
      - loop gain in the integrate phase: feedback capacitor, 1 pF bitline with 2 MOhm, hold capacitor through the closed sample switch
-     - 63.32
-     - 71.3
-     - 80.66
+     - 65.79
+     - 73.64
+     - 82.98
      - ≥ 55
      - deg
      - 5 corners
@@ -205,9 +208,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - dc_gain
      - open-loop DC gain of the OTA with its bias, output at 0.6 V
-     - 61.28
-     - 69.06
-     - 71.92
+     - 61.07
+     - 67.2
+     - 70.12
      - ≥ 58
      - dB
      - 5 corners
@@ -216,7 +219,7 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
    * - offset_sigma
      - untrimmed input offset of the whole integrator in reset, fixed-seed mismatch at the typical corner
      - ..
-     - 3.402
+     - 3.44
      - ..
      - ≤ 4
      - mV
@@ -225,9 +228,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - slew_ratio_up
      - rising slew rate over the plain recycling folded cascode at equal quiescent current
-     - 2.609
-     - 2.609
-     - 2.609
+     - 2.732
+     - 2.732
+     - 2.732
      - ≥ 1.8
      - ..
      - 1 corners
@@ -235,9 +238,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - slew_ratio_down
      - falling slew rate over the plain recycling folded cascode at equal quiescent current
-     - 2.59
-     - 2.59
-     - 2.59
+     - 3.047
+     - 3.047
+     - 3.047
      - ≥ 1.8
      - ..
      - 1 corners
@@ -245,9 +248,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - baseline_current
      - quiescent supply current of the LCMFB amplifier over the baseline's: the equal-current condition of the slew ratio
-     - 0.9972
-     - 0.9972
-     - 0.9972
+     - 0.997
+     - 0.997
+     - 0.997
      - ≥ 0.98 and ≤ 1.02
      - ..
      - 1 corners
@@ -255,9 +258,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin_int_hold
      - loop gain while integrating with the hold capacitor disconnected (950 to 1000 ns)
-     - 46.97
-     - 54.92
-     - 64.06
+     - 50.86
+     - 58.51
+     - 67.54
      - ≥ 45
      - deg
      - 5 corners
@@ -265,9 +268,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin_reset_track
      - loop gain in reset with the hold capacitor tracking (150 to 250 ns): the reset switch isolates the bitline
-     - 59.78
-     - 68.14
-     - 78.65
+     - 62.34
+     - 70.24
+     - 80.38
      - ≥ 45
      - deg
      - 5 corners
@@ -275,9 +278,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin_reset_hold
      - loop gain in reset with the hold capacitor disconnected (0 to 150 ns)
-     - 55.92
-     - 65.33
-     - 78.32
+     - 59
+     - 67.89
+     - 80.51
      - ≥ 45
      - deg
      - 5 corners
@@ -285,9 +288,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - function_typ
      - held output of a -4 uA cycle minus that of a +4 uA cycle (200 fC each), against 400 fC over Cf at the corner's MIM density
-     - -0.3624
-     - -0.3624
-     - -0.3624
+     - -0.3762
+     - -0.3762
+     - -0.3762
      - ≥ -2 and ≤ 2
      - %
      - 1 corners
@@ -295,9 +298,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - function
      - the same at every corner; the ideal follows the corner's MIM density, which moves Cf by 10%
-     - -0.9614
-     - -0.3624
-     - -0.2677
+     - -1.092
+     - -0.3762
+     - -0.2855
      - ≥ -3 and ≤ 3
      - %
      - 5 corners
@@ -305,9 +308,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - startup
      - from the supply reaching 90% on a 1 us ramp, held in reset, until the output stays within 2 mV of its final reset level
-     - 100
-     - 102.8
-     - 104.2
+     - 99.2
+     - 102.2
+     - 103.6
      - ≤ 2000
      - ns
      - 5 corners
@@ -315,19 +318,19 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - model_settle_up
      - settling time of the integrator with the Verilog-A OTA against the transistors, rising; parameters from block benches at the same corner
-     - -4.359
-     - 12.09
-     - 28.75
+     - -6.703
+     - 2.679
+     - 2.679
      - ≥ -15 and ≤ 15
      - %
      - 5 corners
      - lift_ota extracted and the Verilog-A model fitted to it, rest schematic
-     - no
+     - yes
    * - model_settle_down
      - the same, falling
-     - -4.866
-     - 1.92
-     - 1.92
+     - -4.539
+     - -4.539
+     - 0.1753
      - ≥ -15 and ≤ 15
      - %
      - 5 corners
@@ -335,9 +338,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - noise_1mhz (stretch)
      - input-referred noise density at 1 MHz from .noise
-     - 43.55
-     - 43.55
-     - 43.55
+     - 43.96
+     - 43.96
+     - 43.96
      - ≤ 40
      - nV/rtHz
      - 1 corners
@@ -345,9 +348,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - slew_up_stretch (stretch)
      - ..
-     - 9.513
-     - 18.16
-     - 24.97
+     - 9.976
+     - 19.78
+     - 26.33
      - ≥ 12
      - V/us
      - 5 corners
@@ -355,9 +358,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - slew_down_stretch (stretch)
      - ..
-     - 11.96
-     - 16.2
-     - 19.8
+     - 10.32
+     - 18.85
+     - 26.22
      - ≥ 12
      - V/us
      - 5 corners
@@ -365,9 +368,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - reset_step
      - output step that the reset switch's charge leaves when RST falls, read 450 ns later in a cycle with no column current
-     - 0.3038
-     - 0.4549
-     - 0.7929
+     - -4.385
+     - -0.1867
+     - 4.967
      - ≥ -10 and ≤ 10
      - mV
      - 5 corners
@@ -375,9 +378,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - hold_center
      - mean of the held +4 uA and -4 uA results minus VREF, which must stay centred for the column ADC
-     - -0.617
-     - 0.691
-     - 1.434
+     - -5.247
+     - 0.1269
+     - 5.725
      - ≥ -10 and ≤ 10
      - mV
      - 5 corners
@@ -385,19 +388,39 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - bitline_error
      - BL minus VREF just before the sample edge, which the 2 MOhm column turns into drift
-     - -1.239
-     - -0.191
-     - -0.1485
+     - -1.271
+     - -0.1666
+     - -0.1388
      - ≥ -1.5 and ≤ 1.5
      - mV
      - 5 corners
      - lift_ota extracted, rest schematic
      - yes
+   * - inl
+     - largest residual of OUT, read just before the in-use sample edge, from the least-squares straight line over eleven column charges from -200 to +200 fC
+     - 0.008041
+     - 0.01923
+     - 1.459
+     - ≤ 0.5
+     - mV
+     - 5 corners
+     - lift_ota extracted, rest schematic
+     - no
+   * - inn_current
+     - current that the devices on INN (the OTA's gate and lift_feedback) deliver into it while integrating, positive into INN, averaged over 400 to 690 ns by probes on a copy of the OTA, its bias and lift_feedback with INN held at 0.6 V and OUT held at the integrator's own level, in a quiet cycle at mid-scale and at the full-scale top after -4 uA for 50 ns; the larger of the two; the column's current through its 2 MOhm is not included
+     - -15.25
+     - -5.068
+     - -3.061
+     - ≥ -25 and ≤ 25
+     - pA
+     - 5 corners
+     - lift_ota extracted, rest schematic
+     - yes
    * - settle_up_offset
      - rising full-scale settling of parts with +12 and -12 mV at the OTA's INP gate, judged against OUT just before the in-use sample edge at 700 ns; 440 ns keeps OUT inside the band for the last 10 ns before the edge, because the figure cannot exceed 450 ns there
-     - 412.6
-     - 416.2
-     - 420.5
+     - 412.5
+     - 415.9
+     - 420.2
      - ≤ 440
      - ns
      - 5 corners
@@ -405,9 +428,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - settle_down_offset
      - the same, falling
-     - 412.1
+     - 412.4
      - 415.7
-     - 420.1
+     - 419.1
      - ≤ 440
      - ns
      - 5 corners
@@ -415,9 +438,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - settle_up_mismatch
      - rising full-scale settling on fixed-seed mismatch samples, judged against OUT just before the in-use sample edge at 700 ns
-     - 74.38
-     - 255.5
-     - 360.1
+     - 78.15
+     - 268.7
+     - 394.3
      - ≤ 440
      - ns
      - 20 samples at typ, typ is the mean
@@ -425,9 +448,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - settle_down_mismatch
      - the same, falling
-     - 85.68
-     - 255.2
-     - 357
+     - 76.41
+     - 269
+     - 392.6
      - ≤ 440
      - ns
      - 20 samples at typ, typ is the mean
@@ -435,9 +458,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin_mismatch
      - loop gain in the integrate phase with the hold tracking, on fixed-seed mismatch samples
-     - 69.92
-     - 71.16
-     - 72.38
+     - 71.83
+     - 73.47
+     - 75.04
      - ≥ 55
      - deg
      - 20 samples at typ, typ is the mean
@@ -445,9 +468,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin_int_hold_mismatch
      - loop gain while integrating with the hold capacitor disconnected, on fixed-seed mismatch samples
-     - 53.06
-     - 55.06
-     - 57.33
+     - 54.57
+     - 58.49
+     - 62.28
      - ≥ 45
      - deg
      - 20 samples at typ, typ is the mean
@@ -455,9 +478,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin_reset_track_mismatch
      - loop gain in reset with the hold capacitor tracking, on fixed-seed mismatch samples
-     - 66.26
-     - 68.06
-     - 69.23
+     - 68.94
+     - 70.36
+     - 72.4
      - ≥ 45
      - deg
      - 20 samples at typ, typ is the mean
@@ -465,9 +488,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - phase_margin_reset_hold_mismatch
      - loop gain in reset with the hold capacitor disconnected, on fixed-seed mismatch samples
-     - 63.14
-     - 64.97
-     - 66.72
+     - 65.84
+     - 67.73
+     - 69.51
      - ≥ 45
      - deg
      - 20 samples at typ, typ is the mean
@@ -475,9 +498,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - gain_low_output
      - open-loop DC gain with OUT at 0.35 V
-     - 59.29
-     - 68.26
-     - 71.89
+     - 52.73
+     - 65.14
+     - 69.74
      - ≥ 50
      - dB
      - 5 corners
@@ -485,9 +508,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - gain_full_scale_top (stretch)
      - open-loop DC gain with OUT at 0.88 V, the full-scale top with the MIM at bcs
-     - 34.3
-     - 63
-     - 70.29
+     - 33.39
+     - 60.4
+     - 69.3
      - ≥ 50
      - dB
      - 5 corners
@@ -495,9 +518,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - gain_high_output
      - open-loop DC gain with OUT at 0.83 V
-     - 42.47
-     - 66.07
-     - 71.03
+     - 39.87
+     - 64.63
+     - 69.92
      - ≥ 50
      - dB
      - 5 corners
@@ -535,9 +558,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - model_sink_limit
      - largest current that the OTA sinks with OUT held at 0.6 V and the input overdriven, as the model bench fits it; the limit is the 29.7 uA at slow scaled by that corner's slew_down margin (8 over 11.96 V/us)
-     - 29.66
-     - 35.97
-     - 40.85
+     - 32.02
+     - 42.99
+     - 51.62
      - ≥ 19.8
      - uA
      - 5 corners
@@ -545,9 +568,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - yes
    * - large_signal_current_up (stretch)
      - peak output current into 5.5 pF of the LCMFB amplifier over the baseline's, each a unity-gain follower with INP stepped from 0.35 to 0.85 V
-     - 1.545
-     - 1.545
-     - 1.545
+     - 1.684
+     - 1.684
+     - 1.684
      - ≥ 2
      - ..
      - 1 corners
@@ -555,9 +578,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - large_signal_current_down (stretch)
      - the same, INP stepped from 0.85 back to 0.35 V
-     - 1.185
-     - 1.185
-     - 1.185
+     - 1.433
+     - 1.433
+     - 1.433
      - ≥ 2
      - ..
      - 1 corners
@@ -565,9 +588,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - large_signal_slew_ratio_up (stretch)
      - rising 20 to 80% slew rate of the LCMFB follower over the baseline's, 5.5 pF loads, INP stepped from 0.35 to 0.85 V
-     - 1.686
-     - 1.686
-     - 1.686
+     - 1.797
+     - 1.797
+     - 1.797
      - ≥ 1.8
      - ..
      - 1 corners
@@ -575,9 +598,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - large_signal_slew_ratio_down (stretch)
      - the same, falling
-     - 1.284
-     - 1.284
-     - 1.284
+     - 1.626
+     - 1.626
+     - 1.626
      - ≥ 1.8
      - ..
      - 1 corners
@@ -585,9 +608,9 @@ Every figure is from ``signoff run signoff/liftslew.toml`` of 2026-12-25 (SIGNOF
      - no
    * - lift_ota alone: dc_gain
      - open-loop DC gain of lift_ota alone, extracted, OUT at 0.6 V, biased from 2 uA, loaded by 1.5 pF
-     - 61.28
-     - 69.06
-     - 71.92
+     - 61.07
+     - 67.2
+     - 70.12
      - ≥ 58
      - dB
      - 5 corners
@@ -625,8 +648,8 @@ comment that names it. lift_ota is extracted in each.
    mismatch samples at typ (``make plots``).
 
 The integral nonlinearity of HOLD over the full column charge, from -200 to
-+200 fC in 41 steps with SMP falling at 700 ns, is 0.036% of full scale at
-typ, 0.075% at slow and 0.065% at fast (``make linearity``). These figures
++200 fC in 41 steps with SMP falling at 700 ns, is 0.039% of full scale at
+typ, 0.104% at slow and 0.067% at fast (``make linearity``). These figures
 come from the Verilog-A model in lift_ota's place, fitted at each corner, with
 the other cells as schematics. At typ and fast OUT itself is straight within
 0.005%, and the rest comes from the sample switch's level-dependent pedestal.
@@ -644,19 +667,20 @@ by probes on a copy of the OTA, its bias and lift_feedback with INN held at
 0.6 V and OUT held at the integrator's own level, and it is positive into
 INN. The column's current is not part of it. The last line comes from the
 same testbench at ff, 1.32 V, 85 C with the passives at bcs, which no
-sign-off corner covers.
+sign-off corner covers (``make crossings``). The other lines are from the
+sign-off run of the electrical characteristics.
 
 ================= ============ ============ ============ ============
 corner            current into droop at     droop at     BL - VREF
                   INN (pA)     mid-scale    the top      at the top
                                (uV/us)      (uV/us)      (mV)
 ================= ============ ============ ============ ============
-typ               -2.8         -53          -115         -0.19
-slow              -1.6         -75          -262         -0.48
-slow_cold         -1.2         -31          -85          -0.15
-fast              -4.7         -47          -98          -0.15
-fast_hot          -11.2        -165         -758         -1.17
-ff, 1.32 V, 85 C  -5.8         -144         -263         -0.39
+typ               -5.1         -27          -100         -0.17
+slow              -3.8         -25          -311         -0.53
+slow_cold         -3.1         -11          -84          -0.15
+fast              -7.4         -30          -88          -0.14
+fast_hot          -15.2        -78          -894         -1.27
+ff, 1.32 V, 85 C  -8.7         -71          -202         -0.30
 ================= ============ ============ ============ ============
 
 Most of the current into INN is the input pair's gate leakage. The droop
@@ -709,28 +733,29 @@ at 0.6 V and the input overdriven by 0.4 V (isource, isink). It then runs the
 cycle testbench with the transistors and again with the model in their place.
 In the model testbench at every corner (``signoff sim signoff/liftslew.toml
 model``, lift_ota extracted against the model fitted to it), the model
-settles within 4.4% of the transistors rising and within 8.7% falling at
-slow, slow_cold, fast and fast_hot, and within 12.8% at typ. At every corner
+settles within 6.7% of the transistors rising and within 4.6% falling at
+every corner. At every corner
 the fit puts the pair's zero at its bound, a decade above its pole near
-100 MHz, so in this design the pair acts as a further pole and no doublet
-shows in the band. Left without it, the model settles up to 22.6%
-away. The fitted parameters at every corner are recorded by ``make
+110 to 165 MHz, so in this design the pair acts as a further pole and no doublet
+shows in the band. On the circuit before the leakage into INN was removed,
+the model settled up to 22.6% away without it. The fitted parameters at every corner are recorded by ``make
 model-corners``.
 
 The comparison covers the integrator's settling, including the drift that
 the offset and the input bias current cause through the column. The model's
 slew was not compared with the transistors'. It has no noise, no mismatch,
 no supply current and no dependence on the bias inputs. It does not model the
-output current's effect on the second pole, nor the kick that the output
-gives the cascode bias VCN.
+output current's effect on the second pole, nor the kick of a few mV that
+the output gives the decoupled cascode biases.
 
 Layout
 ------
 
-The OTA core is 29.3 x 60.5 um, drawn by a Magic script. It is clean in the
+The OTA core is 29.4 x 58.0 um, drawn by a Magic script. It is clean in the
 kit's DRC and matches its schematic in LVS (``signoff run
 signoff/lift_ota.toml``), and ``make rules`` measures LU.b and the wide-metal
-spacing rules on it again. The bias, feedback and sample cells are not drawn.
+spacing rules on it again. The bias, feedback and sample cells are not drawn, and the bias's three
+decoupling capacitors (3,000 um2 of MIM) are not part of the core.
 
 .. figure:: lift_ota_layout.png
 
@@ -744,6 +769,7 @@ What was not simulated
 * The noise of the clocked integrator (see Noise).
 * Mismatch at corners other than typ, and mismatch of the extracted wiring.
 * The bias, feedback and sample cells after extraction, which are not drawn.
-* The crossing of ss, 1.32 V and 0 C with the passives at wcs, which runs
-  outside the sign-off configuration (``make crossings``, records).
+* The crossings of ss, 1.32 V and 0 C with the passives at wcs and of ff,
+  1.32 V and 85 C with the passives at bcs, which run outside the sign-off
+  configuration (``make crossings``, records).
 * A bank of columns sharing one bias, and power-down.

@@ -251,7 +251,7 @@ With M3A saturated by 30 mV or more at rest, the best is about 38.5 dB
 budget therefore exclude each other at fast_hot with the present followers.
 
 VCP now comes from a replica stack, so M3A's margin at rest no longer falls
-at fast_hot. MP3 (0.5/1.9 um, gate on VCP) sits in triode, and its VSD
+at fast_hot. MP3 (0.5/1.8 um, gate on VCP) sits in triode, and its VSD
 follows M3A's saturation voltage over the corners. MP5 (2.7/0.5 um) is a
 diode at M6's current density, with its source near M6's, so VCP lies one
 VSG(M6) below MP3's drain. MP4 and MP6 copy the stack into the VCN diode.
@@ -273,18 +273,29 @@ diode, L 1.75 um     40.3 dB                    8.79
 diode, L 1.6 um      42.6 dB  42.5 dB  10 mV    9.51      46.2     32.5
 replica, MP3 1.8 um  40.1 dB  40.0 dB  35 mV    10.03     45.2
 replica, MP3 1.9 um  39.6 dB  39.5 dB  41 mV    10.14     44.96    33.1
+as above, 1.9 um     39.5 dB  39.4 dB  41 mV    10.09     50.7     33.1
+as above, 1.8 um     40.0 dB  39.9 dB  35 mV    9.98      50.9     33.0
 ==================== ======== ======== ======== ========= ======== =========
+
+The last two rows carry the decoupled bias lines and the mirror of the next
+entry, and the last is the circuit as it stands (``signoff run
+signoff/liftslew.toml`` of 2026-12-25).
 
 The first three rows were run with earlier output cascodes (see the notes
 above). With MP3 1.8 um long the operating point of the loop testbench at
-slow_cold did not converge on the extracted core, so the stack is 1.9 um
-long. With it M3A, M4A, M5, M6, MP5 and MP6 keep 41 mV or more at every
-corner (M3A 41 to 73 mV, M4A 44 to 75 mV), while MP3 and MP4 sit in triode
-by design. Falling slew at slow is 12.3 V/us. The hold-open margin at fast
-falls to 44.96 degrees, under the 45 degree row, and the power at typ rises
-by 0.6 uW, because M3A's larger VSD raises the output branch current.
+slow_cold first did not converge, so the stack was made 1.9 um long. That
+kept M3A 41 mV saturated at fast_hot but left the INL at slow at 0.515 mV,
+over its 0.5 mV row. With the loop testbench's start guess on the bias lines
+(see "Loop operating point at slow_cold" below) the 1.8 um stack converges at
+every corner, and it is kept: the INL at slow is 0.460 mV and M3A keeps 35 mV
+at fast_hot. M3A, M4A, M5, M6, MP5 and MP6 keep 35 mV or more at every corner,
+while MP3 and MP4 sit 50 to 69 mV inside triode by design. The hold-open
+margin at fast, which the replica alone took under its 45 degree row, is
+50.9 degrees with the decoupled lines and the new mirror. The power at typ is
+33.0 uW, at the plan's 33 uW budget, because M3A's larger VSD raises the
+output branch current.
 
-The DC gain at 0.6 V (60.8 dB worst, fast_hot) is met.
+The DC gain at 0.6 V (61.1 dB worst, fast_hot) is met.
 
 Mirror and its cascodes at fast_hot
 -----------------------------------
@@ -320,18 +331,18 @@ by the threshold, and a short one raises the threshold itself, which this
 PDK's NMOS does below about 1 um. The 1/4 um mirror met the budget but
 needs far more gate drive at the class-AB peak, which NA cannot give. The
 mirror is now 0.45/0.3 um, the cascodes 24/1 um for a low VDSAT and room at
-the falling peak, and the VCN diode 6 um long, so M7 keeps 36 mV and M9 39 mV
-at fast_hot and every device of the mirror keeps 36 mV or more at every
+the falling peak, and the VCN diode 6 um long, so M7 keeps 38 mV and M9 37 mV
+at fast_hot and every device of the mirror keeps 37 mV or more at every
 corner (operating-point table).
 
 The small mirror costs little offset, because Gm is large: the offset sigma
 went from 3.40 to 3.44 mV over 40 samples (offset testbench, lift_ota
 extracted). Its gate drive at the falling peak costs slew at slow, which fell
-from 11.96 to 10.46 V/us (slew testbench, lift_ota extracted), still above
+from 11.96 to 10.32 V/us (slew testbench, lift_ota extracted), still above
 the binding 8 V/us and under the 12 V/us stretch row, as before. The gain at
-OUT 0.35 V fell from 63.1 to 55.1 dB at slow and from 59.3 to 52.8 dB at
+OUT 0.35 V fell from 63.1 to 55.0 dB at slow and from 59.3 to 52.7 dB at
 fast_hot (openloop testbench), above the 50 dB row. In the largesignal
-testbench the falling ratio rose from 1.28 to 1.61, and with the
+testbench the falling ratio rose from 1.28 to 1.63, and with the
 3/1.5 um mirror kept beside the wide cascodes and a higher VCN it reached 1.87
 at typ (schematic) while M9 sat inside triode at slow, fast and fast_hot. The
 saturation budget is the plan's and the large-signal ratio a stretch row, so
@@ -485,33 +496,38 @@ cycle and largesignal testbenches and the noise groups. Every figure is from
 ``signoff sim signoff/liftslew.toml BENCH --corner CORNER --samples 0`` with
 lift_ota extracted, unless the view is named.
 
-INL at the top of the range (still open)
-----------------------------------------
+INL at the top of the range (out of reach)
+------------------------------------------
 
 The inl testbench sweeps eleven charges from -200 to +200 fC through the
 integrator on transistors and fits a straight line to OUT just before the
-in-use edge (run of the inl testbench at all five corners). The worst point
-lies at -200 fC at every corner, where OUT is highest.
+in-use edge. The worst point lies at -200 fC at every corner, where OUT is
+highest. The first run (inl testbench at all five corners, with the VCP
+diode) and the present circuit (``signoff run signoff/liftslew.toml`` of
+2026-12-25) read:
 
-========== ========= ================ ============== ===============
-corner     INL (mV)  gain error (%)   OUT at -200 fC OUT at +200 fC
-========== ========= ================ ============== ===============
-typ        0.029     -0.360           0.849 V        0.351 V
-slow       0.339     -0.589           0.826 V        0.374 V
-slow_cold  0.068     -0.341           0.827 V        0.374 V
-fast       0.006     -0.287           0.877 V        0.324 V
-fast_hot   1.276     -0.781           0.874 V        0.324 V
-========== ========= ================ ============== ===============
+========== ============== ========= ================ ============== ===============
+corner     INL, diode VCP INL (mV)  gain error (%)   OUT at -200 fC OUT at +200 fC
+           (mV)
+========== ============== ========= ================ ============== ===============
+typ        0.029          0.019     -0.375           0.849 V        0.351 V
+slow       0.339          0.460     -0.644           0.822 V        0.371 V
+slow_cold  0.068          0.091     -0.348           0.823 V        0.370 V
+fast       0.006          0.008     -0.291           0.882 V        0.328 V
+fast_hot   1.276          1.459     -0.845           0.869 V        0.320 V
+========== ============== ========= ================ ============== ===============
 
-fast_hot misses the 0.5 mV row. The MIM at bcs takes OUT to 0.874 V at
-1.08 V, where the gain is 34.3 dB (gain_full_scale_top), so the end point
-falls short of the line. The replica VCP (see the gain at OUT 0.83 V above)
-holds M3A saturated but takes the gain at 0.83 V down by 3 dB, and the INL
-rose to 1.55 mV at fast_hot and 0.525 mV at slow (inl testbench at those
-corners, lift_ota extracted). Higher gain at the top needs a lower
-saturation voltage in M3A or M6 than the followers' mirror allows. Each corner's simulation took 32 to 57 s
-with two running at once, and the five corners took 1 min 52 s and
-2 min 25 s in two runs on a shared machine.
+fast_hot misses the 0.5 mV row. The MIM at bcs takes OUT to 0.87 V at
+1.08 V, where the gain is 33.4 dB (gain_full_scale_top), so the end point
+falls short of the line. Three attempts are recorded in the gain entry above:
+the VCP diode (1.28 mV at fast_hot), the replica with MP3 1.9 um long
+(1.54 mV at fast_hot, 0.515 mV at slow) and the replica with MP3 1.8 um long
+(1.46 mV at fast_hot). The replica holds M3A saturated at rest and costs
+about 2.5 dB at the top. 0.5 mV needs about 51 dB at OUT 0.87 V, which the
+headroom analysis of the gain entry excludes with M3A saturated, so the row
+is listed as out of reach with its best figure. At ff, 1.32 V, 85 C the INL
+is 0.21 mV (make crossings). Each corner's simulation took 32 to 57 s with two
+running at once.
 
 Bias-line rest read after RST's edge
 ------------------------------------
@@ -559,36 +575,62 @@ typ (schematic) gave VCN kicks of 13.1, 7.3 and 4.0 mV for 1, 2 and 4 pF, VBN
 3.5, 1.9 and 1.0 mV and VCP 5.4, 2.8 and 1.4 mV. With the values kept the
 kicks are (cycle from ``signoff run signoff/liftslew.toml``, largesignal from
 ``signoff sim signoff/liftslew.toml largesignal`` at the five corners, both
-with lift_ota extracted):
+of 2026-12-25 with lift_ota extracted):
 
 =========== ========================= ========================= =========================
 corner      VBN down, up              VCN down, up              VCP down, up
 =========== ========================= ========================= =========================
 cycle
-typ         0.04, -0.03               -2.29, 1.79               -0.76, 0.69
-slow        0.04, -0.04               -2.05, 1.57               -0.64, 0.95
-slow_cold   0.03, -0.03               -1.95, 2.04               -0.74, 0.78
-fast        0.04, -0.03               -2.65, 2.12               -0.90, 0.85
-fast_hot    0.04, -0.04               -3.03, 2.02               -0.95, 2.08
+typ         0.04, -0.03               -2.29, 1.79               -0.75, 0.68
+slow        0.04, -0.04               -2.05, 1.57               -0.64, 0.89
+slow_cold   0.03, -0.03               -1.95, 2.05               -0.76, 0.77
+fast        0.04, -0.03               -2.65, 2.12               -0.89, 0.84
+fast_hot    0.04, -0.04               -3.03, 2.02               -0.95, 1.95
 largesignal
-typ         -2.25, 3.84               -5.74, 3.77               -3.30, 1.25
-slow        -2.21, 4.28               -5.05, 3.42               -3.28, 1.65
-slow_cold   -2.47, 4.82               -4.58, 3.00               -3.17, 1.42
-fast        -1.94, 3.18               -6.42, 4.34               -4.01, 1.30
-fast_hot    -1.45, 2.86               -6.58, 5.15               -3.74, 2.04
+typ         -2.24, 3.83               -5.69, 3.77               -3.25, 1.19
+slow        -2.20, 4.28               -5.02, 3.43               -3.16, 1.56
+slow_cold   -2.45, 4.82               -4.55, 2.99               -3.09, 1.37
+fast        -1.92, 3.18               -6.35, 4.34               -3.94, 1.30
+fast_hot    -1.44, 2.86               -6.54, 5.20               -3.60, 1.94
 =========== ========================= ========================= =========================
 
 Every kick is within the 10 mV budget. The capacitors slow each line's
 recovery by the factor that they cut its kick: VCN now settles with a time
 constant near 270 ns (2 pF on 1/gm of MN3, about 130 kOhm) instead of about
 60 ns, so in the cycle
-VCN is still 0.53 to 1.20 mV off its rest at 690 ns after a falling step
-(0.66 mV at typ). That residual is part of what the settling rows judge, and
-settle_up and settle_down read 78.1 and 84.7 ns at typ and 101.1 ns worst
-(slow). The lines' own poles lie far below the loop's crossover and add
+VCN is still 0.53 to 1.19 mV off its rest at 690 ns after a falling step
+(0.65 mV at typ). That residual is part of what the settling rows judge, and
+settle_up and settle_down read 78.4 and 84.7 ns at typ and 101.7 ns worst
+outside fast_hot (slow), where the top of the range sets settle_up. The lines' own poles lie far below the loop's crossover and add
 nothing inside it. With the capacitors, the mirror below and the VCP
 replica together, the integrating phase margin at fast went from 63.3 to
-65.7 degrees and the hold-open margin from 47.0 to 50.7 degrees.
+65.8 degrees and the hold-open margin from 47.0 to 50.9 degrees.
+
+Start-up behind the decoupled lines
+-----------------------------------
+
+The first decoupling held VCN to VSS and VCP to VDD, the rails that the
+lines' own devices reference. At power-up both capacitors then start on the
+wrong side of their line, and each is charged only by its 1.1 uA branch: VCN
+through the MP6 copy and VCP through MN2. The startup row (2000 ns) read
+1038 ns at typ, 1576 ns at slow_cold and 644 ns at fast_hot, against about
+100 ns before (startup testbench, schematic). With VCN's capacitor to VDD and
+VCP's to VSS, each line starts where its diode pulls hardest, MN3 and MP5
+settle it, and the row reads 102, 99 and 103 ns at the same corners. The kicks
+do not change, because both rails are ac ground, and the supply step moves
+OUT by 0.077 mV instead of 0.087 mV at typ.
+
+Loop operating point at slow_cold
+---------------------------------
+
+The loop testbench solves four copies of the integrator at once, each held at
+dc by a 1 GH inductor. With the replica VCP its operating point at slow_cold
+failed gmin and source stepping, and ngspice's transient start then stalled
+on the decoupled lines ("timestep too small"), so the run gave no margin.
+A .nodeset on each copy's VCN (0.48 V) and VCP (VDD minus 0.64 V), within
+0.03 V of the operating point at slow_cold, typ and fast, lets gmin stepping
+finish at every corner. The margins with MP3 1.9 um long were the same as
+without the start guess wherever both converged, to the printed digit.
 
 Noise contributors
 ------------------
@@ -630,3 +672,13 @@ the PSP source ``igig``. The input group has another 10.0 nV/rtHz from
 ``igig``. That source is flat from 0.1 to 10 MHz, and it was not
 investigated. The stretch row's 40 nV/rtHz needs 296 nV²/Hz less, a quarter
 of what M3B and M4B give.
+
+With the decoupled bias lines, the replica VCP and the short mirror the
+groups read 22.12 (input), 37.24 (followers), 0.36 (cascodes), 6.28
+(mirror), 0.019 (bias lines) and 4.07 (source resistor), 43.96 nV/rtHz in
+all (noise testbench at typ, lift_ota extracted, 2026-12-25). The mirror's
+share doubled, mostly as flicker noise of the 0.14 um2 M7 and M8, and the
+bias lines' share fell to a third behind their capacitors. The followers
+still set the figure, and quieter followers need a lower current density in
+M3B and M4B or a larger R, each of which moves the follower pole or the power
+that the slew and margin rows depend on, so the stretch row stays missed.

@@ -3,12 +3,14 @@ Records of runs outside CI
 
 The runs below are too long for CI or read testbenches that no locked row
 uses. Each is a make target. They were run on 2026-12-25 on the circuit of
-the same day (tail 10.4/2 um, follower outputs 8/0.2 um, 1.5 pF reset load
-and 0.32 pF load on OUT), with lift_ota extracted from its layout and the
-other cells on the schematic, except the op and follower testbenches, which
-probe devices and run on the schematic. The mismatch, supply-step and
-crossing tables were run again, on the same day, after an NMOS capacitor
-replaced the dummy on INN in lift_feedback (design notes).
+the same day (VBN, VCN and VCP held on 1, 2 and 1.5 pF of MIM, VCP from the
+replica stack with MP3 1.8 um long, mirror 0.45/0.3 um with 24/1 um
+cascodes, NMOS capacitor on INN), with lift_ota extracted from its layout and
+the other cells on the schematic, except the op and follower testbenches,
+which probe devices and run on the schematic. The estimated wire loads of VCN
+and VCP were then raised by 1 fF each for the decoupling capacitors'
+terminals, beside their 2 and 1.5 pF. The sign-off run, the op tables and
+the follower figures below include it, and the other records do not.
 
 Mismatch
 --------
@@ -20,45 +22,23 @@ sample edge, the others against OUT at 940 ns as the locked settling rows are.
 ===================== ======== ======== ======== ============ ======
 figure                min      mean     max      row          missed
 ===================== ======== ======== ======== ============ ======
-settle_up_ns          73.8     486.0    635.1    at most 500  23
-settle_down_ns        86.7     492.4    633.8    at most 500  24
-settle_up_use_ns      73.6     269.3    394.1    at most 440  0
-settle_down_use_ns    85.5     269.8    392.8    at most 440  0
-hold_center_mv        -9.33    0.03     7.53     -10 to 10    0
-reset_step_mv         -1.42    -0.20    1.14     -10 to 10    0
-bl_err_mv             -7.31    -0.11    5.44     -1.5 to 1.5  33
+settle_up_ns          76.4     478.3    636.0    at most 500  25
+settle_down_ns        77.1     472.7    634.2    at most 500  25
+settle_up_use_ns      76.4     262.9    395.0    at most 440  0
+settle_down_use_ns    76.4     263.7    393.2    at most 440  0
+hold_center_mv        -9.85    -1.68    9.28     -10 to 10    0
+reset_step_mv         -1.78    -0.47    1.25     -10 to 10    0
+bl_err_mv             -7.44    -1.40    6.71     -1.5 to 1.5  29
 ===================== ======== ======== ======== ============ ======
 
-Against OUT at 940 ns, 24 of 40 parts miss 500 ns on one edge or both,
+Against OUT at 940 ns, 26 of 40 parts miss 500 ns on one edge or both,
 because the untrimmed offset drifts OUT through the 2 MOhm column. Before the
 in-use edge none miss. BL minus VREF is the offset itself, so most parts read
-more than 1.5 mV there. The row is judged without mismatch. With the DA-DB
-switch that the design notes describe, the same run read a reset step of
--12.1 to 17.0 mV and a held centre of -15.5 to 18.2 mV.
-
-Crossing
---------
-
-``make crossings`` runs each block's shortest testbench at the crossing that
-no locked corner covers (ss, 1.32 V, 0 C, passives at wcs). Every row is met
-there.
-
-========================================= ========================
-figure                                    value
-========================================= ========================
-slew up and down                          17.4 and 15.6 V/us
-phase margin, integrating                 67.3 degrees
-phase margin, hold open                   49.7 degrees
-phase margin, reset tracking and holding  66.4 and 62.9 degrees
-DC gain at 0.6, 0.35, 0.83 and 0.88 V     73.6, 72.8, 72.7 and 71.9 dB
-settling up and down                      84.7 and 84.7 ns
-power                                     31.7 uW
-function                                  -0.30 %
-start-up                                  103.2 ns
-reset step and held centre                3.24 and 3.47 mV
-reset switch, sample switch at most       1.35 and 3.37 kOhm
-sample pedestal difference                0.90 mV
-========================================= ========================
+more than 1.5 mV there. The row is judged without mismatch. The held centre
+spreads to 9.85 mV, within 0.2 mV of its 10 mV row, so the centre has the
+least margin of the column's figures under mismatch. With the DA-DB switch
+that the design notes describe, the same run read a reset step of -12.1 to
+17.0 mV and a held centre of -15.5 to 18.2 mV.
 
 Supply step
 -----------
@@ -66,15 +46,17 @@ Supply step
 ``make supply-step`` steps VDD by 10 mV at 500 ns of a quiet integration and
 reads OUT against a steady twin just before the in-use edge. RST's
 complement follows VDD, and the overlaps of the NMOS capacitor on INN carry a
-little of the step into INN. With the former dummy, whose inverted gate
-followed VDD, the shift was -0.415 mV at typ.
+little of the step into INN. VCN's capacitor to VDD and VCP's to VSS carry
+some of the step onto the cascode gates, which OUT barely sees. With the
+former dummy, whose inverted gate followed VDD, the shift was -0.415 mV at
+typ.
 
 =========== ============== ==================
 corner      OUT shift (mV) of the VDD step (%)
 =========== ============== ==================
-typ         -0.092         -0.92
-fast        -0.102         -1.02
-slow_cold   -0.084         -0.84
+typ         -0.083         -0.83
+fast        -0.093         -0.93
+slow_cold   -0.076         -0.76
 =========== ============== ==================
 
 Current limit and follower
@@ -85,17 +67,17 @@ Current limit and follower
 ============ ========= ============ ============ ============
 bench        corner    source (uA)  sink (uA)    VSD M3A (V)
 ============ ========= ============ ============ ============
-currentlimit typ       44.5         34.5         0.028
-currentlimit slow      39.1         28.5         0.037
+currentlimit typ       53.2         41.6         0.034
+currentlimit slow      45.6         31.0         0.043
 ============ ========= ============ ============ ============
 
 ========= ========== ========= ==============
 corner    gm3A R     i(M3A) /  follower pole
                      i(M1a)    (MHz)
 ========= ========== ========= ==============
-typ       9.67       8.71      97.6
-slow_cold 9.55       8.54      87.9
-fast      11.39      10.18     87.8
+typ       9.92       9.03      94.9
+slow_cold 9.77       8.82      85.5
+fast      11.71      10.58     86.2
 ========= ========== ========= ==============
 
 The follower testbench holds a probed copy of lift_ota without wiring, so
@@ -111,9 +93,9 @@ must agree within 5 ns.
 =============== ========== ========== ===========
 figure          normal     tight      difference
 =============== ========== ========== ===========
-settle_up_ns    75.63      75.69      0.06
-settle_down_ns  84.94      84.91      -0.04
-fs_error_pct    -0.3624    -0.3560    0.0064
+settle_up_ns    78.37      78.49      0.12
+settle_down_ns  84.71      84.63      -0.08
+fs_error_pct    -0.3762    -0.3729    0.0033
 =============== ========== ========== ===========
 
 Linearity
@@ -132,62 +114,61 @@ Every corner completed.
 ====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
 corner INL (%) at (fC) highest (%) lowest (%) gain (V/pC) gain error (%) offset (mV) span (mV) OUT INL (%)
 ====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
-typ    0.0362  200     0.0362      -0.0171    -1.2450     -0.322         0.603       498.0     0.0045
-slow   0.0750  -200    0.0224      -0.0750    -1.1303     -0.477         0.243       452.1     0.0897
-fast   0.0653  200     0.0653      -0.0333    -1.3821     -0.369         1.325       552.8     0.0019
+typ    0.0386  200     0.0386      -0.0174    -1.2448     -0.338         0.008       497.9     0.0028
+slow   0.1044  -200    0.0319      -0.1044    -1.1297     -0.530         -3.389      451.9     0.1191
+fast   0.0665  200     0.0665      -0.0326    -1.3820     -0.372         5.522       552.8     0.0033
 ====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
 
 The gain error is taken against the simulated Cf of each corner, and the
 offset is the line's HOLD at zero charge minus VREF. At typ and fast OUT is
 straight within 0.005 %, so the INL of HOLD comes from lift_sample, whose
 pedestal changes with the level. At slow the model's upper knee lies at
-0.72 V (1.08 V less headroom_top), and OUT departs from its line by 0.090 %
-at -200 fC, the top of the range. HOLD departs by 0.075 % there.
+0.68 V (1.08 V less headroom_top), and OUT departs from its line by 0.119 %
+at -200 fC, the top of the range. HOLD departs by 0.104 % there. The model's
+knees are fitted to the static transfer, so this figure is the model's, and
+the inl testbench on transistors reads 0.46 mV (0.10 %) at slow.
 
 Model parameters
 ----------------
 
 ``make model-corners`` (2026-12-25) runs the model bench at every corner and
 prints the fitted parameters with ``tools/model_table.py``, which reads each
-corner's printed figures. signoff sim exits 1 because model_settle_up is
-missed at fast, which the pending list holds, and every corner printed its
-figures. The names are those of the model's parameters, and gm rout is its DC
-gain. A figure outside its row is marked with an asterisk.
+corner's printed figures. Every corner printed its figures and every model
+row is met. The names are those of the model's parameters, and gm rout is the
+product of the fitted gm and rout. A figure outside its row is marked with an
+asterisk.
 
 ======================= ==== ============= ====== ====== ========= ====== ========
 figure                  unit row           typ    slow   slow_cold fast   fast_hot
 ======================= ==== ============= ====== ====== ========= ====== ========
-vos                     mV                 -0.091 -0.134 -0.060    -0.076 -0.262
-ibias                   pA                 2.77   1.27   1.14      5.63   9.49
-gm                      uS                 451.1  316.6  453.0     580.9  376.2
-rout                    MOhm               6.303  5.951  8.298     18.216 3.312
-gm rout                 dB                 69.08  65.50  71.50     80.49  61.91
-cin                     fF                 43.76  42.57  45.09     45.28  44.46
-cout                    fF                 24.55  25.28  24.63     24.18  25.00
-fz                      MHz                1017.2 976.4  920.1     1024.8 998.4
-fp                      MHz                101.7  97.6   92.0      102.5  99.8
-f2                      MHz                84.6   81.8   75.6      83.9   83.8
-isource                 uA                 45.9   41.8   39.7      49.6   45.9
-isink                   uA   at least 19.8 36.0   29.7   31.7      40.9   33.1
-headroom_top            mV                 319.0  363.3  303.4     636.5  340.1
-headroom_bottom         mV                 216.8  318.2  5.0       550.0  318.2
-vsoft                   mV                 61.0   45.8   33.0      377.7  43.7
-open-loop fit error     dB                 0.711  0.716  0.627     0.724  0.529
-open-loop fit error     deg                8.03   10.20  9.05      6.11   6.86
-static fit error        uV                 0.75   32.85  5.23      0.49   28.45
-settling error, rising  %    -15 to 15     12.1   -4.4   -3.7      28.7 * -0.8
-settling error, falling %    -15 to 15     1.9    -4.0   1.0       -0.3   -4.9
+vos                     mV                 -0.048 -0.039 -0.021    -0.051 -0.129
+ibias                   pA                 2.79   1.28   1.15      5.72   9.60
+gm                      uS                 461.4  322.8  462.9     597.5  385.6
+rout                    MOhm               4.904  5.987  6.966     5.752  4.032
+gm rout                 dB                 67.09  65.72  70.17     70.72  63.83
+cin                     fF                 43.61  42.05  44.28     45.17  44.05
+cout                    fF                 33.56  34.38  33.48     32.96  34.34
+fz                      MHz                1306.1 1225.0 1138.6    1641.7 1322.3
+fp                      MHz                130.6  122.5  113.9     164.2  132.2
+f2                      MHz                95.9   101.2  86.8      80.1   107.1
+isource                 uA                 54.9   49.0   47.3      60.6   54.8
+isink                   uA   at least 19.8 43.0   32.0   32.8      51.6   40.3
+headroom_top            mV                 327.8  401.6  322.2     152.0  386.7
+headroom_bottom         mV                 311.4  402.4  270.7     209.3  401.7
+vsoft                   mV                 36.7   54.1   36.7      132.5  52.4
+open-loop fit error     dB                 0.712  0.978  0.811     0.584  0.824
+open-loop fit error     deg                1.18   4.30   2.79      0.94   2.05
+static fit error        uV                 2.59   45.45  17.49     2.23   38.59
+settling error, rising  %    -15 to 15     2.7    -0.7   -6.7      -0.6   -3.0
+settling error, falling %    -15 to 15     -4.8   0.2    -3.6      -0.6   -0.3
 ======================= ==== ============= ====== ====== ========= ====== ========
 
 fz is ten times fp at every corner, which is the bound that the fit puts on
-the pair, so the pair acts as a further pole near 100 MHz with its zero a
-decade above. The knees are fitted to the static transfer from 0.3 to 0.9 V
-alone. At slow_cold headroom_bottom sits at its bound of 5 mV, which keeps
-the knee inside the supply, because no lower knee shows within that range. At
-fast the lower knee sits at its bound of 0.55 V, 50 mV below vout0, and vsoft
-grows to 378 mV, so the two exponential terms bend the whole range instead of
-marking knees. The static
-fit still holds within 0.5 uV there.
+the pair, so the pair acts as a further pole with its zero a decade above.
+The knees are fitted to the static transfer from 0.3 to 0.9 V alone, and
+with the present mirror every knee lies inside its bounds. The settling
+errors are within 6.7% at every corner, against 28.7% at fast before the
+leakage into INN was removed.
 
 CI time
 -------

@@ -8,16 +8,30 @@ from liftslew.errors import MeasurementError
 FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 
-def read_figures(path, names):
-    """The named figures that a run printed as 'name = number', read from its
-    log. Other lines are passed over, because ngspice writes its own."""
-    path = Path(path)
+def log_lines(path):
     try:
-        lines = path.read_text().splitlines()
+        return Path(path).read_text().splitlines()
     except FileNotFoundError:
         raise MeasurementError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasurementError(f"{path}: cannot be read ({error})") from None
+
+
+def figure_value(path, number, name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{path}: line {number}: {name} is not a number ({text!r})") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{path}: line {number}: {name} is not finite")
+    return value
+
+
+def read_figures(path, names):
+    """The named figures that a run printed as 'name = number', read from its
+    log. Other lines are passed over, because ngspice writes its own."""
+    path = Path(path)
+    lines = log_lines(path)
 
     values = {}
     for number, line in enumerate(lines, start=1):
@@ -27,17 +41,29 @@ def read_figures(path, names):
         name, text = match.groups()
         if name in values:
             raise MeasurementError(f"{path}: line {number}: {name} is printed a second time")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}: line {number}: {name} is not a number ({text!r})") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: line {number}: {name} is not finite")
+        value = figure_value(path, number, name, text)
         values[name] = value
 
     missing = [name for name in names if name not in values]
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def read_post(path):
+    """Every figure of a post script's log, in which each line that is not
+    blank must read 'name = number'."""
+    path = Path(path)
+    lines = log_lines(path)
+    values = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        name, equals, text = line.partition(" = ")
+        if not equals or not name.strip():
+            raise MeasurementError(f"{path}: line {number} is not 'name = number'")
+        value = figure_value(path, number, name, text)
+        values[name.strip()] = value
     return values
 
 

@@ -2,9 +2,11 @@
 """Print the leakage crossing's figures from its run folder."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
+
+from liftslew.errors import MeasurementError
+from liftslew.figures import read_post
 
 # the figures that the records take from each testbench
 FIGURES = {
@@ -18,36 +20,15 @@ class SummaryError(Exception):
     pass
 
 
-def read_post(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise SummaryError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SummaryError(f"{path}: cannot be read ({error})") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition(" = ")
-        if not equals or not name.strip():
-            raise SummaryError(f"{path}: line {number} is not 'name = number'")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SummaryError(f"{path}: line {number}: {name} is not a number ({text!r})") from None
-        if not math.isfinite(value):
-            raise SummaryError(f"{path}: line {number}: {name} is not finite")
-        values[name.strip()] = value
-    return values
-
-
 def summary(runs, corner, benches):
     lines = []
     for bench in benches:
         if bench not in FIGURES:
             raise SummaryError(f"{bench}: no figures are listed for this testbench")
-        values = read_post(Path(runs) / bench / corner / "post.log")
+        try:
+            values = read_post(Path(runs) / bench / corner / "post.log")
+        except MeasurementError as error:
+            raise SummaryError(str(error)) from None
         missing = [name for name in FIGURES[bench] if name not in values]
         if missing:
             raise SummaryError(f"{bench} at {corner}: no {', '.join(missing)}")

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from liftslew.errors import MeasurementError
-from liftslew.figures import config_rows, sample_folders
+from liftslew.figures import config_rows, read_post, sample_folders
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "liftslew.toml"
@@ -59,25 +59,9 @@ def limits(config=CONFIG):
 
 def read_figures(path):
     try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise SummaryError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise SummaryError(f"{path}: cannot be read ({error})") from None
-    values = {}
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        name, equals, text = line.partition(" = ")
-        if not equals:
-            raise SummaryError(f"{path}: line {number} is not 'name = number'")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SummaryError(f"{path}: line {number}: {name} is not a number ({text!r})") from None
-        if not math.isfinite(value):
-            raise SummaryError(f"{path}: line {number}: {name} is not finite")
-        values[name.strip()] = value
+        values = read_post(path)
+    except MeasurementError as error:
+        raise SummaryError(str(error)) from None
     missing = [figure for figure in FIGURES if figure not in values]
     if missing:
         raise SummaryError(f"{path}: no {', '.join(missing)}")

@@ -118,7 +118,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -180 0 1 {name=MP3
 w=0.5u
-l=1.9u
+l=1.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -126,7 +126,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -180 0 0 {name=MP4
 w=0.5u
-l=1.9u
+l=1.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -178,11 +178,11 @@ value=2f
 }
 C {devices/capa.sym} 260 640 0 0 {name=CW_VCN
 m=1
-value=3f
+value=4f
 }
 C {devices/capa.sym} 390 640 0 0 {name=CW_VCP
 m=1
-value=6f
+value=7f
 }
 C {devices/iopin.sym} -200 -300 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -200 360 0 1 {name=p2 lab=VSS}

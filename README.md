@@ -38,60 +38,85 @@ A row on mismatch samples gives the least and the greatest sample.
 
 | row | limit | unit | view | typ | slow | slow_cold | fast | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| power | ≤ 36 | uW | lift_ota extracted, rest schematic | 32.54 |  |  |  |  |
-| slew_up | ≥ 8 | V/us | lift_ota extracted, rest schematic | 18.16 | 9.513 | 12.96 | 24.97 | 17.21 |
-| slew_down | ≥ 8 | V/us | lift_ota extracted, rest schematic | 16.2 | 11.96 | 12.76 | 19.8 | 16.62 |
-| settle_up | ≤ 500 | ns | lift_ota extracted, rest schematic | 75.63 | 102.5 | 88.86 | 82.3 | 408.3 |
-| settle_down | ≤ 500 | ns | lift_ota extracted, rest schematic | 84.94 | 101.7 | 86.89 | 94.47 | 83.52 |
-| phase_margin | ≥ 55 | deg | lift_ota extracted, rest schematic | 71.3 | 80.66 | 74.18 | 63.32 | 74.44 |
-| dc_gain | ≥ 58 | dB | lift_ota extracted, rest schematic | 69.06 | 64.16 | 71.31 | 71.92 | 61.28 |
-| offset_sigma | ≤ 4 | mV | lift_ota extracted, rest schematic | 3.402 (sigma) |  |  |  |  |
-| slew_ratio_up | ≥ 1.8 |  | lift_ota extracted, rest schematic | 2.609 |  |  |  |  |
-| slew_ratio_down | ≥ 1.8 |  | lift_ota extracted, rest schematic | 2.59 |  |  |  |  |
-| baseline_current | ≥ 0.98 and ≤ 1.02 |  | lift_ota extracted, rest schematic | 0.9972 |  |  |  |  |
-| phase_margin_int_hold | ≥ 45 | deg | lift_ota extracted, rest schematic | 54.92 | 64.06 | 52.12 | 46.97 | 59.49 |
-| phase_margin_reset_track | ≥ 45 | deg | lift_ota extracted, rest schematic | 68.14 | 78.65 | 75.33 | 59.78 | 69.37 |
-| phase_margin_reset_hold | ≥ 45 | deg | lift_ota extracted, rest schematic | 65.33 | 78.32 | 72.7 | 55.92 | 67.53 |
-| function_typ | ≥ -2 and ≤ 2 | % | lift_ota extracted, rest schematic | -0.3624 |  |  |  |  |
-| function | ≥ -3 and ≤ 3 | % | lift_ota extracted, rest schematic | -0.3624 | -0.5878 | -0.2677 | -0.3904 | -0.9614 |
-| startup | ≤ 2000 | ns | lift_ota extracted, rest schematic | 102.8 | 104.2 | 100 | 101.2 | 102.6 |
-| model_settle_up | ≥ -15 and ≤ 15 | % | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 12.09 | -4.359 | -3.71 | 28.75 * | -0.8354 |
-| model_settle_down | ≥ -15 and ≤ 15 | % | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 1.92 | -3.982 | 1.013 | -0.2585 | -4.866 |
-| noise_1mhz (stretch) | ≤ 40 | nV/rtHz | lift_ota extracted, rest schematic | 43.55 * |  |  |  |  |
-| slew_up_stretch (stretch) | ≥ 12 | V/us | lift_ota extracted, rest schematic | 18.16 | 9.513 * | 12.96 | 24.97 | 17.21 |
-| slew_down_stretch (stretch) | ≥ 12 | V/us | lift_ota extracted, rest schematic | 16.2 | 11.96 * | 12.76 | 19.8 | 16.62 |
-| reset_step | ≥ -10 and ≤ 10 | mV | lift_ota extracted, rest schematic | 0.4549 | 0.3136 | 0.3038 | 0.7929 | 0.3228 |
-| hold_center | ≥ -10 and ≤ 10 | mV | lift_ota extracted, rest schematic | 0.691 | 0.0195 | 0.4058 | 1.434 | -0.617 |
-| bitline_error | ≥ -1.5 and ≤ 1.5 | mV | lift_ota extracted, rest schematic | -0.191 | -0.5017 | -0.1574 | -0.1485 | -1.239 |
-| settle_up_offset | ≤ 440 | ns | lift_ota extracted, rest schematic | 416.2 | 413 | 412.6 | 420.4 | 420.5 |
-| settle_down_offset | ≤ 440 | ns | lift_ota extracted, rest schematic | 415.7 | 412.1 | 412.2 | 420.1 | 418.9 |
-| settle_up_mismatch | ≤ 440 | ns | lift_ota extracted, rest schematic | 74.38 to 360.1 (20 samples) |  |  |  |  |
-| settle_down_mismatch | ≤ 440 | ns | lift_ota extracted, rest schematic | 85.68 to 357 (20 samples) |  |  |  |  |
-| phase_margin_mismatch | ≥ 55 | deg | lift_ota extracted, rest schematic | 69.92 to 72.38 (20 samples) |  |  |  |  |
-| phase_margin_int_hold_mismatch | ≥ 45 | deg | lift_ota extracted, rest schematic | 53.06 to 57.33 (20 samples) |  |  |  |  |
-| phase_margin_reset_track_mismatch | ≥ 45 | deg | lift_ota extracted, rest schematic | 66.26 to 69.23 (20 samples) |  |  |  |  |
-| phase_margin_reset_hold_mismatch | ≥ 45 | deg | lift_ota extracted, rest schematic | 63.14 to 66.72 (20 samples) |  |  |  |  |
-| gain_low_output | ≥ 50 | dB | lift_ota extracted, rest schematic | 68.26 | 63.05 | 71.89 | 70.78 | 59.29 |
-| gain_full_scale_top (stretch) | ≥ 50 | dB | lift_ota extracted, rest schematic | 63 | 34.93 * | 43.78 * | 70.29 | 34.3 * |
-| gain_high_output | ≥ 50 | dB | lift_ota extracted, rest schematic | 66.07 | 42.6 * | 56.53 | 71.03 | 42.47 * |
+| power | ≤ 36 | uW | lift_ota extracted, rest schematic | 33.03 |  |  |  |  |
+| slew_up | ≥ 8 | V/us | lift_ota extracted, rest schematic | 19.78 | 9.976 | 14.19 | 26.33 | 18.16 |
+| slew_down | ≥ 8 | V/us | lift_ota extracted, rest schematic | 18.85 | 10.32 | 13.98 | 26.22 | 18.83 |
+| settle_up | ≤ 500 | ns | lift_ota extracted, rest schematic | 78.37 | 101.7 | 86.1 | 81.54 | 395.5 |
+| settle_down | ≤ 500 | ns | lift_ota extracted, rest schematic | 84.71 | 100.7 | 86.66 | 81.09 | 86.23 |
+| phase_margin | ≥ 55 | deg | lift_ota extracted, rest schematic | 73.64 | 82.98 | 76.71 | 65.79 | 77.73 |
+| dc_gain | ≥ 58 | dB | lift_ota extracted, rest schematic | 67.2 | 62.33 | 69.69 | 70.12 | 61.07 |
+| offset_sigma | ≤ 4 | mV | lift_ota extracted, rest schematic | 3.44 (sigma) |  |  |  |  |
+| slew_ratio_up | ≥ 1.8 |  | lift_ota extracted, rest schematic | 2.732 |  |  |  |  |
+| slew_ratio_down | ≥ 1.8 |  | lift_ota extracted, rest schematic | 3.047 |  |  |  |  |
+| baseline_current | ≥ 0.98 and ≤ 1.02 |  | lift_ota extracted, rest schematic | 0.997 |  |  |  |  |
+| phase_margin_int_hold | ≥ 45 | deg | lift_ota extracted, rest schematic | 58.51 | 67.54 | 55.68 | 50.86 | 64.52 |
+| phase_margin_reset_track | ≥ 45 | deg | lift_ota extracted, rest schematic | 70.24 | 80.38 | 77.44 | 62.34 | 72.26 |
+| phase_margin_reset_hold | ≥ 45 | deg | lift_ota extracted, rest schematic | 67.89 | 80.51 | 75.35 | 59 | 71.06 |
+| function_typ | ≥ -2 and ≤ 2 | % | lift_ota extracted, rest schematic | -0.3762 |  |  |  |  |
+| function | ≥ -3 and ≤ 3 | % | lift_ota extracted, rest schematic | -0.3762 | -0.6715 | -0.2855 | -0.3982 | -1.092 |
+| startup | ≤ 2000 | ns | lift_ota extracted, rest schematic | 102.2 | 103.6 | 99.2 | 100.9 | 102.9 |
+| model_settle_up | ≥ -15 and ≤ 15 | % | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 2.679 | -0.7213 | -6.703 | -0.6123 | -2.99 |
+| model_settle_down | ≥ -15 and ≤ 15 | % | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | -4.539 | 0.1753 | -3.599 | -0.6242 | -0.3047 |
+| noise_1mhz (stretch) | ≤ 40 | nV/rtHz | lift_ota extracted, rest schematic | 43.96 * |  |  |  |  |
+| slew_up_stretch (stretch) | ≥ 12 | V/us | lift_ota extracted, rest schematic | 19.78 | 9.976 * | 14.19 | 26.33 | 18.16 |
+| slew_down_stretch (stretch) | ≥ 12 | V/us | lift_ota extracted, rest schematic | 18.85 | 10.32 * | 13.98 | 26.22 | 18.83 |
+| reset_step | ≥ -10 and ≤ 10 | mV | lift_ota extracted, rest schematic | -0.1867 | -3.374 | -3.531 | 4.967 | -4.385 |
+| hold_center | ≥ -10 and ≤ 10 | mV | lift_ota extracted, rest schematic | 0.1269 | -3.667 | -3.406 | 5.725 | -5.247 |
+| bitline_error | ≥ -1.5 and ≤ 1.5 | mV | lift_ota extracted, rest schematic | -0.1666 | -0.5327 | -0.1482 | -0.1388 | -1.271 |
+| inl | ≤ 0.5 | mV | lift_ota extracted, rest schematic | 0.01923 | 0.4595 | 0.09086 | 0.008041 | 1.459 * |
+| inn_current | ≥ -25 and ≤ 25 | pA | lift_ota extracted, rest schematic | -5.068 | -3.807 | -3.061 | -7.371 | -15.25 |
+| settle_up_offset | ≤ 440 | ns | lift_ota extracted, rest schematic | 415.9 | 412.9 | 412.5 | 419.2 | 420.2 |
+| settle_down_offset | ≤ 440 | ns | lift_ota extracted, rest schematic | 415.7 | 412.5 | 412.4 | 419 | 419.1 |
+| settle_up_mismatch | ≤ 440 | ns | lift_ota extracted, rest schematic | 78.15 to 394.3 (20 samples) |  |  |  |  |
+| settle_down_mismatch | ≤ 440 | ns | lift_ota extracted, rest schematic | 76.41 to 392.6 (20 samples) |  |  |  |  |
+| phase_margin_mismatch | ≥ 55 | deg | lift_ota extracted, rest schematic | 71.83 to 75.04 (20 samples) |  |  |  |  |
+| phase_margin_int_hold_mismatch | ≥ 45 | deg | lift_ota extracted, rest schematic | 54.57 to 62.28 (20 samples) |  |  |  |  |
+| phase_margin_reset_track_mismatch | ≥ 45 | deg | lift_ota extracted, rest schematic | 68.94 to 72.4 (20 samples) |  |  |  |  |
+| phase_margin_reset_hold_mismatch | ≥ 45 | deg | lift_ota extracted, rest schematic | 65.84 to 69.51 (20 samples) |  |  |  |  |
+| gain_low_output | ≥ 50 | dB | lift_ota extracted, rest schematic | 65.14 | 55.03 | 69.74 | 68.62 | 52.73 |
+| gain_full_scale_top (stretch) | ≥ 50 | dB | lift_ota extracted, rest schematic | 60.4 | 34.02 * | 41.22 * | 69.3 | 33.39 * |
+| gain_high_output | ≥ 50 | dB | lift_ota extracted, rest schematic | 64.63 | 39.99 * | 51.58 | 69.92 | 39.87 * |
 | reset_switch_resistance | ≤ 5 | kOhm | schematic |  |  | 4.889 |  |  |
 | sample_switch_resistance | ≤ 10 | kOhm | schematic |  |  | 7.31 |  |  |
 | sample_pedestal | ≥ -2.5 and ≤ 2.5 | mV | schematic | 1.03 | 0.9904 | 1.165 | 0.8678 | 1.243 |
-| model_sink_limit | ≥ 19.8 | uA | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 35.97 | 29.66 | 31.69 | 40.85 | 33.05 |
-| large_signal_current_up (stretch) | ≥ 2 |  | lift_ota extracted, rest schematic | 1.545 * |  |  |  |  |
-| large_signal_current_down (stretch) | ≥ 2 |  | lift_ota extracted, rest schematic | 1.185 * |  |  |  |  |
-| large_signal_slew_ratio_up (stretch) | ≥ 1.8 |  | lift_ota extracted, rest schematic | 1.686 * |  |  |  |  |
-| large_signal_slew_ratio_down (stretch) | ≥ 1.8 |  | lift_ota extracted, rest schematic | 1.284 * |  |  |  |  |
+| model_sink_limit | ≥ 19.8 | uA | lift_ota extracted and the Verilog-A model fitted to it, rest schematic | 42.99 | 32.02 | 32.78 | 51.62 | 40.32 |
+| large_signal_current_up (stretch) | ≥ 2 |  | lift_ota extracted, rest schematic | 1.684 * |  |  |  |  |
+| large_signal_current_down (stretch) | ≥ 2 |  | lift_ota extracted, rest schematic | 1.433 * |  |  |  |  |
+| large_signal_slew_ratio_up (stretch) | ≥ 1.8 |  | lift_ota extracted, rest schematic | 1.797 * |  |  |  |  |
+| large_signal_slew_ratio_down (stretch) | ≥ 1.8 |  | lift_ota extracted, rest schematic | 1.626 * |  |  |  |  |
 
 <!-- end of results -->
 
-Every binding row of the specification is met at the five corners. Two rows
-stand in `signoff/pending` with their best figures and reasons: the gain at
-OUT 0.83 V at slow and fast_hot, a row of the project's own that is out of
-reach, and model_settle_up at fast, where the transistors' own settling
-figure jumps between 83 and 104 ns for microvolt changes of their last ring
-(design notes). The same list holds the mirror's saturation margin. The
-typical cycle looks as follows (`make cycle`, lift_ota extracted).
+Every binding row of the specification is met at the five corners, and so is
+every model row. Two rows of the project's own stand in `signoff/pending`,
+out of reach after three recorded attempts, with their best figures and
+reasons: the gain at OUT 0.83 V at slow and fast_hot, and the INL of the
+full-scale integration at fast_hot, where OUT reaches 0.87 V at 1.08 V (design
+notes). The same list names the parts not built yet. At fast the slew figures
+read the stimulus, because 20 uA on Cf at bcs (0.72 pF) moves OUT at
+27.7 V/us at most.
+
+The figures below have no row. The current into INN and the droop are from
+the droop testbench, OUT's slope over 400 to 690 ns of a cycle with no column
+current at mid-scale and at the full-scale top, and the kicks are each bias
+line's largest deviation after a full-scale step, in the cycle and as a
+5.5 pF follower (largesignal testbench). The VCN residual is its deviation at
+690 ns after the cycle's falling step. The first four columns and the
+residual are from the sign-off run above, the largesignal kicks from
+`signoff sim signoff/liftslew.toml largesignal` at the five corners of the
+same day, both with lift_ota extracted. The leakage line is from `make
+crossings` (ff, 1.32 V, 85 C, passives at bcs).
+
+| corner | INN current (pA) | droop, mid-scale (uV/us) | droop, top (uV/us) | largest kick, cycle (mV) | largest kick, largesignal (mV) | VCN at 690 ns (mV) |
+|---|---|---|---|---|---|---|
+| typ | -5.1 | -27 | -100 | 2.3 (VCN) | 5.7 (VCN) | -0.65 |
+| slow | -3.8 | -25 | -311 | 2.1 (VCN) | 5.0 (VCN) | -0.82 |
+| slow_cold | -3.1 | -11 | -84 | 2.1 (VCN) | 4.8 (VBN) | -0.60 |
+| fast | -7.4 | -30 | -88 | 2.7 (VCN) | 6.4 (VCN) | -0.53 |
+| fast_hot | -15.2 | -78 | -894 | 3.0 (VCN) | 6.5 (VCN) | -1.19 |
+| ff, 1.32 V, 85 C | -8.7 | -71 | -202 | 3.0 (VCN) |  | -1.15 |
+
+The typical cycle looks as follows (`make cycle`, lift_ota extracted).
 
 ![OUT, HOLD and BL - VREF over the four cycles of the cycle testbench at typ](doc/cycle_typ.png)
 
@@ -125,7 +150,7 @@ Longer runs are make targets whose results are recorded in `doc/records.rst`.
 | `make signoff` | every testbench at every corner |
 | `make tolerance` | the typical cycle with ten times tighter tolerances |
 | `make mismatch` | the same, with the minimum, mean and maximum of the settling, centring, reset-step and bitline figures and the samples that miss their rows |
-| `make crossings` | each block's shortest testbench at ss, 1.32 V, 0 C with the passives at wcs, the crossing that no corner covers |
+| `make crossings` | each block's shortest testbench at ss, 1.32 V, 0 C with the passives at wcs, and the cycle, droop and inl testbenches at ff, 1.32 V, 85 C with the passives at bcs, the crossings that no corner covers |
 | `make supply-step` | a 10 mV VDD step during integration at typ, fast and slow_cold, with the OUT shift before the in-use sample edge |
 | `make linearity` | the column charge swept from -200 to +200 fC at typ, slow and fast with the fitted Verilog-A OTA in lift_ota's place, with the INL of HOLD and OUT |
 | `make model-corners` | the model bench at every corner, with the Verilog-A OTA's fitted parameters as a table |
@@ -150,7 +175,7 @@ project's list of figures not yet met and parts not yet built.
 | lift_integrator | SPICE top with the four blocks and estimated route loads | VDD VSS IREF VREF BL RST SMP OUT HOLD |
 | lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input | VDD VSS INP INN OUT VBN VCN VCP |
 | lift_ota_rfc | the same OTA without LCMFB, the slew baseline | as lift_ota |
-| lift_bias | tail mirror and diode-referenced VCP and VCN from IREF | VDD VSS IREF VBN VCN VCP |
+| lift_bias | tail mirror, VCP from a replica stack (triode MP3 under an M6-density diode), VCN from a diode, and a MIM capacitor on each of VBN, VCN and VCP | VDD VSS IREF VBN VCN VCP |
 | lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, NMOS capacitor with its gate on INN that returns the switch's charge, the inverter that drives it, 0.32 pF load on OUT, 1.5 pF reset load switched onto OUT by RST | INN OUT RST VDD VSS |
 | lift_sample | transmission gate with half-size dummies, its inverter, 0.5 pF hold capacitor | VDD VSS IN SMP HOLD |
 | lift_integrator_rfc | SPICE top with lift_ota_rfc | as lift_integrator |
@@ -197,7 +222,7 @@ The input devices are split into single-finger units in common-centroid order
 with a dummy at each end, M1a and M2a innermost. R1 and R2 are interdigitated
 rppd segments (ABBA) with a dummy segment at each end. The matched pairs are
 mirrored about the centre line, and a ptap ring with a VSS rail across the
-middle surrounds the whole. The cell is 29.3 x 60.5 um.
+middle surrounds the whole. The cell is 29.4 x 58.0 um.
 
 The floor plan keeps DA and DB short, because their capacitance with R1 sets
 the follower pole and with it the tightest phase margin of the integrator.
@@ -220,7 +245,7 @@ ground and coupling, in the netlist that `signoff extract` writes.
 | DB | 6.5 |
 | FA | 8.2 |
 | FB | 8.5 |
-| OUT | 6.9 |
+| OUT | 8.1 |
 
 A finger must be a multiple of 10 nm, so M3A and M4A are drawn as six
 1.33 um fingers, 7.98 um in all against the schematic's 8 um. LVS accepts this
