@@ -173,12 +173,12 @@ leakage into INN was removed.
 CI time
 -------
 
-``bash .ci/run`` in a fresh clone beside the shared folder, with HOME
-unwritable and the Python packages already installed, took 234 s on the 8
-cores of this machine (2026-12-25). It covers netlisting, the layout build,
-the model's compilation, the project's rule script (no violation), the pytest
-suite (457 tests), and the whole sign-off runs of both configurations with
-their planted faults. lift_ota ended SIGNOFF PASS with its layout fault
-caught, and liftslew SIGNOFF OPEN, with its three faults caught and every
-failing item in the pending list. In that run liftslew's rows took 147 s and
-its faults 46 s.
+``bash .ci/run`` in a fresh clone beside the shared folder, with
+PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 217 s on the 8
+cores of this machine (2026-12-25), including the virtual environment and its
+Python packages. It covers netlisting, the layout build, the model's
+compilation, the project's rule script (no violation), the pytest suite (518
+tests), and the whole sign-off runs of both configurations with their planted
+faults. lift_ota ended SIGNOFF PASS with its layout fault caught, and liftslew
+SIGNOFF OPEN, with its three faults caught and every failing item in the
+pending list. In that run liftslew's rows took 133 s and its faults 35 s.
