@@ -67,15 +67,19 @@ def op_row(device, margin, budget=True):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_triode_replica_is_not_held_to_budget(order):
+def test_triode_replica_is_listed_apart(order):
     corner = {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 27}
     rows = [op_row("MP3", -50.0, budget=False), op_row("M7", 20.0)][::order]
     text = "\n".join(op_table.section(corner, rows))
-    assert table_row(text, "MP3")[0].split()[-1] == "-50"
+    assert table_row(text, "MP3")[0].split()[-2:] == ["-50", "*"]
     assert table_row(text, "M7")[0].split()[-2:] == ["20", "*"]
     assert "Below 30 mV: M7." in text
+    assert "Below 30 mV by design, in triode: MP3." in text
+    assert "saturated by 30 mV or more" not in text
     rows = [op_row("MP3", -50.0, budget=False), op_row("M7", 45.0)][::order]
     text = "\n".join(op_table.section(corner, rows))
+    assert "Below 30 mV: " not in text
+    assert "Below 30 mV by design, in triode: MP3." in text
     assert "Every other device is saturated by 30 mV or more." in text
 
 

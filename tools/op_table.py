@@ -210,8 +210,8 @@ column current, and OUT held at VREF plus the offset at dc by a 1 GH inductor
 from OUT to BL (op testbench, schematic). The saturation margin is VDS minus
 the model's own VDSAT, and VSD minus VSDsat for PMOS, so a negative margin
 means triode. A margin below the 30 mV budget is marked with an asterisk.
-MP3 and MP4 of lift_bias work in triode by design and are not held to the
-budget.
+MP3 and MP4 of lift_bias work in triode by design, and each corner lists
+them apart from the devices that miss the budget.
 """
 
 TABLE_COLUMNS = (
@@ -238,8 +238,7 @@ def cell_text(row, key):
     if key == "gm_id":
         return f"{value:.1f}"
     if key == "margin_mv":
-        short = row.get("budget", True) and value < MARGIN_BUDGET * 1e3
-        return f"{round(value):d}" + (" *" if short else "")
+        return f"{round(value):d}" + (" *" if value < MARGIN_BUDGET * 1e3 else "")
     return str(value)
 
 
@@ -258,13 +257,16 @@ def section(corner, rows):
     title = corner_title(corner)
     lines = ["", title, "-" * len(title), ""]
     lines += simple_table(rows)
-    short = [row["device"] for row in rows if row["budget"] and row["margin_mv"] < MARGIN_BUDGET * 1e3]
+    below = [row for row in rows if row["margin_mv"] < MARGIN_BUDGET * 1e3]
+    short = [row["device"] for row in below if row["budget"]]
+    triode = [row["device"] for row in below if not row["budget"]]
     lines.append("")
     if short:
         lines.append(f"Below 30 mV: {', '.join(short)}.")
-    else:
-        exempt = any(not row["budget"] for row in rows)
-        lines.append(f"Every {'other ' if exempt else ''}device is saturated by 30 mV or more.")
+    if triode:
+        lines.append(f"Below 30 mV by design, in triode: {', '.join(triode)}.")
+    if not short:
+        lines.append(f"Every {'other ' if triode else ''}device is saturated by 30 mV or more.")
     return lines
 
 
