@@ -8,9 +8,9 @@ from liftslew.errors import MeasurementError
 FIGURE_LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
 
 
-def log_lines(path):
+def read_text(path):
     try:
-        return Path(path).read_text().splitlines()
+        return Path(path).read_text()
     except FileNotFoundError:
         raise MeasurementError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
@@ -31,7 +31,7 @@ def read_figures(path, names):
     """The named figures that a run printed as 'name = number', read from its
     log. Other lines are passed over, because ngspice writes its own."""
     path = Path(path)
-    lines = log_lines(path)
+    lines = read_text(path).splitlines()
 
     values = {}
     for number, line in enumerate(lines, start=1):
@@ -54,7 +54,7 @@ def read_post(path):
     """Every figure of a post script's log, in which each line that is not
     blank must read 'name = number'."""
     path = Path(path)
-    lines = log_lines(path)
+    lines = read_text(path).splitlines()
     values = {}
     for number, line in enumerate(lines, start=1):
         if not line.strip():
@@ -131,3 +131,27 @@ def config_rows(config, root):
     if "include" in data:
         rows += config_rows(Path(root) / data["include"], root)
     return rows + data.get("spec", [])
+
+
+def row_bounds(config, root, bench, figures):
+    """{figure: [(min, max), ...]}, one pair for each row of the configuration
+    that judges BENCH.figure, for the named figures."""
+    try:
+        rows = config_rows(config, root)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"{config}: cannot be read ({error})") from None
+    bounds = {figure: [] for figure in figures}
+    for row in rows:
+        name, _, figure = row.get("figure", "").partition(".")
+        if name == bench and figure in bounds:
+            bounds[figure].append((row.get("min", -math.inf), row.get("max", math.inf)))
+    return bounds
+
+
+def bound_text(bounds):
+    low, high = bounds
+    if math.isinf(low):
+        return f"at most {high:g}"
+    if math.isinf(high):
+        return f"at least {low:g}"
+    return f"{low:g} to {high:g}"

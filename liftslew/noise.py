@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from liftslew.errors import MeasurementError
+from liftslew.figures import read_text
 
 # The OTA's devices are grouped by the nets they touch, because its
 # extracted netlist numbers them afresh while the net names survive. The
@@ -33,12 +34,7 @@ def read_raw(path):
     """Vectors of an ngspice raw file written as ascii, by name, in the order
     of the file. A name written twice keeps its first vector."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     lines = text.splitlines()
     header = {}

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from liftslew.errors import MeasurementError
+from liftslew.figures import read_text
 from liftslew import noise as contributors
 from liftslew import review
 from liftslew.measure import (
@@ -97,12 +98,7 @@ def supply_voltage(args):
 
 
 def read_capacitance(path):
-    try:
-        fields = path.read_text().split()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    fields = read_text(path).split()
     if len(fields) != 1:
         raise MeasurementError(f"{path}: one number is expected, found {len(fields)} fields")
     capacitance = parse_number(fields[0])
@@ -116,12 +112,7 @@ def read_capacitance(path):
 def in_use_edge(path=SAMPLE_EDGE_FILE):
     # the decks that sample at the in-use edge include this file, so the edge
     # is set there alone
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    lines = read_text(path).splitlines()
     values = []
     for line in lines:
         fields = line.replace("=", " = ").split()

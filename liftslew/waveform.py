@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from liftslew.errors import MeasurementError
+from liftslew.figures import read_text
 
 # ngspice prints time stamps to 9 digits, so a window edge may lie this far
 # (relative to the record end) past the last sample and is then clamped
@@ -12,12 +13,7 @@ EDGE_SLACK = 1e-8
 
 def read_table(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasurementError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasurementError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     lines = [
         (number, line.split())

@@ -2,13 +2,11 @@
 """Summarize the cycle testbench's figures over its mismatch samples."""
 
 import argparse
-import math
 import sys
-import tomllib
 from pathlib import Path
 
 from liftslew.errors import MeasurementError
-from liftslew.figures import config_rows, read_post, sample_folders
+from liftslew.figures import bound_text, read_post, row_bounds, sample_folders
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "liftslew.toml"
@@ -35,24 +33,16 @@ class SummaryError(Exception):
 
 # limits
 
-def rows_of(config):
-    return config_rows(config, ROOT)
-
-
 def limits(config=CONFIG):
     """The bounds of the one row that judges each figure, as {figure: (min, max)}."""
     try:
-        rows = rows_of(config)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SummaryError(f"{config}: cannot be read ({error})") from None
-    bounds = {}
-    for figure in FIGURES:
-        judging = [row for row in rows if row.get("figure") == f"{BENCH}.{figure}"]
-        if len(judging) != 1:
-            raise SummaryError(f"{config}: {len(judging)} rows judge {BENCH}.{figure}, one is expected")
-        row = judging[0]
-        bounds[figure] = (row.get("min", -math.inf), row.get("max", math.inf))
-    return bounds
+        found = row_bounds(config, ROOT, BENCH, FIGURES)
+    except MeasurementError as error:
+        raise SummaryError(str(error)) from None
+    for figure, pairs in found.items():
+        if len(pairs) != 1:
+            raise SummaryError(f"{config}: {len(pairs)} rows judge {BENCH}.{figure}, one is expected")
+    return {figure: pairs[0] for figure, pairs in found.items()}
 
 
 # samples
@@ -81,15 +71,6 @@ def read_samples(runs, count):
 def outside(value, bounds):
     low, high = bounds
     return not low <= value <= high
-
-
-def bound_text(bounds):
-    low, high = bounds
-    if math.isinf(low):
-        return f"at most {high:g}"
-    if math.isinf(high):
-        return f"at least {low:g}"
-    return f"{low:g} to {high:g}"
 
 
 def summary(samples, bounds):

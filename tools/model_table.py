@@ -4,10 +4,10 @@
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
-from liftslew.figures import config_rows, corner_figures, simple_table
+from liftslew.errors import MeasurementError
+from liftslew.figures import bound_text, corner_figures, row_bounds, simple_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "liftslew.toml"
@@ -43,33 +43,19 @@ class TableError(Exception):
     pass
 
 
-def rows_of(config):
-    return config_rows(config, ROOT)
-
-
 def limits(config=CONFIG):
     """{figure: (min, max)} of every row that judges one of the bench's figures."""
     try:
-        rows = rows_of(config)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{config}: cannot be read ({error})") from None
+        found = row_bounds(config, ROOT, BENCH, FIGURES)
+    except MeasurementError as error:
+        raise TableError(str(error)) from None
     bounds = {}
-    for row in rows:
-        bench, _, figure = row.get("figure", "").partition(".")
-        if bench == BENCH and figure in FIGURES:
-            if figure in bounds:
-                raise TableError(f"{config}: two rows judge {BENCH}.{figure}")
-            bounds[figure] = (row.get("min", -math.inf), row.get("max", math.inf))
+    for figure, pairs in found.items():
+        if len(pairs) > 1:
+            raise TableError(f"{config}: two rows judge {BENCH}.{figure}")
+        if pairs:
+            bounds[figure] = pairs[0]
     return bounds
-
-
-def bound_text(bounds):
-    low, high = bounds
-    if math.isinf(low):
-        return f"at most {high:g}"
-    if math.isinf(high):
-        return f"at least {low:g}"
-    return f"{low:g} to {high:g}"
 
 
 def table(found, corners, bounds):
