@@ -4,42 +4,44 @@ K {}
 V {}
 S {}
 E {}
-T {8.6 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
+T {8.5 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
 T {cascode 5.2 uA, small gate
 keeps the FA pole high} -1270 -490 0 0 0.2 0.2 {}
 T {mirror cascode 5.2 uA, wide
 for a low VDSAT at rest and
 room at the falling peak} -1270 -330 0 0 0.2 0.2 {}
-T {mirror input 5.2 uA, short
-and narrow, so its VGS holds
-its own and M9's VDSAT at
-fast_hot (0.14 um2, offset
-still under 4 mV)} -1270 130 0 0 0.2 0.2 {}
-T {8.6 uA, short L keeps the
-DA pole above the light-load
-crossover} 1110 -650 0 0 0.2 0.2 {}
+T {mirror input 5.0 uA, 4 um2
+for offset, W/L 2.2 between
+the hold-open phase margin
+and the offset at fast_hot} -1270 130 0 0 0.2 0.2 {}
+T {8.5 uA, six fingers of M3B's
+unit, so K stays near 2.8
+over corners, and the short
+L keeps the DA pole high} 1110 -650 0 0 0.2 0.2 {}
 T {cascode 5.2 uA, small gate
 keeps the FB pole high} 1110 -490 0 0 0.2 0.2 {}
 T {mirror cascode 5.2 uA, wide
 for a low VDSAT at rest and
 room at the falling peak} 1110 -330 0 0 0.2 0.2 {}
-T {mirror output,
+T {mirror output 5.0 uA,
 matched to M7} 1110 130 0 0 0.2 0.2 {}
 T {follower input 3.1 uA,
 matched to M3B} -510 -650 0 0 0.2 0.2 {}
-T {follower input 3.1 uA, L 0.5 um
-for offset, W sets K = 3} 370 -650 0 0 0.2 0.2 {}
-T {66 kOhm,
+T {follower input 3.1 uA, two
+fingers of the unit 1.5/0.3,
+L as M3A's so K holds} 370 -650 0 0 0.2 0.2 {}
+T {57 kOhm,
 matched to R1} -240 -340 0 0 0.2 0.2 {}
-T {66 kOhm,
-gm3A R near 9.7} 95 -340 0 0 0.2 0.2 {}
-T {input half, 4 um2
+T {57 kOhm, sets gm3A R and
+the DA pole against the
+hold-open crossover} 95 -340 0 0 0.2 0.2 {}
+T {input half, 6 um2
 for offset, 3.4 uA} -640 0 0 0 0.2 0.2 {}
-T {input half, 4 um2
+T {input half, 6 um2
 for offset, 3.1 uA} -260 0 0 0 0.2 0.2 {}
-T {input half, 4 um2
+T {input half, 6 um2
 for offset, 3.1 uA} 150 0 0 0 0.2 0.2 {}
-T {input half, 4 um2
+T {input half, 6 um2
 for offset, 3.4 uA} 500 0 0 0 0.2 0.2 {}
 T {tail 13.0 uA,
 6.2x the reference} 20 90 0 0 0.2 0.2 {}
@@ -118,7 +120,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -100 0 1 {name=M1a
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -126,7 +128,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -660 -100 0 0 {name=M1b
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -134,7 +136,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 -100 0 0 {name=M2a
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -142,7 +144,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 1 {name=M2b
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -150,16 +152,16 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -620 0 0 {name=M3B
-w=3.6u
-l=0.5u
+w=3u
+l=0.3u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -620 0 1 {name=M4B
-w=3.6u
-l=0.5u
+w=3u
+l=0.3u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -167,35 +169,35 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 80 -420 0 0 {name=R1
 w=0.5u
-l=130u
+l=110u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=66.9k
+value=56.6k
 }
 C {sg13g2_pr/rppd.sym} -80 -420 0 1 {name=R2
 w=0.5u
-l=130u
+l=110u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=66.9k
+value=56.6k
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -620 0 0 {name=M3A
-w=8u
-l=0.2u
+w=9u
+l=0.3u
 ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -620 0 1 {name=M4A
-w=8u
-l=0.2u
+w=9u
+l=0.3u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -226,8 +228,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 160 0 1 {name=M7
-w=0.45u
-l=0.3u
+w=3u
+l=1.35u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -242,8 +244,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=M8
-w=0.45u
-l=0.3u
+w=3u
+l=1.35u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {as in lift_ota,
-8.6 uA} -1270 -650 0 0 0.2 0.2 {}
+8.5 uA} -1270 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
 5.2 uA} -1270 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
@@ -13,7 +13,7 @@ T {as in lift_ota,
 T {as in lift_ota,
 5.2 uA} -1270 130 0 0 0.2 0.2 {}
 T {as in lift_ota,
-8.6 uA} 1110 -650 0 0 0.2 0.2 {}
+8.5 uA} 1110 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
 5.2 uA} 1110 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
@@ -137,7 +137,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -100 0 1 {name=M1a
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -145,7 +145,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -660 -100 0 0 {name=M1b
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -153,7 +153,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 -100 0 0 {name=M2a
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -161,7 +161,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 -100 0 1 {name=M2b
-w=3u
+w=4.5u
 l=1.35u
 ng=1
 m=1
@@ -169,32 +169,32 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -620 0 0 {name=M3B
-w=3.6u
-l=0.5u
+w=3u
+l=0.3u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -620 0 1 {name=M4B
-w=3.6u
-l=0.5u
+w=3u
+l=0.3u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -620 0 0 {name=M3A
-w=8u
-l=0.2u
+w=9u
+l=0.3u
 ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -620 0 1 {name=M4A
-w=8u
-l=0.2u
+w=9u
+l=0.3u
 ng=6
 m=1
 model=sg13_lv_pmos
@@ -225,8 +225,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 160 0 1 {name=M7
-w=0.45u
-l=0.3u
+w=3u
+l=1.35u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -241,8 +241,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 160 0 0 {name=M8
-w=0.45u
-l=0.3u
+w=3u
+l=1.35u
 ng=1
 m=1
 model=sg13_lv_nmos
