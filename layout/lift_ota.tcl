@@ -8,15 +8,15 @@
 set mos {
     M0        {w 10.4 l 2    nf 2}
     M1a/M2b   {w 4.5  l 1.35 nf 2}
-    M3B/M4B   {w 3    l 0.3  nf 2}
-    M3A/M4A   {w 9    l 0.3  nf 6}
+    M3B/M4B   {w 4.5  l 0.3  nf 3}
+    M3A/M4A   {w 13.5 l 0.3  nf 9}
     M5/M6     {w 12   l 0.5  nf 3}
     M9/M10    {w 24   l 1    nf 4}
     M7/M8     {w 3    l 1.35 nf 1}
 }
 
 # R1 and R2, each cut into an even number of equal segments
-set resistor {w 0.5 l 110 segments 10}
+set resistor {w 0.5 l 90 segments 10}
 
 set output $env(LIFT_OTA_GDS)
 

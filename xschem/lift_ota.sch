@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {8.5 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
+T {8.6 uA, matched to M3A} -1270 -650 0 0 0.2 0.2 {}
 T {cascode 5.2 uA, small gate
 keeps the FA pole high} -1270 -490 0 0 0.2 0.2 {}
 T {mirror cascode 5.2 uA, wide
@@ -14,7 +14,7 @@ T {mirror input 5.0 uA, 4 um2
 for offset, W/L 2.2 between
 the hold-open phase margin
 and the offset at fast_hot} -1270 130 0 0 0.2 0.2 {}
-T {8.5 uA, six fingers of M3B's
+T {8.6 uA, nine fingers of M3B's
 unit, so K stays near 2.8
 over corners, and the short
 L keeps the DA pole high} 1110 -650 0 0 0.2 0.2 {}
@@ -27,12 +27,12 @@ T {mirror output 5.0 uA,
 matched to M7} 1110 130 0 0 0.2 0.2 {}
 T {follower input 3.1 uA,
 matched to M3B} -510 -650 0 0 0.2 0.2 {}
-T {follower input 3.1 uA, two
+T {follower input 3.1 uA, three
 fingers of the unit 1.5/0.3,
 L as M3A's so K holds} 370 -650 0 0 0.2 0.2 {}
-T {57 kOhm,
+T {46 kOhm,
 matched to R1} -240 -340 0 0 0.2 0.2 {}
-T {57 kOhm, sets gm3A R and
+T {46 kOhm, sets gm3A R and
 the DA pole against the
 hold-open crossover} 95 -340 0 0 0.2 0.2 {}
 T {input half, 6 um2
@@ -152,53 +152,53 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -620 0 0 {name=M3B
-w=3u
+w=4.5u
 l=0.3u
-ng=2
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -620 0 1 {name=M4B
-w=3u
+w=4.5u
 l=0.3u
-ng=2
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 80 -420 0 0 {name=R1
 w=0.5u
-l=110u
+l=90u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=56.6k
+value=46.3k
 }
 C {sg13g2_pr/rppd.sym} -80 -420 0 1 {name=R2
 w=0.5u
-l=110u
+l=90u
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
-value=56.6k
+value=46.3k
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -620 0 0 {name=M3A
-w=9u
+w=13.5u
 l=0.3u
-ng=6
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -620 0 1 {name=M4A
-w=9u
+w=13.5u
 l=0.3u
-ng=6
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

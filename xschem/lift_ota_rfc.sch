@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {as in lift_ota,
-8.5 uA} -1270 -650 0 0 0.2 0.2 {}
+8.6 uA} -1270 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
 5.2 uA} -1270 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
@@ -13,7 +13,7 @@ T {as in lift_ota,
 T {as in lift_ota,
 5.2 uA} -1270 130 0 0 0.2 0.2 {}
 T {as in lift_ota,
-8.5 uA} 1110 -650 0 0 0.2 0.2 {}
+8.6 uA} 1110 -650 0 0 0.2 0.2 {}
 T {as in lift_ota,
 5.2 uA} 1110 -490 0 0 0.2 0.2 {}
 T {as in lift_ota,
@@ -169,33 +169,33 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 -620 0 0 {name=M3B
-w=3u
+w=4.5u
 l=0.3u
-ng=2
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -240 -620 0 1 {name=M4B
-w=3u
+w=4.5u
 l=0.3u
-ng=2
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -620 0 0 {name=M3A
-w=9u
+w=13.5u
 l=0.3u
-ng=6
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -900 -620 0 1 {name=M4A
-w=9u
+w=13.5u
 l=0.3u
-ng=6
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
