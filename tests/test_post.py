@@ -509,9 +509,12 @@ def write_droop(directory, slopes, currents, top=TOP_LEVEL, held=True, columns=N
     write_table(directory / "droop.dat", {name: table[name] for name in columns or table})
 
 
+# currents as (top, mid). The worst total lies in the top cycle in the first
+# case and in the mid cycle in the second, each against a total of the other
+# sign, so a post that took either cycle or the signed extreme fails one case.
 @pytest.mark.parametrize("ota, feedback, total", [
-    ((-6e-12, -5e-12), (240e-12, 231e-12), 234.0),
-    ((5e-12, 6e-12), (-30e-12, -12e-12), -25.0),
+    ((5e-12, -6e-12), (-30e-12, 24e-12), -25.0),
+    ((-6e-12, -5e-12), (-144e-12, 239e-12), 234.0),
 ])
 def test_droop_figures(tmp_path, ota, feedback, total):
     write_droop(tmp_path, (-400.0, -360.0), (ota, feedback))
