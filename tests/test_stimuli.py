@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -27,8 +28,37 @@ COLUMN_STEPS = [
 ]
 
 
+# amplitude and half-amplitude points from the cycle's start
+PULSES = {
+    "cycle.sp": (4e-6, 260e-9, 310e-9),
+    "cycle_offset.sp": (4e-6, 260e-9, 310e-9),
+    "slew.sp": (20e-6, 260e-9, 270e-9),
+    "baseline.sp": (20e-6, 260e-9, 270e-9),
+}
+
+
 def points(deck, source):
     return parse_pwl((BENCHES / deck).read_text(), source)
+
+
+def pulse(steps, start, stop):
+    """The PWL's extreme value within the window and every time, from the
+    window's start, at which it passes half of that value."""
+    times = np.array([time for time, _ in steps])
+    values = np.array([value for _, value in steps])
+    inside = (times > start) & (times < stop)
+    grid = np.concatenate(([start], times[inside], [stop]))
+    level = np.interp(grid, times, values)
+    peak = level[np.argmax(np.abs(level))]
+
+    # the pulse is taken positive, so both edges cross the same half level
+    shape = level * np.sign(peak)
+    half = abs(peak) / 2
+    crossings = []
+    for index in np.flatnonzero((shape[:-1] >= half) != (shape[1:] >= half)):
+        fraction = (half - shape[index]) / (shape[index + 1] - shape[index])
+        crossings.append(grid[index] + fraction * (grid[index + 1] - grid[index]) - start)
+    return peak, crossings
 
 
 @pytest.mark.parametrize("deck, source, start, stop, charge", COLUMN_STEPS)
@@ -37,9 +67,11 @@ def test_column_step_carries_200_fc(deck, source, start, stop, charge):
 
 
 @pytest.mark.parametrize("deck, source, start, stop, charge", COLUMN_STEPS)
-def test_column_step_sign_is_checked(deck, source, start, stop, charge):
-    # the same comparison must reject a step of the other sign
-    assert pwl_charge(points(deck, source), start, stop) != pytest.approx(-charge, rel=1e-3, abs=0)
+def test_column_step_sign_and_half_amplitude_points(deck, source, start, stop, charge):
+    amplitude, rising, falling = PULSES[deck]
+    peak, crossings = pulse(points(deck, source), start, stop)
+    assert peak == pytest.approx(math.copysign(amplitude, charge), rel=1e-6)
+    assert crossings == pytest.approx([rising, falling], rel=0, abs=1e-12)
 
 
 @pytest.mark.parametrize("deck, source", [("slew.sp", "icol"), ("baseline.sp", "icol")])
