@@ -32,7 +32,7 @@ NETLIST_COMPLETE = NF { last = $$0 } /^\.subckt / { opened++ } /^\.ends/ { close
 XSCHEM_NETLIST = PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) $(XSCHEM) -n -s -q -x \
 	--rcfile $(XSCHEMRC) --tcl '$(XSCHEM_TCL)'
 
-.PHONY: all python-packages netlists model schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch crossings crossings-slow-cold-high crossings-leakage supply-step review linearity model-corners clean
+.PHONY: all python-packages netlists model schematic-png layouts layout-png rules test cycle plots plot-loop plot-largesignal plot-offset op signoff tolerance mismatch mismatch-offset crossings crossings-slow-cold-high crossings-leakage supply-step review linearity model-corners clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -194,6 +194,16 @@ mismatch: all python-packages
 	rm -rf $(MISMATCH_RUN)
 	-$(SIGNOFF) sim $(CONFIG) cycle --corner typ --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_RUN)
 	PYTHONPATH=. $(PYTHON) tools/mismatch_summary.py $(MISMATCH_RUN)/spec/cycle --samples $(MISMATCH_SAMPLES)
+
+# the offset testbench on enough fixed-seed mismatch samples for the upper
+# confidence bound of its sigma. signoff sim exits 1 for a missed row, so the
+# summary decides.
+OFFSET_RECORD_RUN = build/mismatch-offset
+OFFSET_RECORD_SAMPLES = 200
+mismatch-offset: all python-packages
+	rm -rf $(OFFSET_RECORD_RUN)
+	-$(SIGNOFF) sim $(CONFIG) offset --corner typ --samples $(OFFSET_RECORD_SAMPLES) -j 2 --out $(OFFSET_RECORD_RUN)
+	PYTHONPATH=. $(PYTHON) tools/offset_summary.py $(OFFSET_RECORD_RUN)/spec/offset --samples $(OFFSET_RECORD_SAMPLES)
 
 # the crossings that no locked corner covers: each block's shortest testbench
 # at ss, 1.32 V, 0 C, and the leakage testbenches at ff, 1.32 V, 85 C

@@ -69,7 +69,7 @@ with the model in their place.
      - op
      - integrator held in reset, column quiet
      - input offset
-     - offset_sigma (40 samples)
+     - offset_sigma (40 samples), and make mismatch-offset on 200 samples
    * - noise
      - noise
      - OTA and bias, input-referred

@@ -1,6 +1,5 @@
 import argparse
 import math
-import statistics
 import sys
 from pathlib import Path
 
@@ -11,27 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from liftslew.errors import MeasurementError
-from liftslew.figures import read_figures, sample_folders
-
-FIGURE = "vos_mv"
-
-
-# samples
-
-def read_offsets(runs, count):
-    return [read_figures(folder / "run.log", (FIGURE,))[FIGURE] for folder in sample_folders(runs, count)]
-
-
-def offset_statistics(values):
-    """Mean and sample standard deviation, as signoff's sigma statistic takes it."""
-    values = [float(value) for value in values]
-    if len(values) < 2:
-        raise MeasurementError(f"{len(values)} offset values, at least 2 are needed for a sigma")
-    if not all(math.isfinite(value) for value in values):
-        raise MeasurementError("offset values hold NaN or infinite numbers")
-    if len(set(values)) == 1:
-        raise MeasurementError(f"all {len(values)} offsets are equal, so the samples carry no mismatch")
-    return statistics.fmean(values), statistics.stdev(values)
+from liftslew.offset import offset_statistics, read_offsets
 
 
 def draw(values, mean, sigma, title, png, comment):

@@ -150,6 +150,7 @@ Longer runs are make targets whose results are recorded in `doc/records.rst`.
 | `make signoff` | every testbench at every corner |
 | `make tolerance` | the typical cycle with ten times tighter tolerances |
 | `make mismatch` | the same, with the minimum, mean and maximum of the settling, centring, reset-step and bitline figures and the samples that miss their rows |
+| `make mismatch-offset` | the offset testbench on 200 fixed-seed mismatch samples at typ, with the mean, the sigma and the 95% upper confidence bound of sigma, which must be under the offset_sigma row's limit |
 | `make crossings` | each block's shortest testbench at ss, 1.32 V, 0 C with the passives at wcs, and the cycle, droop and inl testbenches at ff, 1.32 V, 85 C with the passives at bcs, the crossings that no corner covers |
 | `make supply-step` | a 10 mV VDD step during integration at typ, fast and slow_cold, with the OUT shift before the in-use sample edge |
 | `make linearity` | the column charge swept from -200 to +200 fC at typ, slow and fast with the fitted Verilog-A OTA in lift_ota's place, with the INL of HOLD and OUT |
