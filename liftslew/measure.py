@@ -323,6 +323,14 @@ def unity_gain_frequency(freq, gain):
     return _unity_crossing(freq, np.abs(gain))[2]
 
 
+def pole_frequency(freq, response):
+    """Frequency at which |response| has fallen 3 dB below its value at the
+    lowest frequency, which must lie on the flat part."""
+    freq, response = _response(freq, response)
+    magnitude = np.abs(response)
+    return _unity_crossing(freq, magnitude / magnitude[0] * math.sqrt(2))[2]
+
+
 def phase_margin(freq, loop_gain, inverted=False):
     """Crossover frequency and 180 + angle(T) there, with the angle unwrapped
     from the lowest frequency. T is the loop gain, or its negative when

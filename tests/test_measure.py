@@ -15,6 +15,7 @@ from liftslew.measure import (
     parse_number,
     parse_pwl,
     phase_margin,
+    pole_frequency,
     pwl_charge,
     ready_time,
     settling_time,
@@ -451,3 +452,24 @@ def test_dc_gain_and_unity_gain():
         unity_gain_frequency(FREQ, integrator * 1e3)
     with pytest.raises(MeasurementError):
         dc_gain_db(FREQ, np.zeros_like(integrator))
+
+
+def test_pole_frequency_of_one_pole():
+    for pole, scale in ((68e6, 46e3), (21e6, -0.3)):
+        response = scale / (1 + 1j * FREQ / pole)
+        assert pole_frequency(FREQ, response) == pytest.approx(pole, rel=1e-3)
+
+
+def test_pole_frequency_takes_the_lower_of_two_poles():
+    for first, second in ((30e6, 300e6), (300e6, 30e6)):
+        response = 1 / ((1 + 1j * FREQ / first) * (1 + 1j * FREQ / second))
+        assert pole_frequency(FREQ, response) == pytest.approx(29.8e6, rel=1e-2)
+
+
+def test_pole_frequency_refusals():
+    with pytest.raises(MeasurementError, match="does not fall"):
+        pole_frequency(FREQ, np.full(FREQ.size, 2.0))
+    with pytest.raises(MeasurementError):
+        pole_frequency(FREQ, np.full(FREQ.size - 1, 2.0))
+    with pytest.raises(MeasurementError):
+        pole_frequency(FREQ, np.where(FREQ > 1e6, np.nan, 1.0))
