@@ -10,7 +10,8 @@ einn inn_source common diff 0 -0.5
 * sourcing amplifier, OUT held at 0.80 V
 iref_hi vdd iref_hi 2u
 riref_hi vdd iref_hi 10meg
-xbias_hi vdd 0 iref_hi vbn_hi vcn_hi vcp_hi lift_bias
+xbias_hi vdd 0 iref_hi vbn_hi vbp_hi lift_bias
+xcascode_hi vdd 0 vbp_hi 0 vcn_hi vcp_hi lift_cascode
 rinp_hi inp_source inp_hi 1k
 rinn_hi inn_source inn_hi 1k
 xota_hi vdd 0 inp_hi inn_hi out_hi vbn_hi vcn_hi vcp_hi lift_ota
@@ -19,7 +20,8 @@ vout_hi out_hi 0 {0.8 + 0}
 * sinking amplifier, OUT held at 0.40 V
 iref_lo vdd iref_lo 2u
 riref_lo vdd iref_lo 10meg
-xbias_lo vdd 0 iref_lo vbn_lo vcn_lo vcp_lo lift_bias
+xbias_lo vdd 0 iref_lo vbn_lo vbp_lo lift_bias
+xcascode_lo vdd 0 vbp_lo 0 vcn_lo vcp_lo lift_cascode
 rinp_lo inp_source inp_lo 1k
 rinn_lo inn_source inn_lo 1k
 xota_lo vdd 0 inp_lo inn_lo out_lo vbn_lo vcn_lo vcp_lo lift_ota

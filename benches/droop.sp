@@ -28,7 +28,8 @@ xdut vdd 0 iref vref bl rst smp out hold lift_integrator
 * the probes read the leakage of every device on INN.
 iref_copy vdd iref_copy 2u
 riref_copy vdd iref_copy 10meg
-xbias_copy vdd 0 iref_copy vbn_copy vcn_copy vcp_copy lift_bias
+xbias_copy vdd 0 iref_copy vbn_copy vbp_copy lift_bias
+xcascode_copy vdd 0 vbp_copy 0 vcn_copy vcp_copy lift_cascode
 vinn_held inn_held 0 {0.6 + 0}
 vprobe_ota inn_held inn_ota 0
 vprobe_feedback inn_held inn_feedback 0

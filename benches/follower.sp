@@ -29,7 +29,8 @@ vprobe_m3a FB_M3A FB 0
 vdd vdd 0 {vdd}
 iref vdd iref 2u
 riref vdd iref 10meg
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 vinp inp_source 0 dc {0.6 + 0} ac 0.5
 rinp inp_source inp 1k
 vtarget target 0 {0.6 + 0}

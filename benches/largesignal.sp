@@ -7,7 +7,8 @@ vinp inp_source 0 pwl(0 0.35 199.5n 0.35 200.5n 0.85 1199.5n 0.85 1200.5n 0.35)
 * LCMFB amplifier with its own bias
 iref vdd iref 2u
 riref vdd iref 10meg
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 rinp inp_source inp 1k
 xdut vdd 0 inp out out vbn vcn vcp lift_ota
 vload out load 0
@@ -16,7 +17,8 @@ cload load 0 5.5p
 * baseline amplifier with its own bias
 iref_rfc vdd iref_rfc 2u
 riref_rfc vdd iref_rfc 10meg
-xbias_rfc vdd 0 iref_rfc vbn_rfc vcn_rfc vcp_rfc lift_bias
+xbias_rfc vdd 0 iref_rfc vbn_rfc vbp_rfc lift_bias
+xcascode_rfc vdd 0 vbp_rfc 0 vcn_rfc vcp_rfc lift_cascode
 rinp_rfc inp_source inp_rfc 1k
 xrfc vdd 0 inp_rfc out_rfc out_rfc vbn_rfc vcn_rfc vcp_rfc lift_ota_rfc
 vload_rfc out_rfc load_rfc 0

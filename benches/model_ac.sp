@@ -10,7 +10,8 @@ rinp inp_source inp 1k
 .subckt model_level vdd inp out params: cload=1p
 iref vdd iref 2u
 riref vdd iref 10meg
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 xota vdd 0 inp inn out vbn vcn vcp lift_ota
 cload out 0 {cload}
 lservo out inn 1g
@@ -26,7 +27,8 @@ xheavy vdd inp out_heavy model_level cload=2p
 * INN stays near INP
 iref vdd iref 2u
 riref vdd iref 10meg
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 xota vdd 0 inp inn out vbn vcn vcp lift_ota
 cload out 0 1p
 vshift inn out 0

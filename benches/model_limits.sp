@@ -10,7 +10,8 @@ einn inn_source common diff 0 -0.5
 * OTA and its own bias, OUT held at the level of the model's offset
 iref vdd iref 2u
 riref vdd iref 10meg
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 xota vdd 0 inp inn out vbn vcn vcp lift_ota

@@ -8,7 +8,8 @@ iref vdd iref 2u
 riref vdd iref 10meg
 
 * amplifier held at OUT 0.6 V as in the openloop bench
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 xota vdd 0 inp inn out vbn vcn vcp lift_ota
 cload out 0 1p
 lservo out inn 1g

@@ -46,7 +46,7 @@ foreach device xm3b xm4b xm3a xm4a xm5 xm6
   let vth = @n.xdut.xcore.xota.{$device}.nsg13_lv_pmos[vth]
   echo "lift_ota $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
-foreach device xmn1 xmn2 xmn3
+foreach device xmn1 xmn2
   let ids = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[ids]
   let gm = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[gm]
   let vds = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vds]
@@ -54,13 +54,29 @@ foreach device xmn1 xmn2 xmn3
   let vth = @n.xdut.xcore.xbias.{$device}.nsg13_lv_nmos[vth]
   echo "lift_bias $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
-foreach device xmp3 xmp4 xmp5 xmp6
+foreach device xmpb
   let ids = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[ids]
   let gm = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[gm]
   let vds = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vds]
   let vdss = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vdss]
   let vth = @n.xdut.xcore.xbias.{$device}.nsg13_lv_pmos[vth]
   echo "lift_bias $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
+end
+foreach device xmn3 xmn4
+  let ids = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_nmos[ids]
+  let gm = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_nmos[gm]
+  let vds = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_nmos[vds]
+  let vdss = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_nmos[vdss]
+  let vth = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_nmos[vth]
+  echo "lift_cascode $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
+end
+foreach device xmpm xmp5 xmp3
+  let ids = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_pmos[ids]
+  let gm = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_pmos[gm]
+  let vds = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_pmos[vds]
+  let vdss = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_pmos[vdss]
+  let vth = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_pmos[vth]
+  echo "lift_cascode $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
 .endc
 .end

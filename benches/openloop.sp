@@ -11,7 +11,8 @@ rinp inp_source inp 1k
 .subckt openloop_level vdd inp out params: level=0.6
 iref vdd iref 2u
 riref vdd iref 10meg
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 xota vdd 0 inp inn out vbn vcn vcp lift_ota
 cload out 0 1p
 lservo out servo 1g

@@ -1,6 +1,7 @@
 * liftslew ota_gain
 
 .include $ROOT/build/spice/lift_bias.spice
+.include $ROOT/build/spice/lift_cascode.spice
 
 * supply, reference and bias, reset switch open as in integration
 vdd vdd 0 {vdd}
@@ -8,7 +9,8 @@ vinp inp_source 0 {0.6 + 0}
 rinp inp_source inp 1k
 iref vdd iref 2u
 riref vdd iref 10meg
-xbias vdd 0 iref vbn vcn vcp lift_bias
+xbias vdd 0 iref vbn vbp lift_bias
+xcascode vdd 0 vbp 0 vcn vcp lift_cascode
 
 * The 1 GH inductor closes unity feedback at dc and holds OUT at INP. The
 * 1 F capacitor brings the ac drive onto INN above the servo's corner.

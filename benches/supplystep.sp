@@ -36,9 +36,11 @@ xref vdd_ref 0 iref_ref vref_ref bl_ref rst_ref smp_ref out_ref hold_ref lift_in
 .options reltol=1e-5 chgtol=1e-17 method=gear
 .control
 save v(out) v(out_ref) v(vdd) v(vdd_ref)
++ v(xdut.xcore.vbn) v(xref.xcore.vbn) v(xdut.xcore.vbp) v(xref.xcore.vbp) v(xdut.xcore.vcn) v(xref.xcore.vcn) v(xdut.xcore.vcp) v(xref.xcore.vcp)
 tran 0.1n 1u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata supplystep.dat v(out) v(out_ref) v(vdd) v(vdd_ref)
++ v(xdut.xcore.vbn) v(xref.xcore.vbn) v(xdut.xcore.vbp) v(xref.xcore.vbp) v(xdut.xcore.vcn) v(xref.xcore.vcn) v(xdut.xcore.vcp) v(xref.xcore.vcp)
 .endc
 .end

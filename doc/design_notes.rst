@@ -682,3 +682,87 @@ bias lines' share fell to a third behind their capacitors. The followers
 still set the figure, and quieter followers need a lower current density in
 M3B and M4B or a larger R, each of which moves the follower pole or the power
 that the slew and margin rows depend on, so the stretch row stays missed.
+
+Bias split and start-up aid
+===========================
+
+The entries below are failures met while lift_bias was split into the shared
+lift_bias (VBN, VBP) and the per-column lift_cascode (VCN, VCP, their
+decoupling on their own rails and a start-up aid). Figures are from plain
+ngspice design runs of the startup testbench on copies that were not kept,
+and the final figures from ``signoff sim`` runs of the named testbench on the
+schematic.
+
+Lines too slow on their own rails
+---------------------------------
+
+With VCN decoupled to VSS and VCP to VDD the lines no longer start near their
+values, so VCN must climb 0.48 V and VCP fall 0.64 V on 1.1 uA. After VDD was
+full VCN still needed about 1 us, and its tail alone has a time constant of
+250 ns (MN3's gm of 7.5 uS on 1.7 pF and the cascode gates). An integrator
+whose RST fell 50 ns after VDD was full found the OTA without bias, so BL
+left VREF and OUT ran to 1.19 V. The lines are now charged through an
+11-times copy of both branches while VDD rises, and OUT in that case is at
+its reset level before RST falls at every corner.
+
+Copies drawn one unit wide
+--------------------------
+
+The first copies were single devices three times as wide as MN3 and MPM. The
+narrow-width shift of the 0.5 um units set the copy 11.5 mV away from the
+main diode at typ, and the line jumped by that much when the aid let go. Each
+copy is now drawn as fingers of the unit width (MN3A 5.5/6 um in 11 fingers,
+and so on), and the copy and the main branch agree within 0.3 mV.
+
+Release kicks from switched copies
+----------------------------------
+
+Switching the copies on and off at their sources kicked VCN by 23 mV at
+release with three copies and by 18 mV with seven. Three causes added up.
+MPMA's channel charge went into VBP, and MPM returned it to VCN doubled. The
+rising sources of the NMOS copies lifted VCN through their gate capacitance.
+P and PB, made by inverters fed from a slow ramp, switched the sources and the
+sinks some nanoseconds apart, and 7 uA of unbalanced copy current flowed
+meanwhile. The copy is now a complete branch with nodes of its own (DA, DB),
+joined to VCN and VCP by minimum transmission gates that open first. At
+release only the residual between two equal diodes flows through them. The
+copy's PMOS gates sit on GA, sampled from VBP while P is high, so no charge of
+theirs returns to VBP, and weak devices cut the copy after the gates have
+opened. The largest line error at release is now 1.6 mV (fast_hot).
+
+Sampling switch too weak at low supply
+--------------------------------------
+
+GA was first joined to VBP by minimum devices. At slow_cold, with VDD near
+0.75 V, the NMOS was below threshold and the PMOS could not pull GA below its
+own threshold, so GA rode up with VDD on MPMA's gate capacitance and the copy
+stayed off through most of the ramp. Devices of 0.6/0.5 um keep GA within a
+few millivolts of VBP from VDD = 0.7 V.
+
+Timer spread over the corners
+-----------------------------
+
+An edge detector on a 1 us ramp cannot end its pulse soon after the ramp
+unless its decay is as slow as the ramp. A first timer, X coupled from EN and
+discharged by a small NMOS on VCN, let go at 0.95 us at fast_hot, before VDD
+was full, and at 1.8 us at slow_cold. A timer charged from VBP started early
+at the fast corners. The timer now runs on a third of one copy unit (MNT on
+DA), so it starts only once the copy is up, and a supply ramp detector (CR
+from VDD into the diode MND, driving MNH on X) holds X low while VDD rises.
+The aid lets go 145 to 469 ns after VDD is full.
+
+Timer node left floating
+------------------------
+
+Once the aid let go, DA fell and the timer current stopped, so X was left
+near 0.5 V at the NOR's input. The NOR then drew current, and leakage could
+have restarted the aid. A latch (MXL1 and MXL2, gated by P and PD) now pulls X
+to VDD after release. MND alone discharges R only logarithmically, so R stayed
+at 0.19 V at slow_cold and MNH fought the latch; MRR clears R once P is low.
+
+Power above the budget
+----------------------
+
+VBP's diode branch adds 0.54 uA, so the column draws 33.78 uW at typ against
+the 33 uW budget (36 uW limit). The VCN and VCP branches keep their 1.1 uA,
+because the replica sets VCP at M6's current density.

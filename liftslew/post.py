@@ -48,8 +48,10 @@ PULSE_BEFORE = 259e-9
 PULSE_RESPONSE = (260e-9, 400e-9)
 SLEW_FULL_SCALE = 0.25
 
-# supplystep bench, VDD step at 500 ns
+# supplystep bench, VDD step at 500 ns, each bias line read against its own rail
 SUPPLY_BEFORE = 499e-9
+SUPPLY_LINES = ("vbn", "vcn", "vcp", "vbp")
+SUPPLY_LINES_ON_VDD = ("vcp", "vbp")
 
 # droop bench: cycle 1 takes OUT to the full-scale top, cycle 2 is quiet
 DROOP_WINDOW = (400e-9, 690e-9)
@@ -80,9 +82,17 @@ RESET_HIGH_READ = 100e-9
 # so its integral over a cycle is exact up to the printed digits
 CHARGE_TOLERANCE = 1e-18
 
+# startup bench: the case held in reset and the one that leaves it just after
+# the supply is full, each line and OUT judged within 1 mV of its last value.
+# The aid's release is counted from the supply's end of ramp.
+STARTUP_CASES = ("reset", "run")
+STARTUP_BAND = 1e-3
+STARTUP_FULL = 0.999
+STARTUP_RST_LATE = 100e-9
+
 NOISE_FREQUENCY = 1e6
 NOISE_OTA = "xota"
-NOISE_INSTANCES = {"xbias": "bias", "rinp": "source", "riref": "reference"}
+NOISE_INSTANCES = {"xbias": "bias", "xcascode": "bias", "rinp": "source", "riref": "reference"}
 OPENLOOP_LEVELS = ("mid", "lo", "hi", "top")
 LOOP_STATES = ("int_track", "int_hold", "reset_track", "reset_hold")
 
@@ -312,7 +322,11 @@ def largesignal(args):
 
 
 def supplystep(args):
-    table = load(args.dir, "supplystep.dat", ("time", "v(out)", "v(out_ref)", "v(vdd)", "v(vdd_ref)"))
+    lines = {line: (f"v(xdut.xcore.{line})", f"v(xref.xcore.{line})") for line in SUPPLY_LINES}
+    table = load(
+        args.dir, "supplystep.dat",
+        ("time", "v(out)", "v(out_ref)", "v(vdd)", "v(vdd_ref)", *(name for pair in lines.values() for name in pair)),
+    )
     t = table["time"]
     read = in_use_edge() - EDGE_LEAD
     step = sample(t, table["v(vdd)"], read) - sample(t, table["v(vdd_ref)"], read)
@@ -323,11 +337,19 @@ def supplystep(args):
             f"and {step * 1e3:.4g} mV after the step, a step from equal supplies is expected"
         )
     shift = sample(t, table["v(out)"], read) - sample(t, table["v(out_ref)"], read)
-    return [
+    figures = [
         ("vdd_step_mv", step * 1e3),
         ("out_shift_mv", shift * 1e3),
         ("out_shift_pct", shift / step * 100),
     ]
+
+    # VCP and VBP are referred to VDD, so the step itself is taken out
+    for line, (stepped, steady) in lines.items():
+        moved = sample(t, table[stepped], read) - sample(t, table[steady], read)
+        if line in SUPPLY_LINES_ON_VDD:
+            moved -= step
+        figures.append((f"{line}_shift_mv", moved * 1e3))
+    return figures
 
 
 def droop(args):
@@ -420,13 +442,57 @@ def noise(args):
 
 
 def startup(args):
-    table = load(args.dir, "startup.dat", ("time", "v(out)", "v(vdd)"))
+    columns = {
+        case: {
+            "out": f"v(out_{case})",
+            **{line: f"v(x{case}.xdut.xcore.{line})" for line in BIAS_LINES},
+            "aid": f"v(x{case}.xdut.xcore.xcascode.p)",
+        }
+        for case in STARTUP_CASES
+    }
+    table = load(
+        args.dir, "startup.dat",
+        ("time", "v(vdd)", "v(rst_fall)", *(name for case in columns.values() for name in case.values())),
+    )
     t = table["time"]
     supply = table["v(vdd)"]
     if not supply[-1] > 0:
         raise MeasurementError("startup.dat: v(vdd) does not end above 0 V")
     t_supply_90 = first_crossing(t, supply, 0.9 * supply[-1], t[0], direction=1)
-    return [("ready_ns", ready_time(t, table["v(out)"], t_supply_90) * 1e9)]
+    t_full = first_crossing(t, supply, STARTUP_FULL * supply[-1], t[0], direction=1)
+
+    # the second case must leave reset just after the supply is full
+    rst = table["v(rst_fall)"]
+    t_rst = first_crossing(t, rst, 0.5 * supply[-1], t_full, direction=-1)
+    if not t_rst - t_full < STARTUP_RST_LATE:
+        raise MeasurementError(
+            f"startup.dat: RST of the running case falls {(t_rst - t_full) * 1e9:.4g} ns after the "
+            f"supply is full, within {STARTUP_RST_LATE * 1e9:.4g} ns is expected"
+        )
+
+    figures = []
+    latest = []
+    releases = []
+    errors = []
+    for case, names in columns.items():
+        for signal in ("out", *BIAS_LINES):
+            ready = ready_time(t, table[names[signal]], t_supply_90, band=STARTUP_BAND)
+            figures.append((f"{signal}_ready_{case}_ns", ready * 1e9))
+            latest.append(ready)
+        release = _aid_release(t, table[names["aid"]], supply, f"{case} case")
+        releases.append(release - t_full)
+        for line in BIAS_LINES:
+            values = table[names[line]]
+            error = sample(t, values, release) - values[-1]
+            figures.append((f"{line}_release_{case}_mv", error * 1e3))
+            errors.append(error)
+        figures.append((f"aid_release_{case}_ns", (release - t_full) * 1e9))
+
+    return [
+        ("ready_ns", max(latest) * 1e9),
+        ("aid_release_ns", max(releases) * 1e9),
+        ("release_error_mv", worst(errors) * 1e3),
+    ] + figures
 
 
 BENCHES = {
@@ -473,6 +539,20 @@ def _line_kicks(t, lines, edges):
         figures += [(f"{line}_kick_{direction}_mv", value * 1e3) for direction, value in kicks.items()]
         figures += [(f"{line}_residual_{direction}_mv", value * 1e3) for direction, value in residuals.items()]
     return figures
+
+def _aid_release(t, aid, supply, what):
+    # the aid's enable must be seen high once the supply is up, and low at the end
+    high = aid > 0.5 * supply
+    powered = supply > 0.5 * supply[-1]
+    if not np.any(high & powered):
+        raise MeasurementError(f"startup.dat: the start-up aid of the {what} never acts")
+    if high[-1]:
+        raise MeasurementError(f"startup.dat: the start-up aid of the {what} never lets go")
+    last = int(np.flatnonzero(high)[-1])
+    above = aid[last] - 0.5 * supply[last]
+    below = aid[last + 1] - 0.5 * supply[last + 1]
+    return float(t[last] + above / (above - below) * (t[last + 1] - t[last]))
+
 
 def _window_mean(t, y, start, stop):
     times, values = window(t, y, start, stop)

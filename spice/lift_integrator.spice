@@ -1,7 +1,8 @@
 * liftslew column integrator, top level
 
 .subckt lift_integrator_core VDD VSS IREF VREF BL INN RST SMP OUT HOLD
-xbias VDD VSS IREF VBN VCN VCP lift_bias
+xbias VDD VSS IREF VBN VBP lift_bias
+xcascode VDD VSS VBP VSS VCN VCP lift_cascode
 xota VDD VSS VREF INN OUT VBN VCN VCP lift_ota
 xfeedback BL OUT RST VDD VSS lift_feedback
 xsample VDD VSS OUT SMP HOLD lift_sample
@@ -13,6 +14,7 @@ cout OUT VSS 10f
 chold HOLD VSS 5f
 cvref VREF VSS 5f
 cvbn VBN VSS 5f
+cvbp VBP VSS 5f
 cvcn VCN VSS 5f
 cvcp VCP VSS 5f
 crst RST VSS 5f

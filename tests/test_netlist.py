@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 CASE = CASES / "netlist_cell.spice"
 CELL = "netlist_cell"
-CELLS = ["lift_ota", "lift_ota_rfc", "lift_bias", "lift_feedback", "lift_sample"]
+CELLS = ["lift_ota", "lift_ota_rfc", "lift_bias", "lift_cascode", "lift_feedback", "lift_sample"]
 SUPPLIES = {"VDD", "VSS"}
 
 # device terminals that count for the wire-load estimate

@@ -436,9 +436,10 @@ def test_largesignal_garbled_fails(tmp_path):
 # supplystep bench
 
 SUPPLY_TIME = np.arange(2001) * 0.5e-9
+SUPPLY_REST = {"vbn": 0.33, "vcn": 0.49, "vcp": 0.56, "vbp": 0.71}
 
 
-def write_supplystep(directory, step, shift, columns=None):
+def write_supplystep(directory, step, shift, columns=None, lines=None):
     t = SUPPLY_TIME
     after = np.clip((t - 499.5e-9) / 1e-9, 0, 1)
     settled = np.clip((t - 500e-9) / 50e-9, 0, 1)
@@ -452,18 +453,35 @@ def write_supplystep(directory, step, shift, columns=None):
         "v(vdd)": 1.2 + step * after,
         "v(vdd_ref)": np.full(t.size, 1.2),
     }
+
+    # lines on VDD follow the step, and each moves by its own shift on top
+    for line, rest in SUPPLY_REST.items():
+        follows = step * after if line in ("vcp", "vbp") else 0.0
+        moved = (lines or {}).get(line, 0.0) * settled
+        table[f"v(xdut.xcore.{line})"] = rest + follows + moved + late
+        table[f"v(xref.xcore.{line})"] = np.full(t.size, rest) + late
     write_table(directory / "supplystep.dat", {name: table[name] for name in columns or table})
 
 
 @pytest.mark.parametrize("step, shift", [(10e-3, -0.45e-3), (-10e-3, 0.2e-3)])
 def test_supplystep_figures(tmp_path, step, shift):
-    write_supplystep(tmp_path, step, shift)
+    lines = {"vbn": 0.03e-3, "vcn": 0.35e-3, "vcp": -0.4e-3, "vbp": -0.25e-3}
+    write_supplystep(tmp_path, step, shift, lines=lines)
     measured = figures(run_post("supplystep", "--dir", tmp_path))
     assert measured == pytest.approx({
         "vdd_step_mv": step * 1e3,
         "out_shift_mv": shift * 1e3,
         "out_shift_pct": shift / step * 100,
-    }, rel=1e-6)
+        **{f"{line}_shift_mv": value * 1e3 for line, value in lines.items()},
+    }, rel=1e-6, abs=1e-9)
+
+
+def test_supplystep_line_that_follows_the_wrong_rail(tmp_path):
+    # VCN decoupled to VDD would follow the step, and VCP decoupled to VSS would stay
+    write_supplystep(tmp_path, 10e-3, -0.45e-3, lines={"vcn": 9.5e-3, "vcp": -9.6e-3})
+    measured = figures(run_post("supplystep", "--dir", tmp_path))
+    assert measured["vcn_shift_mv"] == pytest.approx(9.5)
+    assert measured["vcp_shift_mv"] == pytest.approx(-9.6)
 
 
 def test_supplystep_without_step_fails(tmp_path):
@@ -474,6 +492,20 @@ def test_supplystep_without_step_fails(tmp_path):
 def test_supplystep_missing_vector_fails(tmp_path):
     write_supplystep(tmp_path, 10e-3, -0.45e-3, ("time", "v(out)", "v(vdd)", "v(vdd_ref)"))
     assert_fails(run_post("supplystep", "--dir", tmp_path), "v(out_ref)")
+
+
+def test_supplystep_missing_line_fails(tmp_path):
+    write_supplystep(tmp_path, 10e-3, -0.45e-3)
+    path = tmp_path / "supplystep.dat"
+    path.write_text(path.read_text().replace("v(xref.xcore.vcp)", "v(xref.xcore.vcq)"))
+    assert_fails(run_post("supplystep", "--dir", tmp_path), "v(xref.xcore.vcp)")
+
+
+def test_supplystep_garbled_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "supplystep.dat")
+    result = run_post("supplystep", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 # droop bench
@@ -605,18 +637,99 @@ def test_loop_missing_state_fails(tmp_path):
 
 # startup bench
 
-def write_startup(directory):
-    t = np.arange(3001) * 1e-9
-    vdd = 1.2 * np.clip(t / 1e-6, 0, 1)
-    out = RESET_LEVEL * (1 - np.exp(-np.clip(t - 0.95e-6, 0, None) / 50e-9))
-    write_table(directory / "startup.dat", {"time": t, "v(out)": out, "v(vdd)": vdd})
-    return 50 + 50 * math.log(RESET_LEVEL / 2e-3)
+STARTUP_TIME = np.arange(5001) * 1e-9
+STARTUP_FINAL = {"out": RESET_LEVEL, "vbn": 0.33, "vcn": 0.49, "vcp": 0.56}
 
 
-def test_startup_figure_from_signoff_dir(tmp_path):
-    expected = write_startup(tmp_path)
+def settling_line(final, start, tau):
+    # the supply is 90% at 1 us and full at 1.1 us; the line approaches from below
+    t = STARTUP_TIME
+    return final * (1 - np.exp(-np.clip(t - start, 0, None) / tau)) * (t > start)
+
+
+def startup_ready_ns(final, start, tau):
+    return (start - 1e-6 + tau * math.log(final / 1e-3)) * 1e9
+
+
+def write_startup(directory, taus=None, release=(1.3e-6, 1.3e-6), columns=None, kick=0.0):
+    t = STARTUP_TIME
+    vdd = 1.2 * np.clip((t - 0.1e-6) / 1e-6, 0, 1)
+    table = {"time": t, "v(vdd)": vdd, "v(rst_fall)": np.where(t < 1.15e-6, vdd, 0.0)}
+    for index, case in enumerate(("reset", "run")):
+        for signal, final in STARTUP_FINAL.items():
+            tau = (taus or {}).get((case, signal), 40e-9)
+            values = settling_line(final, 1.05e-6, tau)
+            name = f"v(out_{case})" if signal == "out" else f"v(x{case}.xdut.xcore.{signal})"
+            table[name] = values
+        table[f"v(x{case}.xdut.xcore.vcp)"] = table[f"v(x{case}.xdut.xcore.vcp)"] + kick * (t > release[index])
+        table[f"v(x{case}.xdut.xcore.xcascode.p)"] = np.where(t < release[index], vdd, 0.0)
+    write_table(directory / "startup.dat", {name: table[name] for name in columns or table})
+
+
+def test_startup_figures_from_signoff_dir(tmp_path):
+    write_startup(tmp_path, taus={("reset", "vcn"): 60e-9, ("run", "out"): 30e-9})
     measured = figures(run_post("startup", SIGNOFF_DIR=str(tmp_path)))
-    assert measured["ready_ns"] == pytest.approx(expected, rel=0.01)
+    assert measured["vcn_ready_reset_ns"] == pytest.approx(startup_ready_ns(0.49, 1.05e-6, 60e-9), abs=1.5)
+    assert measured["out_ready_run_ns"] == pytest.approx(startup_ready_ns(RESET_LEVEL, 1.05e-6, 30e-9), abs=1.5)
+    assert measured["ready_ns"] == pytest.approx(measured["vcn_ready_reset_ns"])
+    assert measured["aid_release_ns"] == pytest.approx(200, abs=1.5)
+    assert measured["vcn_release_reset_mv"] == pytest.approx(-0.49e3 * math.exp(-250 / 60), rel=0.02)
+
+
+@pytest.mark.parametrize("slow", [("reset", "vcp"), ("run", "vbn")])
+def test_startup_ready_is_the_latest_in_either_case(tmp_path, slow):
+    write_startup(tmp_path, taus={slow: 90e-9})
+    measured = figures(run_post("startup", "--dir", tmp_path))
+    case, signal = slow
+    assert measured["ready_ns"] == pytest.approx(measured[f"{signal}_ready_{case}_ns"])
+    assert measured["ready_ns"] == pytest.approx(
+        startup_ready_ns(STARTUP_FINAL[signal], 1.05e-6, 90e-9), abs=1.5)
+
+
+@pytest.mark.parametrize("release", [(1.2e-6, 1.45e-6), (1.45e-6, 1.2e-6)])
+def test_startup_release_takes_the_later_case_and_the_worst_line(tmp_path, release):
+    write_startup(tmp_path, taus={("reset", "vcn"): 80e-9, ("run", "vcp"): 70e-9}, release=release)
+    measured = figures(run_post("startup", "--dir", tmp_path))
+    assert measured["aid_release_ns"] == pytest.approx(350, abs=1.5)
+    errors = [measured[f"{line}_release_{case}_mv"] for line in ("vbn", "vcn", "vcp") for case in ("reset", "run")]
+    assert measured["release_error_mv"] == pytest.approx(min(errors))
+    assert measured["release_error_mv"] < -1
+
+
+def test_startup_release_kick_counts_against_the_final_value(tmp_path):
+    write_startup(tmp_path, kick=3e-3)
+    measured = figures(run_post("startup", "--dir", tmp_path))
+    settling = 0.56e3 * math.exp(-250 / 40)
+    assert measured["vcp_release_reset_mv"] == pytest.approx(-3 - settling, abs=0.1)
+    assert measured["vcn_release_reset_mv"] == pytest.approx(-0.49e3 * math.exp(-250 / 40), abs=0.1)
+
+
+def test_startup_aid_that_never_lets_go_fails(tmp_path):
+    write_startup(tmp_path, release=(1.3e-6, 6e-6))
+    assert_fails(run_post("startup", "--dir", tmp_path), "never lets go")
+
+
+def test_startup_missing_line_fails(tmp_path):
+    write_startup(tmp_path)
+    path = tmp_path / "startup.dat"
+    path.write_text(path.read_text().replace("v(xrun.xdut.xcore.vcn)", "v(xrun.xdut.xcore.vcx)"))
+    assert_fails(run_post("startup", "--dir", tmp_path), "v(xrun.xdut.xcore.vcn)")
+
+
+def test_startup_late_reset_fall_fails(tmp_path):
+    write_startup(tmp_path)
+    path = tmp_path / "startup.dat"
+    table = read_table(path)
+    table["v(rst_fall)"] = np.where(table["time"] < 1.5e-6, table["v(vdd)"], 0.0)
+    write_table(path, table)
+    assert_fails(run_post("startup", "--dir", tmp_path), "RST of the running case")
+
+
+def test_startup_garbled_fails(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "startup.dat")
+    result = run_post("startup", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def test_unknown_bench_fails(tmp_path):

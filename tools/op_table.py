@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "liftslew.limits.toml"
 OUTPUT = ROOT / "doc" / "operating_point.rst"
 
-CELLS = ("lift_ota", "lift_bias")
+CELLS = ("lift_ota", "lift_bias", "lift_cascode")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 COLUMNS = ("cell", "device", "ids", "gm", "vds", "vdss", "vth")
 MARGIN_BUDGET = 30e-3
@@ -34,12 +34,26 @@ OTA_ROLES = {
     "xm10": "mirror cascode",
 }
 
-# MP3 sets M3A's VSD through its triode drop, and MP4 copies it into the
-# VCN branch, so neither is held to the saturation budget
-TRIODE = {
-    "xmp3": "VCP replica, triode",
-    "xmp4": "VCN feed, triode",
+CASCODE_ROLES = {
+    "xmpm": "VCN feed",
+    "xmn3": "VCN diode",
+    "xmn4": "VCP stack sink",
+    "xmp5": "VCP replica diode",
 }
+
+# MP3 sets M3A's VSD through its triode drop, so it is not held to the
+# saturation budget
+TRIODE = {
+    ("lift_cascode", "xmp3"): "VCP replica, triode",
+}
+
+# the start-up aid of lift_cascode carries no current at rest
+AID = frozenset((
+    "xsgn", "xsgp", "xmgu", "xmdd", "xmpma", "xmn3a", "xmn4a", "xmp3a", "xmp5a",
+    "xsnn", "xsnp", "xspn", "xspp", "xmnd", "xmrr", "xmnh", "xmpt", "xmnt", "xmpx",
+    "xmxl1", "xmxl2", "xmnr", "xmpo1", "xmpo2", "xmno1", "xmno2",
+    "xmpi2", "xmni2", "xmpi3", "xmni3", "xmpi4", "xmni4",
+))
 
 SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
@@ -158,11 +172,21 @@ def read_points(path):
 # figures
 
 def role(cell, device):
+    if (cell, device) in TRIODE:
+        return TRIODE[(cell, device)]
     if cell == "lift_bias":
-        return TRIODE.get(device, "bias")
-    if device in OTA_ROLES:
+        return "bias"
+    if cell == "lift_cascode" and device in CASCODE_ROLES:
+        return CASCODE_ROLES[device]
+    if cell == "lift_cascode" and device in AID:
+        return "start-up aid"
+    if cell == "lift_ota" and device in OTA_ROLES:
         return OTA_ROLES[device]
     raise TableError(f"{device} of {cell} has no role, add it to the op table's roles")
+
+
+def at_rest(cell, device):
+    return role(cell, device) != "start-up aid"
 
 
 def saturation_margin(point):
@@ -172,6 +196,7 @@ def saturation_margin(point):
 
 
 def corner_rows(devices, points, where):
+    devices = {key: value for key, value in devices.items() if at_rest(*key)}
     missing = [f"{device} of {cell}" for cell, device in devices if (cell, device) not in points]
     if missing:
         raise TableError(f"{where}: no operating point for {', '.join(missing)}")
@@ -191,7 +216,7 @@ def corner_rows(devices, points, where):
             "id_ua": point["ids"] * 1e6,
             "gm_id": point["gm"] / point["ids"],
             "margin_mv": saturation_margin(point) * 1e3,
-            "budget": not (cell == "lift_bias" and device in TRIODE),
+            "budget": (cell, device) not in TRIODE,
         })
     return rows
 
@@ -204,14 +229,15 @@ HEADER = """\
 Operating points
 ================
 
-The tables give the operating point of every transistor of lift_ota and
-lift_bias with the integrator at rest in integration: RST low, SMP high, no
-column current, and OUT held at VREF plus the offset at dc by a 1 GH inductor
-from OUT to BL (op testbench, schematic). The saturation margin is VDS minus
-the model's own VDSAT, and VSD minus VSDsat for PMOS, so a negative margin
-means triode. A margin below the 30 mV budget is marked with an asterisk.
-MP3 and MP4 of lift_bias work in triode by design, and each corner lists
-them apart from the devices that miss the budget.
+The tables give the operating point of every transistor of lift_ota,
+lift_bias and lift_cascode with the integrator at rest in integration: RST
+low, SMP high, no column current, and OUT held at VREF plus the offset at dc
+by a 1 GH inductor from OUT to BL (op testbench, schematic). The saturation
+margin is VDS minus the model's own VDSAT, and VSD minus VSDsat for PMOS, so a
+negative margin means triode. A margin below the 30 mV budget is marked with
+an asterisk. MP3 of lift_cascode works in triode by design, and each corner
+lists it apart from the devices that miss the budget. The start-up aid of
+lift_cascode carries no current at rest and is left out.
 """
 
 TABLE_COLUMNS = (

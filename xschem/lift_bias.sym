@@ -24,10 +24,7 @@ L 4 100 -30 80 -30 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=VBN dir=out sim_pinnumber=4}
 T {VBN} 75 -36 0 1 0.2 0.2 {}
 L 4 100 -10 80 -10 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=VCN dir=out sim_pinnumber=5}
-T {VCN} 75 -16 0 1 0.2 0.2 {}
-L 4 100 10 80 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=VCP dir=out sim_pinnumber=6}
-T {VCP} 75 4 0 1 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=VBP dir=out sim_pinnumber=5}
+T {VBP} 75 -16 0 1 0.2 0.2 {}
 T {@symname} -80 -100 0 0 0.25 0.25 {}
 T {@name} -80 75 0 0 0.25 0.25 {}
