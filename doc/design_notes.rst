@@ -702,8 +702,8 @@ full VCN still needed about 1 us, and its tail alone has a time constant of
 250 ns (MN3's gm of 7.5 uS on 1.7 pF and the cascode gates). An integrator
 whose RST fell 50 ns after VDD was full found the OTA without bias, so BL
 left VREF and OUT ran to 1.19 V. The lines are now charged through an
-11-times copy of both branches while VDD rises, and OUT in that case is at
-its reset level before RST falls at every corner.
+11-times copy of both branches while VDD rises, and OUT of that integrator
+now settles within 190 ns of the supply's 90% point at every corner.
 
 Copies drawn one unit wide
 --------------------------
@@ -712,7 +712,7 @@ The first copies were single devices three times as wide as MN3 and MPM. The
 narrow-width shift of the 0.5 um units set the copy 11.5 mV away from the
 main diode at typ, and the line jumped by that much when the aid let go. Each
 copy is now drawn as fingers of the unit width (MN3A 5.5/6 um in 11 fingers,
-and so on), and the copy and the main branch agree within 0.3 mV.
+and so on), and the copy and the main branch agree within 0.6 mV.
 
 Release kicks from switched copies
 ----------------------------------
