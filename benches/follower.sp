@@ -5,22 +5,22 @@
 * the cell apart from them
 .subckt lift_ota_probed VDD VSS INP INN OUT VBN VCN VCP
 XM0 tail VBN VSS VSS sg13_lv_nmos w=10.4u l=2u ng=2 m=1
-XM1a DA_M1a INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
-XM1b FA INP tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
-XM2a DB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
-XM2b FB INN tail VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
-XM3B DA CM VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 m=1
-XM4B DB CM VDD VDD sg13_lv_pmos w=3.6u l=0.5u ng=2 m=1
-XR1 DA CM VSS rppd w=0.5u l=130u m=1 b=0
-XR2 DB CM VSS rppd w=0.5u l=130u m=1 b=0
-XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
-XM4A FA DB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=6 m=1
+XM1a DA_M1a INP tail VSS sg13_lv_nmos w=4.5u l=1.35u ng=1 m=1
+XM1b FA INP tail VSS sg13_lv_nmos w=4.5u l=1.35u ng=1 m=1
+XM2a DB INN tail VSS sg13_lv_nmos w=4.5u l=1.35u ng=1 m=1
+XM2b FB INN tail VSS sg13_lv_nmos w=4.5u l=1.35u ng=1 m=1
+XM3B DA CM VDD VDD sg13_lv_pmos w=4.5u l=0.3u ng=3 m=1
+XM4B DB CM VDD VDD sg13_lv_pmos w=4.5u l=0.3u ng=3 m=1
+XR1 DA CM VSS rppd w=0.5u l=90u m=1 b=0
+XR2 DB CM VSS rppd w=0.5u l=90u m=1 b=0
+XM3A FB_M3A DA VDD VDD sg13_lv_pmos w=13.5u l=0.3u ng=9 m=1
+XM4A FA DB VDD VDD sg13_lv_pmos w=13.5u l=0.3u ng=9 m=1
 XM5 NA VCP FA VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
 XM6 OUT VCP FB VDD sg13_lv_pmos w=12u l=0.5u ng=3 m=1
 XM9 NA VCN SC VSS sg13_lv_nmos w=24u l=1u ng=4 m=1
-XM7 SC NA VSS VSS sg13_lv_nmos w=0.45u l=0.3u ng=1 m=1
+XM7 SC NA VSS VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 XM10 OUT VCN SD VSS sg13_lv_nmos w=24u l=1u ng=4 m=1
-XM8 SD NA VSS VSS sg13_lv_nmos w=0.45u l=0.3u ng=1 m=1
+XM8 SD NA VSS VSS sg13_lv_nmos w=3u l=1.35u ng=1 m=1
 vprobe_m1a DA DA_M1a 0
 vprobe_m3a FB_M3A FB 0
 .ends
