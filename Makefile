@@ -176,7 +176,7 @@ CORNERS = typ,slow,slow_cold,fast,fast_hot
 OP_RUN = build/op
 op: all python-packages
 	$(SIGNOFF) sim $(CONFIG) op --corner $(CORNERS) --schematic -j 2 --out $(OP_RUN)
-	$(PYTHON) tools/op_table.py $(OP_RUN)/spec/op --out doc/operating_point.rst
+	PYTHONPATH=. $(PYTHON) tools/op_table.py $(OP_RUN)/spec/op --out doc/operating_point.rst
 
 signoff: all python-packages
 	$(SIGNOFF) run $(CONFIG)

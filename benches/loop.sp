@@ -39,6 +39,8 @@ xreset_hold vdd iref_d vref_source column rst_on smp_off loop_state
 .nodeset v(xreset_track.xdut.vcn)=0.48 v(xreset_track.xdut.vcp)={vdd - 0.64}
 .nodeset v(xreset_hold.xdut.vcn)=0.48 v(xreset_hold.xdut.vcp)={vdd - 0.64}
 
+.include $ROOT/benches/da_pole.inc
+
 * The 2 MOhm column makes the feedback factor fall as frequency below about
 * 50 kHz during integration, so the sweep starts above it at 100 kHz.
 .control
@@ -65,5 +67,10 @@ let t = -v(xreset_hold.bl) / v(xreset_hold.inn)
 let tre = real(t)
 let tim = imag(t)
 wrdata loop_reset_hold.dat tre tim
+
+let da = v(xpole.da) - v(xpole.db)
+let tre = real(da)
+let tim = imag(da)
+wrdata loop_da.dat tre tim
 .endc
 .end

@@ -25,6 +25,8 @@ xdut vdd 0 iref vref bl rst smp out hold lift_integrator
 * closes the loop at dc alone and OUT rests at VREF plus the offset.
 lservo out bl 1g
 
+.include $ROOT/benches/da_pole.inc
+
 .control
 op
 echo "out_v = $&v(out)"
@@ -78,5 +80,20 @@ foreach device xmpm xmp5 xmp3
   let vth = @n.xdut.xcore.xcascode.{$device}.nsg13_lv_pmos[vth]
   echo "lift_cascode $device $&ids $&gm $&vds $&vdss $&vth" >> op.dat
 end
+
+let k_da = @n.xdut.xcore.xota.xm3a.nsg13_lv_pmos[ids] / @n.xdut.xcore.xota.xm3b.nsg13_lv_pmos[ids]
+let k_db = @n.xdut.xcore.xota.xm4a.nsg13_lv_pmos[ids] / @n.xdut.xcore.xota.xm4b.nsg13_lv_pmos[ids]
+let gm_pole = @n.xpole.xm1a.nsg13_lv_nmos[gm]
+echo "k_da $&k_da" > followers.dat
+echo "k_db $&k_db" >> followers.dat
+echo "gm_m1a $&gm_pole" >> followers.dat
+
+ac dec 40 100k 3g
+set wr_singlescale
+set wr_vecnames
+let da = v(xpole.da) - v(xpole.db)
+let tre = real(da)
+let tim = imag(da)
+wrdata op_da.dat tre tim
 .endc
 .end

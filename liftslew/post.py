@@ -19,6 +19,7 @@ from liftslew.measure import (
     overshoot_pct,
     parse_number,
     phase_margin,
+    pole_frequency,
     ready_time,
     settling_time,
     slew_rate,
@@ -399,7 +400,12 @@ def loop(args):
         suffix = "" if state == "int_track" else f"_{state}"
         margins.append((f"pm{suffix}_deg", margin))
         crossovers.append((f"fc{suffix}_mhz", crossover / 1e6))
-    return margins + crossovers
+
+    # the follower pole against the highest crossover of the four states
+    table = load(args.dir, "loop_da.dat", ("frequency", "tre", "tim"))
+    pole = pole_frequency(table["frequency"], table["tre"] + 1j * table["tim"]) / 1e6
+    highest = max(value for _, value in crossovers)
+    return margins + crossovers + [("da_pole_mhz", pole), ("da_pole_ratio", pole / highest)]
 
 
 def openloop(args):

@@ -169,3 +169,44 @@ def test_cascode_device_without_role_fails(case):
     path.write_text(path.read_text().replace("XMPMA ", "XMQ9 "))
     with pytest.raises(op_table.TableError, match="xmq9 of lift_cascode has no role"):
         op_table.document(case, CORNERS)
+
+
+def follower_line(text, corner):
+    lines = text.split("Followers", 1)[1].splitlines()
+    return next(line.split() for line in lines if line.split()[:1] == [corner])
+
+
+def test_follower_table():
+    # typ: R 2.0 V/A over 50 uS, pole 80 MHz; slow: 1.8 over 40 uS, 60 MHz
+    text = op_table.document(CASE, CORNERS)
+    typ, slow = follower_line(text, "typ"), follower_line(text, "slow")
+    assert typ[:6] == ["typ", "2.800", "2.780", "-0.7", "40.0", "80.0"]
+    assert slow[:6] == ["slow", "2.900", "2.950", "+5.4", "45.0", "60.0"]
+    assert float(typ[6]) == pytest.approx(49.7, abs=0.15)
+    assert float(slow[6]) == pytest.approx(58.9, abs=0.15)
+    assert text.index("Followers") < text.index("typ (tt, 1.2 V, 27 C)")
+
+
+def test_follower_change_takes_the_larger_pair(case):
+    (case / "slow" / "followers.dat").write_text("k_da 2.95\nk_db 2.9\ngm_m1a 40e-6\n")
+    assert follower_line(op_table.document(case, CORNERS), "slow")[3] == "+5.4"
+    (case / "slow" / "followers.dat").write_text("k_da 2.6\nk_db 2.7\ngm_m1a 40e-6\n")
+    assert follower_line(op_table.document(case, CORNERS), "slow")[3] == "-7.1"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("k_da 2.8\nk_db 2.78\n", "no gm_m1a"),
+    ("k_da 2.8\nk_db x\ngm_m1a 5e-5\n", "not a number"),
+    ("k_da 2.8\nk_db 2.78\ngm_m1a 0\n", "must be positive"),
+    ("k_da 2.8 2.9\nk_db 2.78\ngm_m1a 5e-5\n", "line 1"),
+])
+def test_garbled_followers_fail(case, text, message):
+    (case / "typ" / "followers.dat").write_text(text)
+    with pytest.raises(op_table.TableError, match=message):
+        op_table.document(case, CORNERS)
+
+
+def test_missing_da_response_fails(case):
+    (case / "slow" / "op_da.dat").unlink()
+    with pytest.raises(op_table.TableError, match="op_da.dat"):
+        op_table.document(case, CORNERS)

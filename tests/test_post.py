@@ -607,15 +607,19 @@ LOOPS = {
 }
 
 
-def write_loops(directory):
+def write_loops(directory, loops=LOOPS, da_pole=70e6):
     freq = np.logspace(2, 10, 8 * 40 + 1)
     expected = {}
-    for state, (dc_gain, poles) in LOOPS.items():
+    for state, (dc_gain, poles) in loops.items():
         gain = two_pole_loop(freq, dc_gain, poles)
         write_table(directory / f"loop_{state}.dat", {"frequency": freq, "tre": gain.real, "tim": gain.imag})
         crossover = brentq(lambda f: abs(two_pole_loop(f, dc_gain, poles)) - 1, 1e2, 1e10, rtol=1e-12)
         margin = 180 - sum(math.degrees(math.atan(crossover / pole)) for pole in poles)
         expected[state] = (crossover / 1e6, margin)
+
+    # V(DA) - V(DB) with one pole, as R1 and the capacitance on DA give it
+    response = -2.3 / (1 + 1j * freq / da_pole)
+    write_table(directory / "loop_da.dat", {"frequency": freq, "tre": response.real, "tim": response.imag})
     return expected
 
 
@@ -625,11 +629,29 @@ def test_loop_figures(tmp_path):
     assert list(measured) == [
         "pm_deg", "pm_int_hold_deg", "pm_reset_track_deg", "pm_reset_hold_deg",
         "fc_mhz", "fc_int_hold_mhz", "fc_reset_track_mhz", "fc_reset_hold_mhz",
+        "da_pole_mhz", "da_pole_ratio",
     ]
     for state, (crossover, margin) in expected.items():
         suffix = "" if state == "int_track" else f"_{state}"
         assert measured[f"pm{suffix}_deg"] == pytest.approx(margin, abs=0.5)
         assert measured[f"fc{suffix}_mhz"] == pytest.approx(crossover, rel=0.01)
+    assert measured["da_pole_mhz"] == pytest.approx(70.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("highest", ["int_hold", "reset_hold"])
+def test_loop_da_pole_ratio_takes_the_highest_crossover(tmp_path, highest):
+    loops = {state: (500, (2e4, 80e6)) for state in LOOPS}
+    loops[highest] = (2000, (1e4, 30e6))
+    expected = write_loops(tmp_path, loops, da_pole=45e6)
+    measured = figures(run_post("loop", "--dir", tmp_path))
+    assert expected[highest][0] > 1.5 * min(crossover for crossover, _ in expected.values())
+    assert measured["da_pole_ratio"] == pytest.approx(45.0 / expected[highest][0], rel=0.01)
+
+
+def test_loop_missing_da_response_fails(tmp_path):
+    write_loops(tmp_path)
+    (tmp_path / "loop_da.dat").unlink()
+    assert_fails(run_post("loop", "--dir", tmp_path), "loop_da.dat")
 
 
 def test_loop_missing_state_fails(tmp_path):

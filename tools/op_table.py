@@ -8,6 +8,12 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from liftslew.errors import MeasurementError  # noqa: E402
+from liftslew.measure import pole_frequency  # noqa: E402
+from liftslew.waveform import load  # noqa: E402
+
 LIMITS = ROOT / "signoff" / "liftslew.limits.toml"
 OUTPUT = ROOT / "doc" / "operating_point.rst"
 
@@ -169,6 +175,50 @@ def read_points(path):
     return points
 
 
+FOLLOWER_KEYS = ("k_da", "k_db", "gm_m1a")
+
+
+def read_followers(folder):
+    """K of each follower pair, and R and C on DA from the differential
+    response of V(DA) - V(DB) over M1a's gm, as a dict of figures."""
+    path = Path(folder) / "followers.dat"
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise TableError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: cannot be read ({error})") from None
+    values = {}
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != 2 or fields[0] not in FOLLOWER_KEYS:
+            raise TableError(f"{path}: line {number} must be one of {', '.join(FOLLOWER_KEYS)} and a number")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise TableError(f"{path}: line {number}: {fields[1]!r} is not a number") from None
+        if not (math.isfinite(value) and value > 0):
+            raise TableError(f"{path}: line {number}: {fields[0]} must be positive")
+        values[fields[0]] = value
+    missing = [key for key in FOLLOWER_KEYS if key not in values]
+    if missing:
+        raise TableError(f"{path}: no {', '.join(missing)}")
+
+    try:
+        table = load(Path(folder), "op_da.dat", ("frequency", "tre", "tim"))
+        response = table["tre"] + 1j * table["tim"]
+        pole = pole_frequency(table["frequency"], response)
+    except MeasurementError as error:
+        raise TableError(str(error)) from None
+    resistance = abs(response[0]) / values["gm_m1a"]
+    return {
+        "k_da": values["k_da"],
+        "k_db": values["k_db"],
+        "r_da_kohm": resistance / 1e3,
+        "pole_mhz": pole / 1e6,
+        "c_da_ff": 1e15 / (2 * math.pi * pole * resistance),
+    }
+
+
 # figures
 
 def role(cell, device):
@@ -238,6 +288,13 @@ negative margin means triode. A margin below the 30 mV budget is marked with
 an asterisk. MP3 of lift_cascode works in triode by design, and each corner
 lists it apart from the devices that miss the budget. The start-up aid of
 lift_cascode carries no current at rest and is left out.
+
+The first table gives each follower pair's current ratio K (M3A over M3B
+and M4A over M4B), its change against typ, and the pole on DA. The pole is
+the 3 dB point of V(DA) - V(DB) for a differential input to a copy of
+lift_ota with its own bias and OUT held at 0.6 V. R is V(DA) - V(DB) at
+100 kHz over M1a's gm, and C_DA is 1 / (2 pi R f). The schematic carries no
+wiring, so the extracted core's pole is lower (loop testbench).
 """
 
 TABLE_COLUMNS = (
@@ -268,15 +325,18 @@ def cell_text(row, key):
     return str(value)
 
 
-def simple_table(rows):
-    header = [title for title, _ in TABLE_COLUMNS]
-    body = [[cell_text(row, key) for _, key in TABLE_COLUMNS] for row in rows]
+def rst_table(header, body):
     widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip(), rule]
     lines += [" ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in body]
     lines.append(rule)
     return lines
+
+
+def simple_table(rows):
+    header = [title for title, _ in TABLE_COLUMNS]
+    return rst_table(header, [[cell_text(row, key) for _, key in TABLE_COLUMNS] for row in rows])
 
 
 def section(corner, rows):
@@ -296,17 +356,35 @@ def section(corner, rows):
     return lines
 
 
+def follower_section(followers):
+    if "typ" not in followers:
+        raise TableError("the follower table needs the typ corner")
+    typical = followers["typ"]["k_da"]
+    header = ["corner", "K, M3A", "K, M4A", "K against typ (%)", "R (kOhm)", "DA pole (MHz)", "C_DA (fF)"]
+    body = []
+    for name, values in followers.items():
+        change = max(((values[key] / typical - 1) * 100 for key in ("k_da", "k_db")), key=abs)
+        body.append([
+            name, f"{values['k_da']:.3f}", f"{values['k_db']:.3f}", f"{change:+.1f}",
+            f"{values['r_da_kohm']:.1f}", f"{values['pole_mhz']:.1f}", f"{values['c_da_ff']:.1f}",
+        ])
+    return ["", "Followers", "---------", ""] + rst_table(header, body)
+
+
 def document(runs, limits=LIMITS):
     runs = Path(runs)
     lines = HEADER.rstrip("\n").split("\n")
+    sections = []
+    followers = {}
     for corner in corners(limits):
         folder = runs / corner["name"]
         if not folder.is_dir():
             raise TableError(f"{folder}: no run at corner {corner['name']}")
         devices = read_devices(folder / "cells.spice")
         points = read_points(folder / "op.dat")
-        lines += section(corner, corner_rows(devices, points, folder))
-    return "\n".join(lines) + "\n"
+        followers[corner["name"]] = read_followers(folder)
+        sections += section(corner, corner_rows(devices, points, folder))
+    return "\n".join(lines + follower_section(followers) + sections) + "\n"
 
 
 def main(argv=None):
