@@ -454,3 +454,164 @@ not built yet, and each names the testbench that will cover it.
      - lift_power also holds the sample switch open while PD is high. Not
        built yet.
      - power-down current testbench (listed, lift_power)
+
+Review of the fourth landing
+----------------------------
+
+The fourth landing was read and run again at every corner, with the
+start-up of every bias line probed, the supply step with the decoupling on
+either rail, 120 mismatch samples of the offset and the tests mutated in a
+copy. The E rows give the findings and the figures of the reworked column
+(lift_ota extracted, 2026-12-25, the testbench named in the last column).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - E1
+     - The start-up row watched OUT in reset, which follows the cascode
+       gates whatever they do. VCN needed 2.95 us at slow_cold to come
+       within 1 mV.
+     - high
+     - The row judges VBN, VCN, VCP and OUT each within 1 mV, in a column
+       held in reset and in one whose RST falls just after VDD is full.
+       lift_cascode has a start-up aid. The latest line is ready 222 to
+       481 ns after the supply's 90% point.
+     - startup testbench at every corner (rows startup, startup_budget,
+       aid_release, aid_release_error)
+   * - E2
+     - VCN's capacitor sat on VDD, so a 10 mV VDD step moved VCN by 9.5 mV.
+     - medium
+     - VCN is decoupled to VSS and VCP to VDD. Each line moves 0.43 mV or
+       less against its own rail.
+     - supplystep testbench at every corner (rows vbn_supply_step,
+       vcn_supply_step, vcp_supply_step, vbp_supply_step)
+   * - E3
+     - Shared lines for sixteen columns do not settle within 12 us, and
+       4.5 pF of decoupling a column costs 2,997 um2 of MIM.
+     - high
+     - lift_bias keeps VBN and VBP, and each column makes VCN and VCP in
+       lift_cascode with 2.8 pF (1.7 pF on VCN, 1.1 pF on VCP). The bank is
+       not built yet.
+     - startup testbench; bank start-up, wake and crosstalk testbenches
+       (listed, lift_bank)
+   * - E4
+     - M3A and M3B had different lengths, so K ran from 2.27 to 3.50 over
+       the corners.
+     - high
+     - Both followers are 1.5/0.3 um units, three for M3B and nine for M3A.
+       K runs from 2.67 to 2.92 around 2.79 at typ, within 4.7%.
+     - op testbench, followers table of the operating points (make op)
+   * - E5
+     - 3.44 mV over 40 samples bounds sigma only at 4.24 mV.
+     - high
+     - Input halves of 6 um2 and a mirror of 4 um2. 200 samples with
+       lift_ota extracted give 3.07 mV, bounded at 3.34 mV.
+     - offset row; make mismatch-offset (records)
+   * - E6
+     - gain_high_output and inl were called out of reach without records
+       run at fast_hot with every binding row.
+     - medium
+     - Three sizings were run at slow and fast_hot with every binding row
+       and carry out_of_reach. The best gives 43.3 dB and 1.05 mV, and
+       takes the margins at fast under their rows.
+     - openloop and inl testbenches (rows gain_high_output, inl); design
+       notes
+   * - E7
+     - The droop test took the larger current in the top cycle in both
+       cases, and the stimulus sign test could not fail.
+     - medium
+     - Both orders of unequal values in the droop test, and a known answer
+       of each step's sign and half-amplitude points. Each test was shown to
+       fail on its mutation in a copy.
+     - test_droop_figures, test_column_step_sign_and_half_amplitude_points
+   * - E8
+     - The results table guesses each figure's view and judges the limits
+       again.
+     - medium
+     - To take both from signoff's report. Not built yet.
+     - listed (datasheet_pages)
+   * - E9
+     - The crossings write no record, and documents drift from the
+       records.
+     - medium
+     - Records renewed for what this rework changed. The crossing record
+       and the full renewal are not built yet.
+     - listed (datasheet_pages)
+   * - E10
+     - Every planted fault patched lift_ota's layout table alone.
+     - medium
+     - follower_fingers enters M3A and M4A with six fingers in lift_ota's
+       schematic and layout table, which LVS passes, and the model's rising
+       settling row catches it. aid_replica_width draws lift_cascode's copy
+       of MP5 a tenth as wide, and the aid's release error row catches it.
+     - signoff faults (follower_fingers, aid_replica_width)
+   * - E11
+     - The block diagram joins the bias lines to BL and VREF.
+     - low
+     - To be redrawn from the plan's. Not built yet.
+     - listed (datasheet_pages)
+   * - E12
+     - In the integrator the stimulus caps lift_ota at 78 to 86% of
+       25 V/us, so its large-signal ratio is below the follower's.
+     - low
+     - To be stated beside the follower's in the datasheet. Not built yet.
+     - listed (datasheet_pages)
+   * - E13
+     - Documents lean on the plan and keep statements of problems long
+       fixed.
+     - low
+     - To be renewed with the datasheet. Not built yet.
+     - listed (datasheet_pages)
+
+Review of the plan for the column's rework
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - F1
+     - With 1.5 pF a column VCN's kick reaches 15 to 21 mV at the MIM's low
+       corner.
+     - high
+     - Up to 3 pF a column. With 1.7 pF on VCN and the 24/1 um cascodes the
+       largest kick is 7.4 mV (VCN, 5.5 pF follower, fast_hot).
+     - cycle and largesignal testbenches at every corner (rows
+       vcn_kick_cycle, vcn_kick_largesignal and the VBN and VCP rows)
+   * - F2
+     - An aid gated by RST lets go at the deadline when VDD comes full just
+       after RST falls.
+     - high
+     - The aid runs from VDD's rise on a timer, never from RST, and lets go
+       145 to 469 ns after VDD is full with each line within 1.6 mV. No
+       device of it carries current afterwards.
+     - startup testbench with both cases (rows aid_release,
+       aid_release_error); fault aid_replica_width
+   * - F3
+     - K set by fingers at one length with M3B at 4 um2 doubles C_DA and
+       costs 6 to 9 degrees.
+     - high
+     - M3B stays at 1.35 um2, and R1 and R2 are 90 um long. The pole on DA
+       is 61 MHz at fast, 1.6 times the hold-open crossover, short of the
+       three times in the budget, with every margin row met.
+     - loop testbench (row da_pole_ratio, listed); followers table of the
+       operating points
+   * - F4
+     - lift_cascode left running in power-down draws 2 uA, and sixteen aids
+       fed through VBP would draw 220 to 320 uA from it.
+     - medium
+     - The aid draws its current from the column's VDD, its PMOS gates
+       sampled from VBP, and PD restarts it on its fall. The cut in
+       power-down belongs to lift_power, not built yet.
+     - wake and first-cycle testbenches (listed, lift_power, lift_bank)
