@@ -723,7 +723,7 @@ MPMA's channel charge went into VBP, and MPM returned it to VCN doubled. The
 rising sources of the NMOS copies lifted VCN through their gate capacitance.
 P and PB, made by inverters fed from a slow ramp, switched the sources and the
 sinks some nanoseconds apart, and 7 uA of unbalanced copy current flowed
-meanwhile. The copy is now a complete branch with nodes of its own (DA, DB),
+meanwhile. The copy is now a complete branch with nodes of its own (VCNA, VCPA),
 joined to VCN and VCP by minimum transmission gates that open first. At
 release only the residual between two equal diodes flows through them. The
 copy's PMOS gates sit on GA, sampled from VBP while P is high, so no charge of
@@ -747,14 +747,14 @@ unless its decay is as slow as the ramp. A first timer, X coupled from EN and
 discharged by a small NMOS on VCN, let go at 0.95 us at fast_hot, before VDD
 was full, and at 1.8 us at slow_cold. A timer charged from VBP started early
 at the fast corners. The timer now runs on a third of one copy unit (MNT on
-DA), so it starts only once the copy is up, and a supply ramp detector (CR
+VCNA), so it starts only once the copy is up, and a supply ramp detector (CR
 from VDD into the diode MND, driving MNH on X) holds X low while VDD rises.
 The aid lets go 145 to 469 ns after VDD is full.
 
 Timer node left floating
 ------------------------
 
-Once the aid let go, DA fell and the timer current stopped, so X was left
+Once the aid let go, VCNA fell and the timer current stopped, so X was left
 near 0.5 V at the NOR's input. The NOR then drew current, and leakage could
 have restarted the aid. A latch (MXL1 and MXL2, gated by P and PD) now pulls X
 to VDD after release. MND alone discharges R only logarithmically, so R stayed

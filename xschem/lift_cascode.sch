@@ -494,7 +494,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2360 500 0 0 {name=l18 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 2360 500 0 0 {name=l18 sig_type=std_logic lab=VCNA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -500 0 0 {name=MPX
 w=1u
 l=1u
@@ -664,12 +664,12 @@ C {devices/capa.sym} 650 840 0 0 {name=CW_DA
 m=1
 value=8f
 }
-C {devices/lab_pin.sym} 650 790 0 0 {name=l36 sig_type=std_logic lab=DA}
+C {devices/lab_pin.sym} 650 790 0 0 {name=l36 sig_type=std_logic lab=VCNA}
 C {devices/capa.sym} 780 840 0 0 {name=CW_DB
 m=1
 value=6f
 }
-C {devices/lab_pin.sym} 780 790 0 0 {name=l37 sig_type=std_logic lab=DB}
+C {devices/lab_pin.sym} 780 790 0 0 {name=l37 sig_type=std_logic lab=VCPA}
 C {devices/capa.sym} 910 840 0 0 {name=CW_REP
 m=1
 value=2f
@@ -733,6 +733,6 @@ C {devices/lab_wire.sym} 3120 -440 0 0 {name=l53 sig_type=std_logic lab=O1}
 C {devices/lab_wire.sym} 3320 100 0 0 {name=l54 sig_type=std_logic lab=AB}
 C {devices/lab_wire.sym} 2420 0 0 0 {name=l55 sig_type=std_logic lab=TD}
 C {devices/lab_wire.sym} 700 -340 0 0 {name=l56 sig_type=std_logic lab=GA}
-C {devices/lab_wire.sym} 1500 0 0 0 {name=l57 sig_type=std_logic lab=DB}
-C {devices/lab_wire.sym} 1200 100 0 0 {name=l58 sig_type=std_logic lab=DA}
+C {devices/lab_wire.sym} 1500 0 0 0 {name=l57 sig_type=std_logic lab=VCPA}
+C {devices/lab_wire.sym} 1200 100 0 0 {name=l58 sig_type=std_logic lab=VCNA}
 C {devices/lab_wire.sym} 400 -440 0 0 {name=l59 sig_type=std_logic lab=VBP}
