@@ -766,3 +766,156 @@ Power above the budget
 VBP's diode branch adds 0.54 uA, so the column draws 33.78 uW at typ against
 the 33 uW budget (36 uW limit). The VCN and VCP branches keep their 1.1 uA,
 because the replica sets VCP at M6's current density.
+
+Followers, offset and the top of the range
+==========================================
+
+The entries below were met while the followers were given one length, the
+offset margin was widened and the top of the range was tried again.
+
+Followers of one length
+-----------------------
+
+M3A (8/0.2 um) and M3B (3.6/0.5 um) had different lengths, so their ratio K
+followed the short-channel threshold shift: 2.27 at slow_cold, 2.81 at typ
+and 3.50 at fast_hot. Each follower pair now has one length, and K is set by
+finger count. The sweep below kept two and six fingers (K = 3 drawn) and
+varied the common length. K is the ratio of the drain currents from the op
+testbench, the DA pole the -3 dB point of V(DA) - V(DB) for a differential
+input (estimated wire loads, OUT held at 0.6 V), and the offset the sigma of
+96 fixed-seed samples of the offset testbench, all on lift_ota's schematic
+with estimated wire loads, the other cells as before (plain ngspice runs of
+the project's decks as signoff wrote them, 2026-12-25, not kept).
+
+========================== ================ ======== ========== ==========
+followers (um)             K, slow_cold to  DA pole  hold-open  offset
+                           fast_hot         at fast  margin at  sigma
+                                            (MHz)    fast (deg) (mV)
+========================== ================ ======== ========== ==========
+8/0.2, 3.6/0.5 (before)    2.27 to 3.49     71       50.8       3.38
+8/0.2, 2.66/0.2            2.51 to 2.83     76                  4.94
+9/0.3, 3/0.3               2.66 to 2.87     59       46.2       3.89
+10.8/0.5, 3.6/0.5          2.75 to 2.90     39       40.8
+========================== ================ ======== ========== ==========
+
+A common length below 0.3 um costs offset, because M3B's threshold mismatch
+reaches the input almost one to one, and one above it costs phase margin
+with the hold open, because M3A's gate loads DA. Every row but the first
+carries the 4/1 um mirror of the next entries, and the first row's offset is
+from 24 samples.
+
+The followers are now three and nine fingers of one 1.5/0.3 um unit, and R1
+and R2 are 90 um long (46 kOhm). The lower density cut the follower share of
+the offset (3.02 mV over 100 samples, against 3.35 mV over 200 with two and
+six fingers), and the shorter resistors gave back the margin that M3A's
+larger gate took. K runs
+from 2.68 (slow_cold) to 2.90 (fast_hot) around 2.78 at typ, within 4%.
+
+The DA pole is about 70 MHz at the corners with rppd high, against
+crossovers of up to 38 MHz with the hold open, so it stands at 1.8 times the
+crossover, short of the three times in the budget. A larger ratio needs a
+smaller R, which costs slew at slow (R at 76 um left 7.9 V/us), or a smaller
+M3A, which costs K or offset.
+
+Offset contributors
+-------------------
+
+With every device's mismatch switched off but one group's (the kit's mm_ok
+instance parameter), 60 samples of the offset testbench on the schematic
+gave the share of each group for the earlier sizing (input halves 3/1.35 um,
+followers 3.6/0.5 and 8/0.2 um, mirror 0.45/0.3 um):
+
+====================== ============
+group                  sigma (mV)
+====================== ============
+input halves           2.53
+follower inputs        1.64
+output mirror M7, M8   1.72
+follower outputs       0.64
+cascodes               0.02
+====================== ============
+
+The mirror's share fell to about 0.3 mV with M7 and M8 at 4 um2. The input
+halves are now 4.5/1.35 um (6 um2), which also raised the slew at slow by
+about 1 V/us. A longer input length (3/2.7 um) took the slew at slow under
+8 V/us and was dropped.
+
+The offset testbench on 200 fixed-seed samples with lift_ota extracted
+(``make mismatch-offset`` run at typ, 2026-12-25) gives a sigma of 3.07 mV
+and a 95% upper bound of 3.34 mV. The same run before these changes gave
+3.65 mV and a bound of 3.98 mV.
+
+Mirror size against the hold-open margin
+----------------------------------------
+
+The output mirror's gate area loads NA, whose pole lies in half of the
+signal path. At 4 um2 the mirror's width sets a trade. 4/1 um gave
+48.0 degrees with the hold open at fast but put BL minus VREF at -1.75 mV at
+fast_hot (row 1.5 mV), because the lower VGS left M9 and M10 at unequal
+drain voltages and moved the systematic offset. 2.4/1.7 um gave -1.15 mV and
+46.7 degrees. 3/1.35 um is kept: -1.32 mV at fast_hot and 47.8 degrees at
+fast (``signoff sim`` of the cycle and loop testbenches, lift_ota extracted).
+
+Stretch rows: slew at slow and noise
+------------------------------------
+
+Three sizings were tried for 12 V/us at slow on both edges and 40 nV/rtHz at
+1 MHz, each from the sizing with two and six follower fingers and R1 and R2
+at 110 um (slew testbench at slow, loop testbench at fast, noise and op
+testbenches at typ, lift_ota's schematic with estimated wire loads, plain
+ngspice runs as above):
+
+=============================== =========== ========== ========== ==========
+change                          slew at     hold-open  noise at   supply
+                                slow, up,   margin at  1 MHz      current at
+                                down (V/us) fast (deg) (nV/rtHz)  rest (uA)
+=============================== =========== ========== ========== ==========
+none                            8.95, 9.95  48.0       43.1       27.3
+R1, R2 130 um                   10.4, 11.8  41.6       43.3       27.3
+tail 12.5/2 um (20% more)       11.3, 12.7  41.9       41.7       33.0
+M3A, M4A seven fingers          10.4, 11.5  44.0       43.7       29.9
+=============================== =========== ========== ========== ==========
+
+Every change that raises the slew at slow raises Gm with it and takes the
+hold-open margin at fast under its 45 degree row, and the 20% tail also
+takes the power past 36 uW. The followers make 37 of the 42 nV/rtHz at
+1 MHz, because their input devices carry the input pair's current at a
+similar gm/ID. Neither stretch row is met. The circuit as it stands reads
+8.94 and 10.03 V/us at slow (lift_ota extracted).
+
+Top of the range, attempts on the present followers
+---------------------------------------------------
+
+The rows gain_high_output (50 dB at OUT 0.83 V) and inl (0.5 mV) were tried
+again with the followers of one length, at slow and fast_hot with every
+binding row, and the phase margins at fast as well. Each attempt changes the
+present circuit as named (cycle, slew, loop, openloop and inl testbenches at
+slow and fast_hot, loop at fast, baseline and cycle at typ, lift_ota's
+schematic with estimated wire loads, plain ngspice runs of the project's
+decks of 2026-12-25, not kept). The offset testbench was not run for them.
+
+============================ ========= ========= ========== ======== ========== ========== ======= ==========
+attempt                      gain at   INL at    slew at    settle   margins    margins at power   slew ratio
+                             0.83 V,   slow,     slow, up,  up at    at         fast, int  at typ  at typ, up,
+                             slow,     fast_hot  down       fast_hot fast_hot,  track,     (uW)    down
+                             fast_hot  (mV)      (V/us)     (ns)     track,     hold open
+                             (dB)                                    hold open
+============================ ========= ========= ========== ======== ========== ========== ======= ==========
+present circuit              41.0,     0.43,     8.82,      406      74.3, 60.6 63.7, 47.9 33.2    2.38, 2.73
+                             41.1      1.35      9.84
+M5, M6 36/0.5 um             38.6,     0.70,     9.08,      461      73.2, 59.1 61.7, 45.3 33.9    2.37, 2.76
+                             38.8      1.78      10.71
+followers 9/0.3 and 27/0.3   43.3,     0.35,     11.0,      335      65.4, 49.2 50.5, 34.8 33.9    2.57, 2.79
+                             43.3      1.05      12.6
+both                         40.8,     0.58,     11.3,      405      64.4, 47.8 48.9, 32.5 34.5    2.69, 2.92
+                             40.9      1.42      13.6
+============================ ========= ========= ========== ======== ========== ========== ======= ==========
+
+The DC gain at 0.6 V stays above 64 dB and the settling at slow under 106 ns
+in every attempt. The best (followers at half density) gains 2.3 dB at the
+top and reaches 1.05 mV of INL at fast_hot, while its margins at fast fall
+to 50.5 and 34.8 degrees, under the 55 and 45 degree rows. A wider M6 lowers
+its own VSD but pushes M3A further towards triode, so the gain falls. The
+headroom analysis of "Gain at OUT 0.83 V" stands: with M3A saturated, 50 dB
+and 0.5 mV at the top of the range need more than the 0.23 V that 1.08 V
+leaves for M3A and M6, so both rows carry out_of_reach with these records.
