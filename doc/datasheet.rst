@@ -16,33 +16,37 @@ current followers use local common-mode feedback (LCMFB): two matched rppd
 resistors feed the common mode of the follower drains to the shared mirror
 gate. A large input step therefore drives the followers class AB, and the
 output slews faster than its quiescent current alone allows. At equal current
-it slews 2.7 times as fast rising and 3.0 times as fast falling as the plain
+it slews RATIO_UP times as fast rising and RATIO_DOWN times as fast falling as the plain
 recycling folded cascode (baseline testbench at typ, lift_ota extracted, in
-the sign-off run of the electrical characteristics). A wide-swing bias
-generator sets the tail and both cascode biases from a 2 uA reference
-current. VCP comes from a replica stack that follows the saturation voltage
-of the follower outputs, so they stay saturated at every corner, and each
-bias line sits on a MIM capacitor, so a full-scale step kicks it by less than
-10 mV.
+the sign-off run of the electrical characteristics). A shared bias cell sets
+the tail from a 2 uA reference current and distributes the cascode current
+through one PMOS mirror gate (VBP). Each column makes its own cascode gates
+from it: VCN from a diode and VCP from a replica stack that follows the
+saturation voltage of the follower outputs, so they stay saturated at every
+corner. Each line sits on a MIM capacitor to the rail that its devices are
+referred to, so a full-scale step kicks it by less than 10 mV and a supply
+step moves it by less than 1 mV, and a start-up aid brings both lines within
+1 mV less than 0.5 us after the supply is full.
 
 Block diagram
 -------------
 
 ::
 
-                VDD   IREF                       RST
-                 |     |                          |
-            +----+-----+---+            +---------+--------+
-            |   lift_bias   | VBN, VCN, |   lift_feedback   |  Cf 0.8 pF, NMOS reset,
-            +---------------+ VCP       +---+-----------+---+  MOS capacitor, OUT and reset loads
-                             |              |           |
-     column   BL ------------+--------------+   INN     |
-     (I, 2 MOhm, 1 pF)       |      +-------+------+    |
-                  VREF ------+------|   lift_ota   |----+------ OUT -----+
-                                INP +--------------+                     |
-                                                       SMP ----+---------+----+
-                                                               |  lift_sample  |--- HOLD (0.5 pF)
-                                                               +---------------+
+  IREF --> lift_bias ---------------- VBN -------------+
+              |                                         |
+              +-- VBP --> lift_cascode -- VCN, VCP ----+
+                                                        v
+                                                  +-----------+
+  VREF ------------------------------------------>| INP       |
+                                                  |  lift_ota |---+--- OUT ---> lift_sample ---> HOLD
+  column (I, 2 MOhm, 1 pF) -- BL -------+-------->| INN       |   |               ^      (0.5 pF)
+                                        |         +-----------+   |              SMP
+                                        |                         |
+                                        +----- lift_feedback -----+
+                                               Cf 0.8 pF, NMOS reset
+                                                        ^
+                                                       RST
 
 Pins
 ----
@@ -751,11 +755,12 @@ the output gives the decoupled cascode biases.
 Layout
 ------
 
-The OTA core is 29.4 x 58.0 um, drawn by a Magic script. It is clean in the
+The OTA core is 29.3 x 57.0 um, drawn by a Magic script. It is clean in the
 kit's DRC and matches its schematic in LVS (``signoff run
 signoff/lift_ota.toml``), and ``make rules`` measures LU.b and the wide-metal
-spacing rules on it again. The bias, feedback and sample cells are not drawn, and the bias's three
-decoupling capacitors (3,000 um2 of MIM) are not part of the core.
+spacing rules on it again. The bias, cascode, feedback and sample cells are not drawn, and the
+decoupling capacitors (1 pF on VBN, 1.7 pF on VCN and 1.1 pF on VCP, about
+2,600 um2 of MIM) are not part of the core.
 
 .. figure:: lift_ota_layout.png
 

@@ -822,20 +822,23 @@ Offset contributors
 
 With every device's mismatch switched off but one group's (the kit's mm_ok
 instance parameter), 60 samples of the offset testbench on the schematic
-gave the share of each group for the earlier sizing (input halves 3/1.35 um,
-followers 3.6/0.5 and 8/0.2 um, mirror 0.45/0.3 um):
+gave the share of each group, for the earlier sizing (input halves
+3/1.35 um, followers 3.6/0.5 and 8/0.2 um, mirror 0.45/0.3 um) and for the
+present one:
 
-====================== ============
-group                  sigma (mV)
-====================== ============
-input halves           2.53
-follower inputs        1.64
-output mirror M7, M8   1.72
-follower outputs       0.64
-cascodes               0.02
-====================== ============
+====================== ============= =============
+group                  earlier (mV)  present (mV)
+====================== ============= =============
+input halves           2.53          1.98
+follower inputs        1.64          2.40
+output mirror M7, M8   1.72          0.46
+follower outputs       0.64          0.58
+cascodes               0.02          0.02
+====================== ============= =============
 
-The mirror's share fell to about 0.3 mV with M7 and M8 at 4 um2. The input
+The follower inputs now set the offset. At one length with M3A their area is
+1.35 um2, and a larger area loads DA through M3A (previous entry).
+The mirror's share fell to 0.46 mV with M7 and M8 at 4 um2. The input
 halves are now 4.5/1.35 um (6 um2), which also raised the slew at slow by
 about 1 V/us. A longer input length (3/2.7 um) took the slew at slow under
 8 V/us and was dropped.

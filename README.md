@@ -13,19 +13,20 @@ quiescent current alone allows. The datasheet (`doc/datasheet.rst`) gives the
 pins, timing, operating conditions and electrical characteristics.
 
 ```
-             VDD  IREF                  RST
-              |    |                     |
-          +---+----+---+          +------+-------+
-          |  lift_bias | VBN,VCN, | lift_feedback |  Cf 0.8 pF + NMOS reset
-          +------------+ VCP      +--+---------+--+
-                          |          |         |
-  column  BL -------------+----------+  INN    |
-  (I, 2 MOhm,             |  +-------+---+     |
-   1 pF)       VREF ------+--| lift_ota  |-----+---- OUT ----+
-                         INP +-----------+                   |
-                                                   SMP --+---+--------+
-                                                         | lift_sample |-- HOLD (0.5 pF)
-                                                         +-------------+
+  IREF --> lift_bias ---------------- VBN -------------+
+              |                                         |
+              +-- VBP --> lift_cascode -- VCN, VCP ----+
+                                                        v
+                                                  +-----------+
+  VREF ------------------------------------------>| INP       |
+                                                  |  lift_ota |---+--- OUT ---> lift_sample ---> HOLD
+  column (I, 2 MOhm, 1 pF) -- BL -------+-------->| INN       |   |               ^      (0.5 pF)
+                                        |         +-----------+   |              SMP
+                                        |                         |
+                                        +----- lift_feedback -----+
+                                               Cf 0.8 pF, NMOS reset
+                                                        ^
+                                                       RST
 ```
 
 ## Results
@@ -173,10 +174,11 @@ project's list of figures not yet met and parts not yet built.
 
 | cell | contents | ports |
 |---|---|---|
-| lift_integrator | SPICE top with the four blocks and estimated route loads | VDD VSS IREF VREF BL RST SMP OUT HOLD |
+| lift_integrator | SPICE top with the five blocks and estimated route loads | VDD VSS IREF VREF BL RST SMP OUT HOLD |
 | lift_ota | recycling folded-cascode OTA with LCMFB, NMOS input | VDD VSS INP INN OUT VBN VCN VCP |
 | lift_ota_rfc | the same OTA without LCMFB, the slew baseline | as lift_ota |
-| lift_bias | tail mirror, VCP from a replica stack (triode MP3 under an M6-density diode), VCN from a diode, and a MIM capacitor on each of VBN, VCN and VCP | VDD VSS IREF VBN VCN VCP |
+| lift_bias | the shared bias: the tail mirror's VBN from IREF with 1 pF to VSS, and VBP, the gate of a 0.57 uA PMOS diode that sets each column's cascode current | VDD VSS IREF VBN VBP |
+| lift_cascode | one column's cascode gates: VCN from a diode and VCP from a replica stack (triode MP3 under an M6-density diode), both fed from VBP, 1.7 pF from VCN to VSS and 1.1 pF from VCP to VDD, and a start-up aid that charges both lines through an 11-times copy after VDD's rise or PD's fall | VDD VSS VBP PD VCN VCP |
 | lift_feedback | cap_cmim Cf with its top plate on INN, NMOS reset switch, NMOS capacitor with its gate on INN that returns the switch's charge, the inverter that drives it, 0.32 pF load on OUT, 1.5 pF reset load switched onto OUT by RST | INN OUT RST VDD VSS |
 | lift_sample | transmission gate with half-size dummies, its inverter, 0.5 pF hold capacitor | VDD VSS IN SMP HOLD |
 | lift_integrator_rfc | SPICE top with lift_ota_rfc | as lift_integrator |
@@ -223,7 +225,7 @@ The input devices are split into single-finger units in common-centroid order
 with a dummy at each end, M1a and M2a innermost. R1 and R2 are interdigitated
 rppd segments (ABBA) with a dummy segment at each end. The matched pairs are
 mirrored about the centre line, and a ptap ring with a VSS rail across the
-middle surrounds the whole. The cell is 29.4 x 58.0 um.
+middle surrounds the whole. The cell is 29.3 x 57.0 um.
 
 The floor plan keeps DA and DB short, because their capacitance with R1 sets
 the follower pole and with it the tightest phase margin of the integrator.
@@ -242,16 +244,16 @@ ground and coupling, in the netlist that `signoff extract` writes.
 
 | net | wiring (fF) |
 |---|---|
-| DA | 6.5 |
-| DB | 6.5 |
-| FA | 8.2 |
-| FB | 8.5 |
-| OUT | 8.1 |
+| DA | 7.9 |
+| DB | 8.0 |
+| FA | 9.1 |
+| FB | 9.3 |
+| OUT | 7.6 |
 
-A finger must be a multiple of 10 nm, so M3A and M4A are drawn as six
-1.33 um fingers, 7.98 um in all against the schematic's 8 um. LVS accepts this
-within its 1% size tolerance, and the script refuses any width that it would
-have to draw more than 0.5% off.
+A finger must be a multiple of 10 nm. The followers are drawn in 1.5 um
+fingers, three for M3B and nine for M3A, exactly as the schematic gives them.
+LVS accepts a width within its 1% size tolerance, and the script refuses any
+width that it would have to draw more than 0.5% off.
 
 `signoff run signoff/lift_ota.toml` checks DRC, LVS and the open-loop gain of
 the extracted netlist at every corner (bench `ota_gain`), and
