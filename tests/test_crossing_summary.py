@@ -62,4 +62,12 @@ def test_garbled_line_fails(tmp_path, line):
 
 def test_unknown_bench_fails(runs):
     with pytest.raises(crossing_summary.SummaryError, match="no figures are listed"):
-        crossing_summary.summary(runs, "leakage", ["slew"])
+        crossing_summary.summary(runs, "leakage", ["offset"])
+
+
+def test_every_crossing_testbench_has_figures():
+    makefile = (ROOT / "Makefile").read_text()
+    for variable in ("CROSSING_BENCHES", "LEAKAGE_BENCHES"):
+        line = next(line for line in makefile.splitlines() if line.startswith(f"{variable} ="))
+        for bench in line.split("=", 1)[1].split():
+            assert bench in crossing_summary.FIGURES

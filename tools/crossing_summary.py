@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print the leakage crossing's figures from its run folder."""
+"""Print a crossing's figures from its run folder."""
 
 import argparse
 import sys
@@ -10,6 +10,12 @@ from liftslew.figures import read_post
 
 # the figures that the records take from each testbench
 FIGURES = {
+    "openloop": ("gain_db", "gain_lo_db", "gain_hi_db"),
+    "loop": ("pm_deg", "pm_int_hold_deg", "pm_reset_track_deg", "pm_reset_hold_deg", "da_pole_ratio"),
+    "slew": ("sr_up_vus", "sr_down_vus"),
+    "switches": ("ron_reset_kohm", "ron_sample_max_kohm"),
+    "pedestal": ("pedestal_diff_mv",),
+    "startup": ("ready_ns", "aid_release_ns", "release_error_mv"),
     "cycle": ("power_uw", "settle_up_ns", "settle_down_ns", "reset_step_mv", "hold_center_mv", "bl_err_mv"),
     "droop": ("inn_current_pa", "droop_mid_uv_us", "droop_top_uv_us", "bl_err_top_mv"),
     "inl": ("inl_mv", "gain_error_pct", "out_at_lowest_charge_v", "out_at_highest_charge_v"),
