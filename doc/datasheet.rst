@@ -652,8 +652,8 @@ comment that names it. lift_ota is extracted in each.
    mismatch samples at typ (``make plots``).
 
 The integral nonlinearity of HOLD over the full column charge, from -200 to
-+200 fC in 41 steps with SMP falling at 700 ns, is 0.039% of full scale at
-typ, 0.104% at slow and 0.067% at fast (``make linearity``). These figures
++200 fC in 41 steps with SMP falling at 700 ns, is 0.038% of full scale at
+typ, 0.084% at slow and 0.067% at fast (``make linearity``). These figures
 come from the Verilog-A model in lift_ota's place, fitted at each corner, with
 the other cells as schematics. At typ and fast OUT itself is straight within
 0.005%, and the rest comes from the sample switch's level-dependent pedestal.

@@ -844,9 +844,11 @@ about 1 V/us. A longer input length (3/2.7 um) took the slew at slow under
 8 V/us and was dropped.
 
 The offset testbench on 200 fixed-seed samples with lift_ota extracted
-(``make mismatch-offset`` run at typ, 2026-12-25) gives a sigma of 3.07 mV
-and a 95% upper bound of 3.34 mV. The same run before these changes gave
-3.65 mV and a bound of 3.98 mV.
+(``make mismatch-offset`` at typ, 2026-12-25, with lift_cascode in place)
+gives a sigma of 3.22 mV and a 95% upper bound of 3.52 mV. The same run
+before these changes gave 3.65 mV and a bound of 3.98 mV. Each new device
+in the netlist moves the seeds' draws, so the same sizes read 3.07 mV over
+200 samples before lift_cascode was added.
 
 Mirror size against the hold-open margin
 ----------------------------------------

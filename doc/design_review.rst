@@ -511,7 +511,7 @@ copy. The E rows give the findings and the figures of the reworked column
      - 3.44 mV over 40 samples bounds sigma only at 4.24 mV.
      - high
      - Input halves of 6 um2 and a mirror of 4 um2. 200 samples with
-       lift_ota extracted give 3.07 mV, bounded at 3.34 mV.
+       lift_ota extracted give 3.22 mV, bounded at 3.52 mV.
      - offset row; make mismatch-offset (records)
    * - E6
      - gain_high_output and inl were called out of reach without records

@@ -2,15 +2,13 @@ Records of runs outside CI
 ==========================
 
 The runs below are too long for CI or read testbenches that no locked row
-uses. Each is a make target. They were run on 2026-12-25 on the circuit of
-the same day (VBN, VCN and VCP held on 1, 2 and 1.5 pF of MIM, VCP from the
-replica stack with MP3 1.8 um long, mirror 0.45/0.3 um with 24/1 um
-cascodes, NMOS capacitor on INN), with lift_ota extracted from its layout and
-the other cells on the schematic, except the op and follower testbenches,
-which probe devices and run on the schematic. The estimated wire loads of VCN
-and VCP were then raised by 1 fF each for the decoupling capacitors'
-terminals, beside their 2 and 1.5 pF. The sign-off run, the op tables and
-the follower figures below include it, and the other records do not.
+uses. Each is a make target. They were run on 2026-12-25 on the reworked
+column (followers of one 1.5/0.3 um unit, three for M3B and nine for M3A,
+input halves 4.5/1.35 um, mirror 3/1.35 um with 24/1 um cascodes, R1 and R2
+90 um long, lift_bias with VBN and VBP, lift_cascode with VCN on 1.7 pF to
+VSS, VCP on 1.1 pF to VDD and its start-up aid), with lift_ota extracted from
+its layout and the other cells on the schematic, except the op and follower
+testbenches, which probe devices and run on the schematic.
 
 Mismatch
 --------
@@ -22,42 +20,54 @@ sample edge, the others against OUT at 940 ns as the locked settling rows are.
 ===================== ======== ======== ======== ============ ======
 figure                min      mean     max      row          missed
 ===================== ======== ======== ======== ============ ======
-settle_up_ns          76.4     478.3    636.0    at most 500  25
-settle_down_ns        77.1     472.7    634.2    at most 500  25
-settle_up_use_ns      76.4     262.9    395.0    at most 440  0
-settle_down_use_ns    76.4     263.7    393.2    at most 440  0
-hold_center_mv        -9.85    -1.68    9.28     -10 to 10    0
-reset_step_mv         -1.78    -0.47    1.25     -10 to 10    0
-bl_err_mv             -7.44    -1.40    6.71     -1.5 to 1.5  29
+settle_up_ns          84.2     439.6    626.4    at most 500  22
+settle_down_ns        85.8     435.4    628.5    at most 500  22
+settle_up_use_ns      81.7     243.0    385.4    at most 440  0
+settle_down_use_ns    85.3     240.2    387.5    at most 440  0
+hold_center_mv        -8.19    -0.58    8.82     -10 to 10    0
+reset_step_mv         -1.51    -0.29    1.13     -10 to 10    0
+bl_err_mv             -6.23    -0.58    6.50     -1.5 to 1.5  27
 ===================== ======== ======== ======== ============ ======
 
-Against OUT at 940 ns, 26 of 40 parts miss 500 ns on one edge or both,
+Against OUT at 940 ns, 23 of 40 parts miss 500 ns on one edge or both,
 because the untrimmed offset drifts OUT through the 2 MOhm column. Before the
 in-use edge none miss. BL minus VREF is the offset itself, so most parts read
 more than 1.5 mV there. The row is judged without mismatch. The held centre
-spreads to 9.85 mV, within 0.2 mV of its 10 mV row, so the centre has the
-least margin of the column's figures under mismatch. With the DA-DB switch
-that the design notes describe, the same run read a reset step of -12.1 to
-17.0 mV and a held centre of -15.5 to 18.2 mV.
+spreads to 8.8 mV against its 10 mV row.
 
 Supply step
 -----------
 
 ``make supply-step`` steps VDD by 10 mV at 500 ns of a quiet integration and
-reads OUT against a steady twin just before the in-use edge. RST's
-complement follows VDD, and the overlaps of the NMOS capacitor on INN carry a
-little of the step into INN. VCN's capacitor to VDD and VCP's to VSS carry
-some of the step onto the cascode gates, which OUT barely sees. With the
-former dummy, whose inverted gate followed VDD, the shift was -0.415 mV at
-typ.
+reads OUT and each bias line against a steady twin just before the in-use
+edge. VBN and VCN are read against VSS, VCP and VBP against VDD, which is the
+rail that their devices are referred to, so the figures are what the lines'
+devices see. The rows hold each line within 1 mV at every corner in CI.
 
-=========== ============== ==================
-corner      OUT shift (mV) of the VDD step (%)
-=========== ============== ==================
-typ         -0.083         -0.83
-fast        -0.093         -0.93
-slow_cold   -0.076         -0.76
-=========== ============== ==================
+=========== ============== ========= ========= ========= =========
+corner      OUT shift (mV) VBN (mV)  VCN (mV)  VCP (mV)  VBP (mV)
+=========== ============== ========= ========= ========= =========
+typ         -0.115         0.032     0.330     -0.384    -0.263
+fast        -0.127         0.029     0.327     -0.410    -0.233
+slow_cold   -0.105         0.030     0.329     -0.374    -0.291
+=========== ============== ========= ========= ========= =========
+
+Offset on 200 samples
+---------------------
+
+``make mismatch-offset`` runs the offset testbench on 200 fixed-seed
+mismatch samples at typ and bounds sigma from above with the chi-square
+distribution.
+
+====================== ==========
+figure                 value
+====================== ==========
+samples                200
+mean                   -0.286 mV
+sigma                  3.225 mV
+95% upper bound        3.516 mV
+row                    at most 4 mV
+====================== ==========
 
 Current limit and follower
 --------------------------
@@ -67,17 +77,17 @@ Current limit and follower
 ============ ========= ============ ============ ============
 bench        corner    source (uA)  sink (uA)    VSD M3A (V)
 ============ ========= ============ ============ ============
-currentlimit typ       53.2         41.6         0.034
-currentlimit slow      45.6         31.0         0.043
+currentlimit typ       52.1         50.0         0.037
+currentlimit slow      43.4         41.8         0.043
 ============ ========= ============ ============ ============
 
 ========= ========== ========= ==============
 corner    gm3A R     i(M3A) /  follower pole
                      i(M1a)    (MHz)
 ========= ========== ========= ==============
-typ       9.92       9.03      94.9
-slow_cold 9.77       8.82      85.5
-fast      11.71      10.58     86.2
+typ       7.39       6.84      79.1
+slow_cold 8.06       7.36      72.3
+fast      8.87       8.14      71.2
 ========= ========== ========= ==============
 
 The follower testbench holds a probed copy of lift_ota without wiring, so
@@ -114,19 +124,18 @@ Every corner completed.
 ====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
 corner INL (%) at (fC) highest (%) lowest (%) gain (V/pC) gain error (%) offset (mV) span (mV) OUT INL (%)
 ====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
-typ    0.0386  200     0.0386      -0.0174    -1.2448     -0.338         0.008       497.9     0.0028
-slow   0.1044  -200    0.0319      -0.1044    -1.1297     -0.530         -3.389      451.9     0.1191
-fast   0.0665  200     0.0665      -0.0326    -1.3820     -0.372         5.522       552.8     0.0033
+typ    0.0376  200     0.0376      -0.0176    -1.2448     -0.335         -0.049      497.9     0.0047
+slow   0.0839  -200    0.0253      -0.0839    -1.1299     -0.506         -3.494      452.0     0.0987
+fast   0.0666  200     0.0666      -0.0322    -1.3821     -0.366         5.494       552.8     0.0034
 ====== ======= ======= =========== ========== =========== ============== =========== ========= ===========
 
 The gain error is taken against the simulated Cf of each corner, and the
 offset is the line's HOLD at zero charge minus VREF. At typ and fast OUT is
-straight within 0.005 %, so the INL of HOLD comes from lift_sample, whose
-pedestal changes with the level. At slow the model's upper knee lies at
-0.68 V (1.08 V less headroom_top), and OUT departs from its line by 0.119 %
-at -200 fC, the top of the range. HOLD departs by 0.104 % there. The model's
-knees are fitted to the static transfer, so this figure is the model's, and
-the inl testbench on transistors reads 0.46 mV (0.10 %) at slow.
+straight within 0.005%, so the INL of HOLD comes from lift_sample, whose
+pedestal changes with the level. At slow the model's upper knee bends OUT by
+0.099% at -200 fC, the top of the range. The model's knees are fitted to the
+static transfer, so this figure is the model's, and the inl testbench on
+transistors reads 0.43 mV (0.09%) at slow.
 
 Model parameters
 ----------------
@@ -141,34 +150,33 @@ asterisk.
 ======================= ==== ============= ====== ====== ========= ====== ========
 figure                  unit row           typ    slow   slow_cold fast   fast_hot
 ======================= ==== ============= ====== ====== ========= ====== ========
-vos                     mV                 -0.048 -0.039 -0.021    -0.051 -0.129
-ibias                   pA                 2.79   1.28   1.15      5.72   9.60
-gm                      uS                 461.4  322.8  462.9     597.5  385.6
-rout                    MOhm               4.904  5.987  6.966     5.752  4.032
-gm rout                 dB                 67.09  65.72  70.17     70.72  63.83
-cin                     fF                 43.61  42.05  44.28     45.17  44.05
-cout                    fF                 33.56  34.38  33.48     32.96  34.34
-fz                      MHz                1306.1 1225.0 1138.6    1641.7 1322.3
-fp                      MHz                130.6  122.5  113.9     164.2  132.2
-f2                      MHz                95.9   101.2  86.8      80.1   107.1
-isource                 uA                 54.9   49.0   47.3      60.6   54.8
-isink                   uA   at least 19.8 43.0   32.0   32.8      51.6   40.3
-headroom_top            mV                 327.8  401.6  322.2     152.0  386.7
-headroom_bottom         mV                 311.4  402.4  270.7     209.3  401.7
-vsoft                   mV                 36.7   54.1   36.7      132.5  52.4
-open-loop fit error     dB                 0.712  0.978  0.811     0.584  0.824
-open-loop fit error     deg                1.18   4.30   2.79      0.94   2.05
-static fit error        uV                 2.59   45.45  17.49     2.23   38.59
-settling error, rising  %    -15 to 15     2.7    -0.7   -6.7      -0.6   -3.0
-settling error, falling %    -15 to 15     -4.8   0.2    -3.6      -0.6   -0.3
+vos                     mV                 -0.094 -0.140 -0.070    -0.077 -0.377
+ibias                   pA                 2.57   1.17   1.07      5.13   9.10
+gm                      uS                 425.6  289.6  466.2     557.6  316.6
+rout                    MOhm               6.677  8.176  6.428     7.260  9.214
+gm rout                 dB                 69.07  67.49  69.53     72.14  69.30
+cin                     fF                 57.06  55.24  58.62     58.28  57.36
+cout                    fF                 32.61  33.63  33.05     32.21  34.96
+fz                      MHz                1013.1 965.1  984.6     1048.3 920.8
+fp                      MHz                101.3  96.5   98.5      104.8  118.7
+f2                      MHz                81.3   79.4   76.6      76.8   55.4
+isource                 uA                 53.7   46.0   43.8      62.8   54.6
+isink                   uA   at least 19.8 51.8   43.4   42.1      61.1   52.7
+headroom_top            mV                 334.0  396.9  300.3     295.2  430.0
+headroom_bottom         mV                 299.3  389.6  5.0       261.4  428.9
+vsoft                   mV                 41.5   52.3   34.4      66.1   56.9
+open-loop fit error     dB                 0.754  0.660  0.713     0.694  0.110
+open-loop fit error     deg                5.42   7.79   4.73      3.10   1.04
+static fit error        uV                 3.11   36.66  6.94      1.47   48.69
+settling error, rising  %    -15 to 15     -11.5  -0.4   -2.6      -0.0   2.1
+settling error, falling %    -15 to 15     -0.4   -1.7   -0.6      -1.0   10.9
 ======================= ==== ============= ====== ====== ========= ====== ========
 
 fz is ten times fp at every corner, which is the bound that the fit puts on
 the pair, so the pair acts as a further pole with its zero a decade above.
-The knees are fitted to the static transfer from 0.3 to 0.9 V alone, and
-with the present mirror every knee lies inside its bounds. The settling
-errors are within 6.7% at every corner, against 28.7% at fast before the
-leakage into INN was removed.
+headroom_bottom sits at its bound of 5 mV at slow_cold. The settling errors
+are within 11.5% at every corner. Both points belong to the model's repair,
+which is listed (model_slew, model_bench).
 
 CI time
 -------
