@@ -38,7 +38,7 @@ def summary(runs, corner, benches):
         missing = [name for name in FIGURES[bench] if name not in values]
         if missing:
             raise SummaryError(f"{bench} at {corner}: no {', '.join(missing)}")
-        lines += [f"{bench:<8}{name:<26}{values[name]:.4g}" for name in FIGURES[bench]]
+        lines += [f"{bench:<10}{name:<26}{values[name]:.4g}" for name in FIGURES[bench]]
     return "\n".join(lines)
 
 
