@@ -69,6 +69,41 @@ sigma                  3.225 mV
 row                    at most 4 mV
 ====================== ==========
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest testbench at ss, 1.32 V, 0 C
+with the passives at wcs, and the cycle, droop and inl testbenches at the
+leakage corner, ff, 1.32 V, 85 C with the passives at bcs. No locked corner
+covers either. ``tools/crossing_summary.py`` prints the figures of each
+testbench and fails on one that did not run. signoff sim judges every row
+there, the power row too, so the summary decides.
+
+============================ ============== ============
+figure                       ss, 1.32 V,    ff, 1.32 V,
+                             0 C            85 C
+============================ ============== ============
+gain at 0.6 V (dB)           71.6
+gain at 0.83 V (dB)          71.2
+margins, integrating (deg)   67.5, 50.7
+slew up, down (V/us)         17.3, 17.6
+reset switch R_on (kOhm)     1.35
+sample pedestal diff (mV)    0.90
+start-up, aid release (ns)   268, 475
+power (uW)                   35.7           40.7
+settle up, down (ns)         84.9, 85.5     102.4, 93.0
+held centre (mV)             3.46           5.34
+BL - VREF (mV)               -0.12          -0.51
+current into INN (pA)                       -8.6
+droop, mid, top (uV/us)                     -259, -299
+INL (mV)                                    0.164
+============================ ============== ============
+
+The margins are with the hold tracking and with it open. The DA pole stands
+at 1.78 times the hold-open crossover at ss, 1.32 V, 0 C. Every testbench ran
+at both crossings, and no row of the column is missed there apart from
+da_pole_ratio, which is listed, and the power, whose row holds at typ only.
+
 Current limit and follower
 --------------------------
 
@@ -103,9 +138,9 @@ must agree within 5 ns.
 =============== ========== ========== ===========
 figure          normal     tight      difference
 =============== ========== ========== ===========
-settle_up_ns    78.37      78.49      0.12
-settle_down_ns  84.71      84.63      -0.08
-fs_error_pct    -0.3762    -0.3729    0.0033
+settle_up_ns    86.96      86.92      -0.05
+settle_down_ns  88.40      88.40      -0.00
+fs_error_pct    -0.3633    -0.3594    0.0039
 =============== ========== ========== ===========
 
 Linearity
