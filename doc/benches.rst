@@ -27,8 +27,9 @@ with the model in their place.
      - power, settling against 940 ns and against the in-use edge, function
        error, BL minus VREF, reset step, held centre, bias-line kicks
      - power (typ), settle_up, settle_down, function_typ (typ), function,
-       reset_step, hold_center, bitline_error at every corner;
-       settle_up_mismatch, settle_down_mismatch (mismatch)
+       reset_step, hold_center, bitline_error, vbn_kick_cycle,
+       vcn_kick_cycle, vcp_kick_cycle at every corner; settle_up_mismatch,
+       settle_down_mismatch (mismatch)
    * - inl
      - tran, 11 us
      - eleven column charges from -200 to +200 fC in 40 fC steps, one a
@@ -51,14 +52,17 @@ with the model in their place.
      - both amplifiers as unity-gain followers with 5.5 pF, INP stepped 0.35
        to 0.85 V and back through 1 kOhm
      - slew and peak output current of both, their ratios, bias-line kicks
-     - four stretch rows (typ)
+     - four stretch rows (typ); vbn_kick_largesignal, vcn_kick_largesignal,
+       vcp_kick_largesignal at every corner
    * - loop
      - ac, 100 kHz to 3 GHz
      - loop broken at INN, closed at dc by 1 GH, in the four phase states,
-       with a start guess (.nodeset) on each copy's VCN and VCP
-     - phase margin and crossover of each state
+       with a start guess (.nodeset) on each copy's VCN and VCP; a copy of
+       lift_ota with its bias, a differential input and OUT held at 0.6 V
+     - phase margin and crossover of each state, the pole on DA and its
+       ratio to the highest crossover
      - phase_margin and the three light-load rows at every corner; their
-       four mismatch rows
+       four mismatch rows; da_pole_ratio (slow_cold, fast)
    * - openloop
      - op, ac
      - OTA and bias, OUT held by a dc servo at 0.6, 0.35, 0.83 and 0.88 V
@@ -77,9 +81,13 @@ with the model in their place.
      - noise_1mhz (stretch, typ)
    * - startup
      - tran
-     - supply, VREF and RST ramped over 1 us
-     - time until OUT stays within 2 mV of its reset level
-     - startup, every corner
+     - supply, VREF and the phases ramped over 1 us, two integrators, one
+       held in reset and one whose RST falls just after VDD is full
+     - time until VBN, VCN, VCP and OUT each stay within 1 mV of their final
+       values, in each case; release time of the start-up aid and each line's
+       error at release
+     - startup, startup_budget, aid_release, aid_release_error, every
+       corner
    * - cycle_offset
      - tran
      - two integrators with +12 and -12 mV at INP, SMP falling at the in-use
@@ -99,7 +107,9 @@ with the model in their place.
    * - op
      - op
      - integrator at rest in integration
-     - ID, gm/ID and saturation margin of every OTA and bias device
+     - ID, gm/ID and saturation margin of every OTA and bias device; K of
+       each follower pair; the pole on DA of a copy as in the loop
+       testbench, with R and C_DA
      - none (make op)
    * - droop
      - tran, 3 us
@@ -114,8 +124,10 @@ with the model in their place.
      - tran
      - 10 mV VDD step at 500 ns of a quiet integration, against a steady
        twin
-     - OUT shift before the in-use edge
-     - none (make supply-step)
+     - OUT shift before the in-use edge; each bias line's shift against its
+       own rail
+     - vbn_supply_step, vcn_supply_step, vcp_supply_step, vbp_supply_step
+       at every corner, and make supply-step
    * - linearity
      - tran, 42 us
      - the integrator with the Verilog-A OTA fitted at the corner, a warm-up
