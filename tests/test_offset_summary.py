@@ -23,10 +23,10 @@ def figure(text, label):
 def case(tmp_path):
     # each case file becomes the run.log of a run folder named after it
     runs = tmp_path / "offset"
-    for log in sorted(CASE.glob("*.log")):
-        folder = runs / log.stem
+    for figures in sorted(CASE.glob("*.figures")):
+        folder = runs / figures.stem
         folder.mkdir(parents=True)
-        shutil.copy(log, folder / "run.log")
+        shutil.copy(figures, folder / "run.log")
     return runs
 
 
