@@ -84,9 +84,9 @@ end
 let k_da = @n.xdut.xcore.xota.xm3a.nsg13_lv_pmos[ids] / @n.xdut.xcore.xota.xm3b.nsg13_lv_pmos[ids]
 let k_db = @n.xdut.xcore.xota.xm4a.nsg13_lv_pmos[ids] / @n.xdut.xcore.xota.xm4b.nsg13_lv_pmos[ids]
 let gm_pole = @n.xpole.xm1a.nsg13_lv_nmos[gm]
-echo "k_da $&k_da" > followers.dat
-echo "k_db $&k_db" >> followers.dat
-echo "gm_m1a $&gm_pole" >> followers.dat
+echo "k_da = $&k_da" > followers.dat
+echo "k_db = $&k_db" >> followers.dat
+echo "gm_m1a = $&gm_pole" >> followers.dat
 
 ac dec 40 100k 3g
 set wr_singlescale

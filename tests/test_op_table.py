@@ -188,17 +188,18 @@ def test_follower_table():
 
 
 def test_follower_change_takes_the_larger_pair(case):
-    (case / "slow" / "followers.dat").write_text("k_da 2.95\nk_db 2.9\ngm_m1a 40e-6\n")
+    (case / "slow" / "followers.dat").write_text("k_da = 2.95\nk_db = 2.9\ngm_m1a = 40e-6\n")
     assert follower_line(op_table.document(case, CORNERS), "slow")[3] == "+5.4"
-    (case / "slow" / "followers.dat").write_text("k_da 2.6\nk_db 2.7\ngm_m1a 40e-6\n")
+    (case / "slow" / "followers.dat").write_text("k_da = 2.6\nk_db = 2.7\ngm_m1a = 40e-6\n")
     assert follower_line(op_table.document(case, CORNERS), "slow")[3] == "-7.1"
 
 
 @pytest.mark.parametrize("text, message", [
-    ("k_da 2.8\nk_db 2.78\n", "no gm_m1a"),
-    ("k_da 2.8\nk_db x\ngm_m1a 5e-5\n", "not a number"),
-    ("k_da 2.8\nk_db 2.78\ngm_m1a 0\n", "must be positive"),
-    ("k_da 2.8 2.9\nk_db 2.78\ngm_m1a 5e-5\n", "line 1"),
+    ("k_da = 2.8\nk_db = 2.78\n", "no gm_m1a"),
+    ("k_da = 2.8\nk_db = x\ngm_m1a = 5e-5\n", "not a number"),
+    ("k_da = 2.8\nk_db = 2.78\ngm_m1a = 0\n", "must be positive"),
+    ("k_da 2.8\nk_db = 2.78\ngm_m1a = 5e-5\n", "line 1"),
+    ("k_da = 2.8\nk_db = 2.78\ngm_m1a = 5e-5\nk_dc = 3\n", "not a follower figure"),
 ])
 def test_garbled_followers_fail(case, text, message):
     (case / "typ" / "followers.dat").write_text(text)

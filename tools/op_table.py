@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from liftslew.errors import MeasurementError  # noqa: E402
+from liftslew.figures import read_post  # noqa: E402
 from liftslew.measure import pole_frequency  # noqa: E402
 from liftslew.waveform import load  # noqa: E402
 
@@ -183,25 +184,18 @@ def read_followers(folder):
     response of V(DA) - V(DB) over M1a's gm, as a dict of figures."""
     path = Path(folder) / "followers.dat"
     try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except FileNotFoundError:
-        raise TableError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise TableError(f"{path}: cannot be read ({error})") from None
-    values = {}
-    for number, fields in enumerate(lines, start=1):
-        if len(fields) != 2 or fields[0] not in FOLLOWER_KEYS:
-            raise TableError(f"{path}: line {number} must be one of {', '.join(FOLLOWER_KEYS)} and a number")
-        try:
-            value = float(fields[1])
-        except ValueError:
-            raise TableError(f"{path}: line {number}: {fields[1]!r} is not a number") from None
-        if not (math.isfinite(value) and value > 0):
-            raise TableError(f"{path}: line {number}: {fields[0]} must be positive")
-        values[fields[0]] = value
+        values = read_post(path)
+    except MeasurementError as error:
+        raise TableError(str(error)) from None
     missing = [key for key in FOLLOWER_KEYS if key not in values]
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)}")
+    unknown = [key for key in values if key not in FOLLOWER_KEYS]
+    if unknown:
+        raise TableError(f"{path}: {', '.join(unknown)} is not a follower figure")
+    negative = [key for key in FOLLOWER_KEYS if not values[key] > 0]
+    if negative:
+        raise TableError(f"{path}: {', '.join(negative)} must be positive")
 
     try:
         table = load(Path(folder), "op_da.dat", ("frequency", "tre", "tim"))
