@@ -892,35 +892,30 @@ Top of the range, attempts on the present followers
 ---------------------------------------------------
 
 The rows gain_high_output (50 dB at OUT 0.83 V) and inl (0.5 mV) were tried
-again with the followers of one length, at slow and fast_hot with every
-binding row, and the phase margins at fast as well. Each attempt changes the
-present circuit as named (cycle, slew, loop, openloop and inl testbenches at
-slow and fast_hot, loop at fast, baseline and cycle at typ, lift_ota's
+again with the followers of one length and the split bias, at slow and
+fast_hot with every binding row, and the phase margins at fast as well. Each
+attempt has a record of its own in ``doc/attempts``, which the two rows name
+as out_of_reach. The figures below are taken from those records (lift_ota's
 schematic with estimated wire loads, plain ngspice runs of the project's
-decks of 2026-12-25, not kept). The offset testbench was not run for them.
+decks of 2026-12-25).
 
-============================ ========= ========= ========== ======== ========== ========== ======= ==========
-attempt                      gain at   INL at    slew at    settle   margins    margins at power   slew ratio
-                             0.83 V,   slow,     slow, up,  up at    at         fast, int  at typ  at typ, up,
-                             slow,     fast_hot  down       fast_hot fast_hot,  track,     (uW)    down
-                             fast_hot  (mV)      (V/us)     (ns)     track,     hold open
-                             (dB)                                    hold open
-============================ ========= ========= ========== ======== ========== ========== ======= ==========
-present circuit              41.0,     0.43,     8.82,      406      74.3, 60.6 63.7, 47.9 33.2    2.38, 2.73
-                             41.1      1.35      9.84
-M5, M6 36/0.5 um             38.6,     0.70,     9.08,      461      73.2, 59.1 61.7, 45.3 33.9    2.37, 2.76
-                             38.8      1.78      10.71
-followers 9/0.3 and 27/0.3   43.3,     0.35,     11.0,      335      65.4, 49.2 50.5, 34.8 33.9    2.57, 2.79
-                             43.3      1.05      12.6
-both                         40.8,     0.58,     11.3,      405      64.4, 47.8 48.9, 32.5 34.5    2.69, 2.92
-                             40.9      1.42      13.6
-============================ ========= ========= ========== ======== ========== ========== ======= ==========
+================================= ========== ========== ========== ==========
+attempt                           gain at    INL at     margins at slew at
+                                  0.83 V,    slow,      fast, int  slow, up,
+                                  slow,      fast_hot   track,     down
+                                  fast_hot   (mV)       hold open  (V/us)
+                                  (dB)                  (deg)
+================================= ========== ========== ========== ==========
+present circuit                   41.6, 40.4 0.38, 1.46 63.5, 47.6 8.8, 9.8
+M5, M6 36/0.5 um                  39.0, 38.3 0.65, 1.90 61.6, 45.1 9.1, 10.7
+followers 9/0.3 and 27/0.3 um     43.9, 42.7 0.32, 1.13 50.3, 34.6 10.9, 12.5
+both                              41.2, 40.4 0.53, 1.52 48.7, 32.3 11.3, 13.5
+================================= ========== ========== ========== ==========
 
-The DC gain at 0.6 V stays above 64 dB and the settling at slow under 106 ns
-in every attempt. The best (followers at half density) gains 2.3 dB at the
-top and reaches 1.05 mV of INL at fast_hot, while its margins at fast fall
-to 50.5 and 34.8 degrees, under the 55 and 45 degree rows. A wider M6 lowers
-its own VSD but pushes M3A further towards triode, so the gain falls. The
-headroom analysis of "Gain at OUT 0.83 V" stands: with M3A saturated, 50 dB
-and 0.5 mV at the top of the range need more than the 0.23 V that 1.08 V
-leaves for M3A and M6, so both rows carry out_of_reach with these records.
+The best attempt (followers at half density) gains 2.3 dB at the top and
+reaches 1.13 mV of INL at fast_hot, while its margins at fast fall to 50.3
+and 34.6 degrees, under the 55 and 45 degree rows. A wider M6 lowers its own
+VSD but pushes M3A further towards triode, so the gain falls. The headroom
+analysis of "Gain at OUT 0.83 V" stands: with M3A saturated, 50 dB and
+0.5 mV at the top of the range need more than the 0.23 V that 1.08 V leaves
+for M3A and M6, so both rows carry out_of_reach with these records.

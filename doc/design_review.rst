@@ -518,8 +518,9 @@ copy. The E rows give the findings and the figures of the reworked column
        run at fast_hot with every binding row.
      - medium
      - Three sizings were run at slow and fast_hot with every binding row
-       and carry out_of_reach. The best gives 43.3 dB and 1.05 mV, and
-       takes the margins at fast under their rows.
+       and carry out_of_reach with their records. The best gives 42.7 dB
+       and 1.13 mV at fast_hot, and takes the margins at fast under their
+       rows.
      - openloop and inl testbenches (rows gain_high_output, inl); design
        notes
    * - E7
