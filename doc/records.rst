@@ -217,16 +217,17 @@ CI time
 -------
 
 ``bash .ci/run`` in a fresh clone beside the shared folder, with
-PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 412 s on the 8
+PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, took 431 s on the 8
 cores of this machine (2026-12-25), including the virtual environment and its
 Python packages. It covers netlisting, the layout build, the model's
-compilation, the project's rule script (no violation), the pytest suite (561
+compilation, the project's rule script (no violation), the pytest suite (562
 tests), and the whole sign-off runs of both configurations with their planted
-faults. lift_ota ended SIGNOFF PASS with its layout fault caught. In liftslew
-the rows took 253 s and the faults 95 s, and every failing row was in the
-pending list, but three of the five fault patches still carried the old
-device table and did not apply, so that run ended SIGNOFF FAIL. The patches
-were rebased, and each of the three was rerun on a patched copy with the row
-it names: the short resistor gives a slew ratio of 0.51 and 0.47 at typ, and
-the narrow mirror cascodes a sink limit of 12.1 to 17.2 uA at typ, slow and
-slow_cold.
+faults. lift_ota ended SIGNOFF PASS with its layout fault caught, and liftslew
+SIGNOFF OPEN, with its five faults caught and every failing row (inl,
+gain_high_output, da_pole_ratio) in the pending list. In that run liftslew's
+rows took 259 s and its faults 98 s.
+
+An earlier run of the same day took 412 s and ended SIGNOFF FAIL, because
+three of the five fault patches still carried the old device table and did
+not apply. The README's and datasheet's figures come from that run's rows,
+which the later commits left untouched.
