@@ -546,6 +546,7 @@ def _line_kicks(t, lines, edges):
         figures += [(f"{line}_residual_{direction}_mv", value * 1e3) for direction, value in residuals.items()]
     return figures
 
+
 def _aid_release(t, aid, supply, what):
     # the aid's enable must be seen high once the supply is up, and low at the end
     high = aid > 0.5 * supply
