@@ -25,8 +25,10 @@ from it: VCN from a diode and VCP from a replica stack that follows the
 saturation voltage of the follower outputs, so they stay saturated at every
 corner. Each line sits on a MIM capacitor to the rail that its devices are
 referred to, so a full-scale step kicks it by less than 10 mV and a supply
-step moves it by less than 1 mV, and a start-up aid brings both lines within
-1 mV less than 0.5 us after the supply is full.
+step moves it by less than 1 mV, and on a 1 us supply ramp a start-up aid
+brings both lines within 1 mV less than 0.5 us after the supply is full. After
+a ramp of 100 ns or less they take longer than 0.5 us at slow, slow_cold, fast
+and fast_hot.
 
 Block diagram
 -------------

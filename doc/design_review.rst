@@ -616,3 +616,22 @@ Review of the plan for the column's rework
        sampled from VBP, and PD restarts it on its fall. The cut in
        power-down belongs to lift_power, not built yet.
      - wake and first-cycle testbenches (listed, lift_power, lift_bank)
+
+Review of the datasheet of the reworked column
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - G1
+     - The datasheet's 0.5 us start-up named no ramp, and fails after ramps
+       of 100 ns or less at four corners.
+     - medium
+     - The sentence names the 1 us ramp.
+     - startup testbench, 10 and 100 ns ramps, runs not kept
