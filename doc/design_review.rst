@@ -630,8 +630,8 @@ Review of the datasheet of the reworked column
      - fix, or reason for none
      - test or run
    * - G1
-     - The datasheet's 0.5 us start-up named no ramp, and fails after ramps
-       of 100 ns or less at four corners.
+     - The datasheet's 0.5 us start-up named no ramp; after ramps of 100 ns
+       or less, start-up takes longer at four corners.
      - medium
      - The sentence names the 1 us ramp.
      - startup testbench, 10 and 100 ns ramps, runs not kept
